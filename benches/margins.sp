@@ -244,8 +244,8 @@ rjoinhold rail rail_hold 0.01
 * REST OF THE ARRAY ON THE RAIL
 * 236 cells left out: the off pull-down and off pull-up of each, the gate of its on
 * pull-down, and 0.2 pF of strap.
-xfpdoff vdd rail rail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=236 $ off pull-downs, leakage into the rail
-xfpdon rail vdd rail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=236 $ on pull-downs, gate and junction on the rail
+xfpdoff vdd rail rail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=236 $ off pull-downs, leakage into the rail
+xfpdon rail vdd rail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=236 $ on pull-downs, gate and junction on the rail
 xfpuoff rail vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=236 $ off pull-ups of the low nodes
 crail rail vss 0.2p
 

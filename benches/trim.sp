@@ -37,7 +37,7 @@ xtrim clk trim_clk rst_n trim_req cmp trim_code5 trim_code4 trim_code3 trim_code
 * ARRAY RAIL
 * 0.4 pF of strap and the 256 pull-downs that hang on it
 crail vssm 0 0.4p
-xrail vdd vssm vssm 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=256
+xrail vdd vssm vssm 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=256
 
 * PIN LOADS
 cbusy trim_busy 0 10f

@@ -111,7 +111,7 @@ mos('mgs', 'lb31', 'nb', 'vss', 'vss', 'n', 0.8, 1, 'returns the level diode cur
 mos('mc', 'fd', 'gc', 'fr', 'vss', 'n', P['wc'], 0.15, 'holds fr at vreg')
 chain = ['fr'] + ['fm%d' % i for i in range(1, 2 * P['rep_k'])] + ['vss']
 for i in range(2 * P['rep_k']):
-    mos('mfr%d' % i, chain[i], 'vdd', chain[i + 1], 'vss', 'n', 0.84, 0.15, 'cell device, %d cells in series set the FF current' % P['rep_k'])
+    mos('mfr%d' % i, chain[i], 'vdd', chain[i + 1], 'vss', 'n', 0.84, 0.3, 'cell device, %d cells in series set the FF current' % P['rep_k'])
 mos('mpd', 'fx', 'fd', 'vdd', 'vdd', 'p', P['wpd'], P['lpd'], 'mirror input')
 mos('mfsr', 'fd', 'vss', 'fx', 'vdd', 'p', round(P['wfsw'] / P['ffk'], 2), 0.15, 'mfsw scaled by the mirror ratio, so mpd and mpf see one drain voltage')
 mos('mpf', 'ff', 'fd', 'vdd', 'vdd', 'p', P['wpd'], P['lpd'], 'mirror output, ratio %d' % P['ffk'], m=P['ffk'])
@@ -143,7 +143,7 @@ out('* TRIM REPLICA ROW')
 inv('itr1', 'trim', 'trb', 0.42, 0.84, 'replica gate buffer')
 inv('itr2', 'trb', 'trg', 1, 2, 'replica gate buffer')
 for i in range(16):
-    mos('mrpd%d' % i, 'vssm', 'vdd', 'rn%d' % i, 'vss', 'n', 0.84, 0.15, 'bitcell pull-down')
-    mos('mrpg%d' % i, 'rn%d' % i, 'trg', 'vss', 'vss', 'n', 0.84, 0.15, 'bitcell pass gate')
+    mos('mrpd%d' % i, 'vssm', 'vdd', 'rn%d' % i, 'vss', 'n', 0.84, 0.3, 'bitcell pull-down')
+    mos('mrpg%d' % i, 'rn%d' % i, 'trg', 'vss', 'vss', 'n', 0.84, 0.3, 'bitcell pass gate')
 out('.ends vssm_gen')
 open(target, 'w').write('\n'.join(L) + '\n')
