@@ -17,28 +17,4 @@ xr3c0 wbl0 wblb0 wwl3 rbl0 rwl3 vdd vssm vss bitcell
 xr3c1 wbl1 wblb1 wwl3 rbl1 rwl3 vdd vssm vss bitcell
 xr3c2 wbl2 wblb2 wwl3 rbl2 rwl3 vdd vssm vss bitcell
 xr3c3 wbl3 wblb3 wwl3 rbl3 rwl3 vdd vssm vss bitcell
-
-* WIRE LOADS
-* 4.2 um by 2.6 um cell pitch at 0.2 fF/um, four cells a line
-cwbl0 wbl0 vss 2.08f
-cwblb0 wblb0 vss 2.08f
-crbl0 rbl0 vss 2.08f
-cwbl1 wbl1 vss 2.08f
-cwblb1 wblb1 vss 2.08f
-crbl1 rbl1 vss 2.08f
-cwbl2 wbl2 vss 2.08f
-cwblb2 wblb2 vss 2.08f
-crbl2 rbl2 vss 2.08f
-cwbl3 wbl3 vss 2.08f
-cwblb3 wblb3 vss 2.08f
-crbl3 rbl3 vss 2.08f
-cwwl0 wwl0 vss 3.36f
-crwl0 rwl0 vss 3.36f
-cwwl1 wwl1 vss 3.36f
-crwl1 rwl1 vss 3.36f
-cwwl2 wwl2 vss 3.36f
-crwl2 rwl2 vss 3.36f
-cwwl3 wwl3 vss 3.36f
-crwl3 rwl3 vss 3.36f
-cvssm vssm vss 13.44f $ strap across four columns in each of four rows
 .ends core4x4
