@@ -65,7 +65,7 @@ The project needs `signoff`, the sign-off command installed on this machine. Its
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 in build/gmid |
 | `make check` | The tests, then `signoff run` on signoff/scrivet.toml, then the open items |
 
-CI runs `.ci/run`, which installs make, g++, numpy, scipy and pytest and then calls `make check`.
+CI runs `.ci/run`, which installs make, g++, numpy, scipy, pytest and gdstk and then calls `make check`.
 
 ## Files
 
