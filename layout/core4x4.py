@@ -77,6 +77,14 @@ def contact(cell, x, y, side=0):
         box(cell, LI, x0, y - 0.165, x1, y + 0.165)
 
 
+def wide_contact(cell, x, y, side):
+    """Two licons across a 0.84 um band, with one li landing over both."""
+    for offset in (-0.17, 0.17):
+        square(cell, LICON, x, y + offset, CUT)
+    x0, x1 = sorted((x - side * 0.085, x + side * 0.165))
+    box(cell, LI, x0, y - 0.335, x1, y + 0.335)
+
+
 def mcon(cell, x, y):
     square(cell, MCON, x, y, CUT)
 
@@ -119,13 +127,13 @@ def draw_bitcell():
 
     # NODE CONTACTS
     for x in (-BITLINE_X, -NODE_X, NODE_X, BITLINE_X):
-        contact(cell, x, core_y, 1 if x > 0 else -1)
-    contact(cell, 0.0, core_y, 1)
+        wide_contact(cell, x, core_y, 1 if x > 0 else -1)
+    wide_contact(cell, 0.0, core_y, 1)
     for x in (-NODE_X, NODE_X):
         contact(cell, x, pull_up_y, 1 if x > 0 else -1)
     contact(cell, 0.0, pull_up_y, 1)
-    contact(cell, SOURCE_X, read_y, -1)
-    contact(cell, READ_BITLINE_X, read_y, 1)
+    wide_contact(cell, SOURCE_X, read_y, -1)
+    wide_contact(cell, READ_BITLINE_X, read_y, 1)
 
     # STORAGE NODES
     box(cell, LI, -NODE_X - 0.085, WRITE_WORD_Y - 0.085, -NODE_X + 0.085, pull_up_y + 0.085)
