@@ -9,6 +9,7 @@ Drawn 4 by 4 core: checkerboard and its inverse written under the assist, read b
 .param tstrobe=1.2n wstrobe=0.4n trwl=1.8n tsample=3n
 .param tstop={tstart + 13*per}
 .csparam per={per} tstart={tstart} tsample={tsample} tstop={tstop} half={vdd/2}
+.csparam tlatch={tstrobe+tr+wstrobe}
 
 * SUPPLIES
 vvdd vdd_src 0 {vdd}
@@ -110,13 +111,16 @@ cdout3 dout3 0 10f
 
 .control
 set num_threads=1
-save v(dout0) v(dout1) v(dout2) v(dout3)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(rbl0) v(rbl1) v(rbl2) v(rbl3)
 tran 10p $&tstop
 
 * READ BACK
 * The read in cycle k is of row k-1 modulo 4; cycles 1 to 4 expect the checkerboard
-* (q high where row plus column is odd) and later cycles its inverse.
+* (q high where row plus column is odd) and later cycles its inverse. RBL is taken
+* where the strobe closes the DOUT latch.
 let failed = 0
+let high_least = 10
+let low_most = -10
 let cycle = 1
 while cycle < 13
   let row = (cycle - 1) - 4*floor((cycle - 1)/4)
@@ -125,6 +129,7 @@ while cycle < 13
     let inverse = 1
   end
   let at = tstart + cycle*per + tsample
+  let closing = tstart + cycle*per + tlatch
   foreach column 0 1 2 3
     meas tran dout find v(dout$column) at=$&at
     let sum = row + $column + inverse
@@ -136,9 +141,23 @@ while cycle < 13
     if got <> expected
       let failed = failed + 1
     end
+    meas tran rbl find v(rbl$column) at=$&closing
+    if expected > 0.5
+      if rbl < high_least
+        let high_least = rbl
+      end
+    else
+      if rbl > low_most
+        let low_most = rbl
+      end
+    end
   end
   let cycle = cycle + 1
 end
+let rbl_high_mv = 1000*high_least
+let rbl_low_mv = 1000*low_most
 echo bits_failed = $&failed
+echo rbl_high_least_mv = $&rbl_high_mv
+echo rbl_low_most_mv = $&rbl_low_mv
 .endc
 .end
