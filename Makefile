@@ -7,7 +7,7 @@ SIGNOFF_CONFIG = signoff/scrivet.toml
 
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all build gmid typ corners mc trim test check clean
+.PHONY: all build gmid typ corners mc trim core test check clean
 
 all: build
 
@@ -42,6 +42,13 @@ mc: build
 
 trim: build
 	signoff sim $(SIGNOFF_CONFIG) trim --corner $(CORNER) $(AT) --out build/signoff/trim
+
+# CORE LAYOUT
+build/layout/core4x4.gds: layout/core4x4.py
+	python3 layout/core4x4.py --out $@
+
+core: build/layout/core4x4.gds
+	signoff run signoff/core.toml -j $(JOBS)
 
 # CHECKS
 test:
