@@ -1,4 +1,4 @@
-VSSM follower loop gain, idle and at the full row current
+VSSM tap buffer loop gain, idle, in a search and in a write
 
 * SUPPLIES AND REFERENCES
 vdd vdd_src 0 {vdd}
@@ -32,51 +32,209 @@ rtrim trims trim 1k
 xdut vref code5 code4 code3 code2 code1 code0 win trim vreg vssm vdd 0 vssm_gen
 
 * LOOP PROBE
-* Middlebrook's double injection at Vloop, the 0 V probe in M1's source lead inside vssm_gen.
-* Every loop of the follower closes through M1, so this one break gives the whole return
-* ratio, and the second injection makes it exact for the finite impedances on both sides.
-* The current goes in at vreg, the same AC node, so the probe current is corrected by 1.
-iinj 0 vreg dc 0 ac 0
+* Voltage injection at Vloop, the 0 V probe between the buffer's feedback divider and its input
+* gate inside vssm_gen. The gate side is open far beyond the crossover, so one injection gives
+* the return ratio. The follower on VREG runs open loop and closes no loop of its own.
 
 * ARRAY RAIL
-* 16 mm of strap is not modelled, only its 0.4 pF and the off pull-downs of 256 cells
-crail vssm 0 0.4p
-xleak vdd vssm vssm 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=256
+* Each vertical strap runs from the switch at row 0 to row 15, 0.2 ohm and 0.52 fF of metal2 wire
+* a row pitch. Rows 0 to 14 hang their strap and cells on it as 25 fF a row, split between the ends.
+rsl1 vssm vl1 0.2 $ wire
+csl1 vl1 0 0.52f $ wire
+rsl2 vl1 vl2 0.2 $ wire
+csl2 vl2 0 0.52f $ wire
+rsl3 vl2 vl3 0.2 $ wire
+csl3 vl3 0 0.52f $ wire
+rsl4 vl3 vl4 0.2 $ wire
+csl4 vl4 0 0.52f $ wire
+rsl5 vl4 vl5 0.2 $ wire
+csl5 vl5 0 0.52f $ wire
+rsl6 vl5 vl6 0.2 $ wire
+csl6 vl6 0 0.52f $ wire
+rsl7 vl6 vl7 0.2 $ wire
+csl7 vl7 0 0.52f $ wire
+rsl8 vl7 vl8 0.2 $ wire
+csl8 vl8 0 0.52f $ wire
+rsl9 vl8 vl9 0.2 $ wire
+csl9 vl9 0 0.52f $ wire
+rsl10 vl9 vl10 0.2 $ wire
+csl10 vl10 0 0.52f $ wire
+rsl11 vl10 vl11 0.2 $ wire
+csl11 vl11 0 0.52f $ wire
+rsl12 vl11 vl12 0.2 $ wire
+csl12 vl12 0 0.52f $ wire
+rsl13 vl12 vl13 0.2 $ wire
+csl13 vl13 0 0.52f $ wire
+rsl14 vl13 vl14 0.2 $ wire
+csl14 vl14 0 0.52f $ wire
+rsl15 vl14 vl15 0.2 $ wire
+csl15 vl15 0 0.52f $ wire
+crowl0 vssm 0 12.5f
+crowl1 vl1 0 12.5f
+crowl2 vl2 0 12.5f
+crowl3 vl3 0 12.5f
+crowl4 vl4 0 12.5f
+crowl5 vl5 0 12.5f
+crowl6 vl6 0 12.5f
+crowl7 vl7 0 12.5f
+crowl8 vl8 0 12.5f
+crowl9 vl9 0 12.5f
+crowl10 vl10 0 12.5f
+crowl11 vl11 0 12.5f
+crowl12 vl12 0 12.5f
+crowl13 vl13 0 12.5f
+crowl14 vl14 0 12.5f
+rsr1 vssm vr1 0.2 $ wire
+csr1 vr1 0 0.52f $ wire
+rsr2 vr1 vr2 0.2 $ wire
+csr2 vr2 0 0.52f $ wire
+rsr3 vr2 vr3 0.2 $ wire
+csr3 vr3 0 0.52f $ wire
+rsr4 vr3 vr4 0.2 $ wire
+csr4 vr4 0 0.52f $ wire
+rsr5 vr4 vr5 0.2 $ wire
+csr5 vr5 0 0.52f $ wire
+rsr6 vr5 vr6 0.2 $ wire
+csr6 vr6 0 0.52f $ wire
+rsr7 vr6 vr7 0.2 $ wire
+csr7 vr7 0 0.52f $ wire
+rsr8 vr7 vr8 0.2 $ wire
+csr8 vr8 0 0.52f $ wire
+rsr9 vr8 vr9 0.2 $ wire
+csr9 vr9 0 0.52f $ wire
+rsr10 vr9 vr10 0.2 $ wire
+csr10 vr10 0 0.52f $ wire
+rsr11 vr10 vr11 0.2 $ wire
+csr11 vr11 0 0.52f $ wire
+rsr12 vr11 vr12 0.2 $ wire
+csr12 vr12 0 0.52f $ wire
+rsr13 vr12 vr13 0.2 $ wire
+csr13 vr13 0 0.52f $ wire
+rsr14 vr13 vr14 0.2 $ wire
+csr14 vr14 0 0.52f $ wire
+rsr15 vr14 vr15 0.2 $ wire
+csr15 vr15 0 0.52f $ wire
+crowr0 vssm 0 12.5f
+crowr1 vr1 0 12.5f
+crowr2 vr2 0 12.5f
+crowr3 vr3 0 12.5f
+crowr4 vr4 0 12.5f
+crowr5 vr5 0 12.5f
+crowr6 vr6 0 12.5f
+crowr7 vr7 0 12.5f
+crowr8 vr8 0 12.5f
+crowr9 vr9 0 12.5f
+crowr10 vr10 0 12.5f
+crowr11 vr11 0 12.5f
+crowr12 vr12 0 12.5f
+crowr13 vr13 0 12.5f
+crowr14 vr14 0 12.5f
+xleakl vdd vl7 vl7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=120 $ off pull-downs of rows 0 to 14
+xleakr vdd vr7 vr7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=120 $ off pull-downs of rows 0 to 14
+
+* ROW 15 STRAP
+* 16 segments of metal1 wire, 1.0 ohm and 0.84 fF a cell pitch, joined to both vertical straps
+rw0 vl15 s0 0.5 $ wire
+rw1 s0 s1 1.0 $ wire
+rw2 s1 s2 1.0 $ wire
+rw3 s2 s3 1.0 $ wire
+rw4 s3 s4 1.0 $ wire
+rw5 s4 s5 1.0 $ wire
+rw6 s5 s6 1.0 $ wire
+rw7 s6 s7 1.0 $ wire
+rw8 s7 s8 1.0 $ wire
+rw9 s8 s9 1.0 $ wire
+rw10 s9 s10 1.0 $ wire
+rw11 s10 s11 1.0 $ wire
+rw12 s11 s12 1.0 $ wire
+rw13 s12 s13 1.0 $ wire
+rw14 s13 s14 1.0 $ wire
+rw15 s14 s15 1.0 $ wire
+rw16 s15 vr15 0.5 $ wire
+cw0 s0 0 0.84f $ wire
+cw1 s1 0 0.84f $ wire
+cw2 s2 0 0.84f $ wire
+cw3 s3 0 0.84f $ wire
+cw4 s4 0 0.84f $ wire
+cw5 s5 0 0.84f $ wire
+cw6 s6 0 0.84f $ wire
+cw7 s7 0 0.84f $ wire
+cw8 s8 0 0.84f $ wire
+cw9 s9 0 0.84f $ wire
+cw10 s10 0 0.84f $ wire
+cw11 s11 0 0.84f $ wire
+cw12 s12 0 0.84f $ wire
+cw13 s13 0 0.84f $ wire
+cw14 s14 0 0.84f $ wire
+cw15 s15 0 0.84f $ wire
 
 * WRITTEN ROW
-* cell low node between its pull-down (gate at the high node) and its pass gate to a grounded WBL
-xpd0 vssm vdd n0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg0 n0 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd1 vssm vdd n1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg1 n1 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd2 vssm vdd n2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg2 n2 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd3 vssm vdd n3 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg3 n3 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd4 vssm vdd n4 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg4 n4 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd5 vssm vdd n5 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg5 n5 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd6 vssm vdd n6 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg6 n6 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd7 vssm vdd n7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg7 n7 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd8 vssm vdd n8 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg8 n8 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd9 vssm vdd n9 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg9 n9 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd10 vssm vdd n10 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg10 n10 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd11 vssm vdd n11 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg11 n11 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd12 vssm vdd n12 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg12 n12 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd13 vssm vdd n13 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg13 n13 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd14 vssm vdd n14 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg14 n14 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd15 vssm vdd n15 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpg15 n15 wwl 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Each cell's low node sits between its pull-down, gate at the high node, and its pass gate to
+* a bitline held low by the write driver's 150 ohm pull-down, with 16 fF of line.
+xpd0 s0 vdd n0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg0 n0 wwl wbl0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl0 wbl0 0 150
+cwbl0 wbl0 0 16f
+xpd1 s1 vdd n1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg1 n1 wwl wbl1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl1 wbl1 0 150
+cwbl1 wbl1 0 16f
+xpd2 s2 vdd n2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg2 n2 wwl wbl2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl2 wbl2 0 150
+cwbl2 wbl2 0 16f
+xpd3 s3 vdd n3 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg3 n3 wwl wbl3 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl3 wbl3 0 150
+cwbl3 wbl3 0 16f
+xpd4 s4 vdd n4 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg4 n4 wwl wbl4 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl4 wbl4 0 150
+cwbl4 wbl4 0 16f
+xpd5 s5 vdd n5 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg5 n5 wwl wbl5 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl5 wbl5 0 150
+cwbl5 wbl5 0 16f
+xpd6 s6 vdd n6 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg6 n6 wwl wbl6 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl6 wbl6 0 150
+cwbl6 wbl6 0 16f
+xpd7 s7 vdd n7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg7 n7 wwl wbl7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl7 wbl7 0 150
+cwbl7 wbl7 0 16f
+xpd8 s8 vdd n8 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg8 n8 wwl wbl8 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl8 wbl8 0 150
+cwbl8 wbl8 0 16f
+xpd9 s9 vdd n9 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg9 n9 wwl wbl9 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl9 wbl9 0 150
+cwbl9 wbl9 0 16f
+xpd10 s10 vdd n10 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg10 n10 wwl wbl10 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl10 wbl10 0 150
+cwbl10 wbl10 0 16f
+xpd11 s11 vdd n11 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg11 n11 wwl wbl11 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl11 wbl11 0 150
+cwbl11 wbl11 0 16f
+xpd12 s12 vdd n12 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg12 n12 wwl wbl12 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl12 wbl12 0 150
+cwbl12 wbl12 0 16f
+xpd13 s13 vdd n13 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg13 n13 wwl wbl13 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl13 wbl13 0 150
+cwbl13 wbl13 0 16f
+xpd14 s14 vdd n14 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg14 n14 wwl wbl14 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl14 wbl14 0 150
+cwbl14 wbl14 0 16f
+xpd15 s15 vdd n15 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpg15 n15 wwl wbl15 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+rwbl15 wbl15 0 150
+cwbl15 wbl15 0 16f
 
 .control
 set num_threads=1
@@ -152,16 +310,8 @@ let static_mv = 1000*v(vssm)
 
 * SEARCH, REPLICA LOAD AT THE CODE FOUND
 alter @v.xdut.vloop[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 20 1 10g
-let tv = -v(vreg)/v(xdut.m1s)
-set injected = $curplot
-alter @v.xdut.vloop[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 1 10g
-let ip = i(v.xdut.vloop)
-let ti = (1 + ip)/(-ip)
-let tl = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
+ac dec 20 1k 10g
+let tl = -v(xdut.fbd)/v(xdut.fb)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
 let dc_db = tdb[0]
@@ -177,21 +327,13 @@ set pm_search = "$&pm"
 echo "loop_gain_dc_db_search = $&dc_db"
 echo "unity_gain_mhz_search = $&ugf_mhz"
 echo "phase_margin_deg_search = $&pm"
-
-alter vtrim dc = 0
+destroy all
 
 * IDLE
+alter vtrim dc = 0
 alter @v.xdut.vloop[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 20 1 10g
-let tv = -v(vreg)/v(xdut.m1s)
-set injected = $curplot
-alter @v.xdut.vloop[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 1 10g
-let ip = i(v.xdut.vloop)
-let ti = (1 + ip)/(-ip)
-let tl = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
+ac dec 20 1k 10g
+let tl = -v(xdut.fbd)/v(xdut.fb)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
 let dc_db = tdb[0]
@@ -207,21 +349,14 @@ set pm_idle = "$&pm"
 echo "loop_gain_dc_db_idle = $&dc_db"
 echo "unity_gain_mhz_idle = $&ugf_mhz"
 echo "phase_margin_deg_idle = $&pm"
+destroy all
 
-* WRITE WINDOW OPEN, FULL ROW CURRENT
+* WRITE WINDOW OPEN, ROW CURRENT FROM THE FOLLOWER
 alter vwin dc = $vsup
 alter vwwl dc = $vsup
 alter @v.xdut.vloop[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 20 1 10g
-let tv = -v(vreg)/v(xdut.m1s)
-set injected = $curplot
-alter @v.xdut.vloop[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 1 10g
-let ip = i(v.xdut.vloop)
-let ti = (1 + ip)/(-ip)
-let tl = ({$injected}.tv*ti - 1)/({$injected}.tv + ti + 2)
+ac dec 20 1k 10g
+let tl = -v(xdut.fbd)/v(xdut.fb)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
 let dc_db = tdb[0]
@@ -233,16 +368,17 @@ if ugf > 0
 end
 let pm = 180 + phu
 let ugf_mhz = ugf/1e6
-set pm_loaded = "$&pm"
-echo "loop_gain_dc_db_loaded = $&dc_db"
-echo "unity_gain_mhz_loaded = $&ugf_mhz"
-echo "phase_margin_deg_loaded = $&pm"
+set pm_write = "$&pm"
+echo "loop_gain_dc_db_write = $&dc_db"
+echo "unity_gain_mhz_write = $&ugf_mhz"
+echo "phase_margin_deg_write = $&pm"
+destroy all
 
 * LEAST OF THE THREE
 * A failed crossing leaves ugf at -1 and the phase at -1000, so the figure fails
 let pm_least = $pm_idle
-if $pm_loaded < $pm_idle
-  let pm_least = $pm_loaded
+if $pm_write < $pm_idle
+  let pm_least = $pm_write
 end
 if $pm_search < pm_least
   let pm_least = $pm_search
