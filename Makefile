@@ -39,6 +39,7 @@ corners: build
 mc: build
 	signoff sim $(SIGNOFF_CONFIG) margins --samples $(SEEDS) -j $(JOBS) --out build/signoff/mc
 	signoff sim $(SIGNOFF_CONFIG) comparator --corner ss_cold,sf_cold,fs_hot,ff_hot --samples $(SEEDS) -j $(JOBS) --out build/signoff/mc-comparator
+	signoff sim $(SIGNOFF_CONFIG) fvf_loop --corner ss_cold --samples $(SEEDS) -j $(JOBS) --out build/signoff/mc-fvf_loop
 
 trim: build
 	signoff sim $(SIGNOFF_CONFIG) trim --corner $(CORNER) $(AT) --out build/signoff/trim

@@ -43,8 +43,8 @@ def run_figures(table):
     rises = [t for t in crossings(time, clock, level, +1) if release < t < done]
     falls = crossings(time, clock, level, -1)
     vssm = column(table, "v(vssm)")
-    tap = column(table, "v(xvssm.sel)")
-    settle, tap_settle, decisions = [], [], []
+    gate = column(table, "v(xvssm.g)")
+    settle, gate_settle, decisions = [], [], []
     for rise in rises:
         if value_at(time, search, rise + 2e-9) < level:
             continue
@@ -53,7 +53,7 @@ def run_figures(table):
             raise WaveError(f"no trim clock falling edge after {rise:.4g} s")
         fall = float(later[0])
         settle.append(settling_time(time, vssm, rise, fall))
-        tap_settle.append(settling_time(time, tap, rise, fall))
+        gate_settle.append(settling_time(time, gate, rise, fall))
         decisions.append(value_at(time, vssm, fall))
     if not decisions:
         raise WaveError("the search made no step")
@@ -68,7 +68,7 @@ def run_figures(table):
         "fail": int(column(table, "v(trim_fail)")[-1] > level),
         "steps": len(decisions),
         "settle_ns": max(settle) * 1e9,
-        "tap_settle_ns": max(tap_settle) * 1e9,
+        "gate_settle_ns": max(gate_settle) * 1e9,
         "vssm_decided_mv": decisions[-1] * 1e3,
         "vreg_static_mv": float(column(table, "v(vreg)")[-1]) * 1e3,
     }

@@ -58,9 +58,9 @@ cc0 trim_code0 0 10f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vdd) v(rst_n) v(trim_clk) v(search) v(vssm) v(vreg) v(xvssm.sel) v(trim_busy) v(trim_fail)
+save v(vdd) v(rst_n) v(trim_clk) v(search) v(vssm) v(vreg) v(xvssm.g) v(trim_busy) v(trim_fail)
 + v(trim_code5) v(trim_code4) v(trim_code3) v(trim_code2) v(trim_code1) v(trim_code0)
 tran 2n $&tend
-wrdata trim_run.dat v(vdd) v(rst_n) v(trim_clk) v(search) v(vssm) v(vreg) v(xvssm.sel) v(trim_busy) v(trim_fail) v(trim_code5) v(trim_code4) v(trim_code3) v(trim_code2) v(trim_code1) v(trim_code0)
+wrdata trim_run.dat v(vdd) v(rst_n) v(trim_clk) v(search) v(vssm) v(vreg) v(xvssm.g) v(trim_busy) v(trim_fail) v(trim_code5) v(trim_code4) v(trim_code3) v(trim_code2) v(trim_code1) v(trim_code0)
 .endc
 .end

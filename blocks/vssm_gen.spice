@@ -15,9 +15,9 @@ Xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * The buffer has a gain of 5/4 about tap 0, so the gate span that the follower needs between
 * ff_hot and ss_cold fits the code range 14 to 49. The divider's capacitors match its resistor
 * ratio, so the feedback has one ratio at every frequency and no pole inside the loop.
-Xmbt tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA tail, settles the hold within a quarter trim clock
-Xmbp bd tap tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt so the pair works with the tap near 0.55 V at ss_cold
-Xmbn g fb tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches mbp
+Xmbt tail nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, settles the hold within a quarter trim clock
+Xmbp bd tap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt so the pair works with the tap near 0.55 V at ss_cold
+Xmbn g fb tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mbp
 Xmbd bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, a regular device at L 1 needs 1.33 V at ss_cold
 Xmbo g bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, lets g reach 1.3 V at 1.6 V
 Vloop fb fbd 0 $ loop-gain probe, 0 V outside fvf_loop
@@ -32,7 +32,7 @@ Xch g vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF hold, keeps the follower g
 
 * FOLLOWER
 Xmn vdd g vreg vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ sources 1.4 mA at 0.25 V, puts the 250 mV code between 18 and 44
-Xmsink vreg nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 uA class-A sink, sets the idle level
+Xmsink vreg nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA class-A sink, sets the idle level
 
 * ARRAY SWITCH AND FOOTER
 Xnenpa nen_m win vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ enable

@@ -12,12 +12,14 @@ module scrivet_trim (
     output logic       search     // trim domain: array switch and replica load on
 );
 
-    localparam int unsigned OWN_DELAY = 4;  // CLK cycles of synchronised BUSY before the search takes the array
+    localparam int unsigned OWN_DELAY = 4;      // CLK cycles of synchronised BUSY before the search takes the array
+    localparam int unsigned SETTLE_CLOCKS = 2;  // trim clocks for the follower gate to settle after the replica load goes
 
     typedef enum logic [1:0] {
         IDLE,
         WAIT_OWN,
-        STEP
+        STEP,
+        SETTLE
     } state_t;
 
     // RESET SYNCHRONISER
@@ -43,15 +45,17 @@ module scrivet_trim (
     wire own_trim = own_sync[1];
 
     // SEARCH
-    state_t state;
-    logic   want;  // search pending or running
+    state_t     state;
+    logic       want;    // search pending, running or settling
+    logic [1:0] settle;  // trim clocks left before the array is handed back
 
     always_ff @(posedge trim_clk or negedge trim_rst_n) begin
         if (!trim_rst_n) begin
-            state <= WAIT_OWN;
-            want  <= 1'b1;
-            code  <= '0;
-            fail  <= 1'b0;
+            state  <= WAIT_OWN;
+            want   <= 1'b1;
+            code   <= '0;
+            fail   <= 1'b0;
+            settle <= 2'd0;
         end else begin
             case (state)
                 IDLE:
@@ -67,15 +71,22 @@ module scrivet_trim (
                     end
                 STEP:
                     if (cmp) begin
-                        state <= IDLE;
-                        want  <= 1'b0;
-                        fail  <= (code == 6'd0);
+                        state  <= SETTLE;
+                        settle <= 2'(SETTLE_CLOCKS - 1);
+                        fail   <= (code == 6'd0);
                     end else if (code == 6'd63) begin
-                        state <= IDLE;
-                        want  <= 1'b0;
-                        fail  <= 1'b1;
+                        state  <= SETTLE;
+                        settle <= 2'(SETTLE_CLOCKS - 1);
+                        fail   <= 1'b1;
                     end else begin
                         code <= code + 6'd1;
+                    end
+                SETTLE:
+                    if (settle == 2'd0) begin
+                        state <= IDLE;
+                        want  <= 1'b0;
+                    end else begin
+                        settle <= settle - 2'd1;
                     end
                 default: begin
                     state <= IDLE;

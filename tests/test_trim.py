@@ -28,7 +28,7 @@ def synthetic_run(release=1e-6, busy_fall=4.5e-6, steps=5, settle=5e-9, code=37)
         "v(search)": search,
         "v(vssm)": vssm,
         "v(vreg)": vssm,
-        "v(xvssm.sel)": vssm + 0.5,
+        "v(xvssm.g)": vssm + 0.5,
         "v(trim_busy)": np.where(time < busy_fall, VDD, 0.0),
         "v(trim_fail)": np.zeros_like(time),
     }
