@@ -12,7 +12,7 @@ AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 all: build
 
 # BUILD
-build: build/trim/scrivet_trim_cosim.so build/gmid/nfet_tt_L0.15.csv
+build: build/trim/scrivet_trim_cosim.so build/gmid/nfet_tt_L0.15.csv build/layout/core4x4.gds
 
 build/gmid/nfet_tt_L0.15.csv: gmid/gmid.py gmid/sweep.sp.in
 	python3 gmid/gmid.py --corner tt --out build/gmid
@@ -57,6 +57,7 @@ test:
 
 check: build test
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
+	signoff run signoff/core.toml -j $(JOBS)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
