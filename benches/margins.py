@@ -26,6 +26,9 @@ HOLD_CELLS = {
 
 RAIL_TOLERANCE = 2e-3  # V, margin runs against the mid-write VSSM
 MIN_ROWS = 10
+MIN_WRITES = 16
+SETTLED = 0.5e-3  # V, pre-write VREG change between writes
+BEFORE_WINDOW = 1.2e-9  # pre-write VREG is read this long before the word line rises
 
 
 class MarginError(Exception):
@@ -65,27 +68,31 @@ def max_between(time, values, start, stop):
     return max(list(values[inside]) + ends)
 
 def trim_code(data):
-    """First code whose decision reads high, from one transient that steps the code up from 0."""
+    """First code whose decision reads high, from one transient that steps the code up by one
+    a trim clock. A search that starts above code 0 must read low at its first decision."""
     time, clock, decision = data["time"], data["v(trim_clk)"], data["v(cmp)"]
     level = 0.5 * clock.max()
     if level < 0.3:
         raise MarginError("the trim clock never switched")
     falls = waves.crossings(time, clock, level, -1)
     rises = waves.crossings(time, clock, level, +1)
+    start = code_at(data, falls[0], level) if falls.size else 0
     for step, fall in enumerate(falls):
         code = code_at(data, fall, level)
-        if code != step:
-            raise MarginError(f"code {code} at decision {step}: the code did not step up from 0")
+        if code != start + step:
+            raise MarginError(f"code {code} at decision {step}: the code did not step up from {start}")
         # The deck's probe looks at the decision from 2.4 ns to 1.4 ns before the next rising
         # edge and stops the run there, so a slow decision counts only inside that window.
         later = rises[rises > fall]
         if later.size:
-            start, stop = later[0] - PROBE_START, later[0] - PROBE_STOP
+            opens, closes = later[0] - PROBE_START, later[0] - PROBE_STOP
         else:
-            start, stop = time[-1] - (PROBE_START - PROBE_STOP), time[-1]
-        if stop < fall + 5e-9:
+            opens, closes = time[-1] - (PROBE_START - PROBE_STOP), time[-1]
+        if closes < fall + 5e-9:
             raise MarginError(f"decision at code {code} was not held long enough to be read")
-        if max_between(time, decision, start, stop) > level:
+        if max_between(time, decision, opens, closes) > level:
+            if step == 0 and start > 0:
+                raise MarginError(f"the search started at code {start}, already above the trip point")
             return code
     raise MarginError(f"no decision read VSSM above the reference in {len(falls)} steps")
 
@@ -93,7 +100,8 @@ def trim_code(data):
 # MID-WRITE VSSM
 
 def mid_write(data):
-    """VSSM at the middle of each write word-line pulse, with the reference and the code there."""
+    """Rail of the middle cell of row 15 at the middle of each write word-line pulse, with the
+    reference, the code and VREG just before the window."""
     time, wordline = data["time"], data["v(wwl15)"]
     level = 0.5 * float(np.median(data["v(vdd)"]))
     rises = waves.crossings(time, wordline, level, +1)
@@ -104,9 +112,10 @@ def mid_write(data):
         if not after.size:
             raise MarginError("a write word line did not fall before the end of the run")
         middle = 0.5 * (rise + after[0])
-        writes.append((waves.value_at(time, data["v(vssm)"], middle),
+        writes.append((waves.value_at(time, data["v(s7)"], middle),
                        waves.value_at(time, data["v(vref_src)"], middle),
-                       code_at(data, middle, level)))
+                       code_at(data, middle, level),
+                       waves.value_at(time, data["v(vreg)"], rise - BEFORE_WINDOW)))
     if not writes:
         raise MarginError("no write word-line pulse")
     return writes
@@ -114,8 +123,20 @@ def mid_write(data):
 
 def worst_error(writes):
     """Signed VSSM error of the write farthest from its reference."""
-    errors = [vssm - reference for vssm, reference, _ in writes]
+    errors = [vssm - reference for vssm, reference, _, _ in writes]
     return max(errors, key=abs)
+
+
+def settled_write(writes):
+    """Number of the first write, at least the MIN_WRITES-th, whose pre-write VREG lies within
+    SETTLED of the one before it."""
+    if len(writes) < MIN_WRITES:
+        raise MarginError(f"{len(writes)} writes, at least {MIN_WRITES} are needed")
+    before = [vreg for _, _, _, vreg in writes]
+    for number in range(MIN_WRITES, len(before) + 1):
+        if abs(before[number - 1] - before[number - 2]) < SETTLED:
+            return number
+    raise MarginError(f"pre-write VREG still moved {1e3 * abs(before[-1] - before[-2]):.2f} mV at the last write")
 
 
 # WRITE MARGIN
@@ -199,24 +220,25 @@ def measure(folder):
     search = load(folder, SEARCH_FILE, ["v(trim_clk)", "v(cmp)", "v(vssm)"] + CODE_BITS)
     code = trim_code(search)
 
-    writes_data = load(folder, WRITES_FILE, ["v(wwl15)", "v(vssm)", "v(vref_src)", "v(vdd)"] + CODE_BITS)
+    writes_data = load(folder, WRITES_FILE, ["v(wwl15)", "v(s7)", "v(vreg)", "v(vref_src)", "v(vdd)"] + CODE_BITS)
     writes = mid_write(writes_data)
-    for _, _, applied in writes:
+    settled = settled_write(writes)
+    for _, _, applied, _ in writes:
         if applied != code:
             raise MarginError(f"writes ran at code {applied}, the search found {code}")
     supply = float(np.median(writes_data["v(vdd)"]))
 
     ramp = load(folder, WRITE_FILE, ["v(rail)"] + [name for cell in WRITE_CELLS.values() for name in cell])
-    check_rail(ramp, min(vssm for vssm, _, _ in writes), WRITE_FILE)
+    check_rail(ramp, min(vssm for vssm, _, _, _ in writes), WRITE_FILE)
     flips = write_margins(ramp)
 
     hold_columns = ["v(forceq)", "v(forceqb)", "v(rail_hold)"] + [name for cell in HOLD_CELLS.values() for name in cell]
     hold = load(folder, HOLD_FILE, hold_columns)
-    check_rail(hold, max(vssm for vssm, _, _ in writes), HOLD_FILE, "v(rail_hold)")
+    check_rail(hold, max(vssm for vssm, _, _, _ in writes), HOLD_FILE, "v(rail_hold)")
     lobes = hold_margins(hold, supply)
 
     # A flip at code 0 is what the trim logic reports as TRIM_FAIL, and the writes still use code 0.
-    figures = {"trim_code": code, "trim_fail": int(code == 0)}
+    figures = {"trim_code": code, "trim_fail": int(code == 0), "writes": len(writes), "settled_write": settled}
     figures["vssm_mid_first_mv"] = 1e3 * writes[0][0]
     figures["vssm_mid_last_mv"] = 1e3 * writes[-1][0]
     figures["vssm_error_mv"] = 1e3 * worst_error(writes)

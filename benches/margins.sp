@@ -2,15 +2,15 @@ margins after trim: code search, mid-write VSSM, write and hold margins
 
 * TIMING
 * The code steps one trim clock after each rising edge and the comparator decides at the
-* falling edge. Writes begin at tfirst, which lies beyond the run during the search.
+* falling edge. The run goes on from the search into the writes, so the regulator enters
+* them in the state that the search left.
 .param tck={1/ftrim} per={1/fclk} tcode=1n
-.param tsettle={10*tck}
-.param twin=1.5n tfirst=5n nwrite=5
-.param search=1 write=0 static=0 code=0
+.param tsettle={2*tck}
+.param twin=1.5n nwrite=24 nsettle=2
+.param static=0 code=0
 .param tramp=120n
-.param tw={tfirst+search}
 
-* CODE BITS
+* CODE BITS IN THE MARGIN RUN
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -26,14 +26,10 @@ rladder ladder_src vref_ladder 50
 vvref vref_src 0 {vref_vssm}
 rvref vref_src vref_vssm 50
 
-* TRIM CLOCK AND SEARCH
-* The clock starts high so that the operating point has the comparator in reset. The
-* regulator's operating point with trim high is not its settled state, so the clock is
-* held for tsettle, as the macro's regulator has settled long before reset is released.
+* TRIM CLOCK
+* The clock starts high so that the operating point has the comparator in reset.
 vtck tck_src 0 pulse({vdd} 0 {tsettle+tck/2} 100p 100p {tck/2-100p} {tck})
 rtck tck_src trim_clk 100
-vsearch search_src 0 {search*vdd}
-rsearch search_src trim 1k
 xcmpload cmp vss vss vdd vdd cmp_b sky130_fd_sc_hd__inv_1
 
 * DECISION PROBE
@@ -42,14 +38,48 @@ xcmpload cmp vss vss vdd vdd cmp_b sky130_fd_sc_hd__inv_1
 vprobe probe 0 pulse(0 {vdd} {tsettle+tck-2.5n} 100p 100p 1n {tck})
 bseen seen 0 v='v(cmp)*v(probe)/vdd'
 
+* SEARCH STATE
+* These sources stand in for the trim logic. stopped latches the first decision that finds
+* VSSM above the reference, and held keeps the time of it in microseconds.
+bstop 0 stopped i='(v(seen) > 0.5*vdd && v(stopped) < 1) ? 1m : 0'
+cstop stopped 0 1p
+btime time_now 0 v='time*1e6'
+bhold 0 held i='v(stopped) < 0.5 ? 1m*(v(time_now) - v(held)) : 0'
+chold held 0 1p
+bsearch search_src 0 v='(1 - static)*vdd*(1 - min(1, v(stopped)))'
+rsearch search_src trim 1k
+
 * CODE PINS
-* During the search the bits count up once a trim clock, otherwise they hold the code.
-vc0 c0_src 0 pulse({(1-search)*bit0*vdd} {(search+(1-search)*bit0)*vdd} {tsettle+1*tck+tcode} 100p 100p {1*tck-100p} {2*tck})
-vc1 c1_src 0 pulse({(1-search)*bit1*vdd} {(search+(1-search)*bit1)*vdd} {tsettle+2*tck+tcode} 100p 100p {2*tck-100p} {4*tck})
-vc2 c2_src 0 pulse({(1-search)*bit2*vdd} {(search+(1-search)*bit2)*vdd} {tsettle+4*tck+tcode} 100p 100p {4*tck-100p} {8*tck})
-vc3 c3_src 0 pulse({(1-search)*bit3*vdd} {(search+(1-search)*bit3)*vdd} {tsettle+8*tck+tcode} 100p 100p {8*tck-100p} {16*tck})
-vc4 c4_src 0 pulse({(1-search)*bit4*vdd} {(search+(1-search)*bit4)*vdd} {tsettle+16*tck+tcode} 100p 100p {16*tck-100p} {32*tck})
-vc5 c5_src 0 pulse({(1-search)*bit5*vdd} {(search+(1-search)*bit5)*vdd} {tsettle+32*tck+tcode} 100p 100p {32*tck-100p} {64*tck})
+* The search starts a few codes below the static code that the operating points find, at
+* the code set on vstart, and counts up once a trim clock. Each pin follows its counter bit
+* through a 1 ns track-and-hold that holds from the decision on. The margin run holds the
+* code passed to it.
+vstart start 0 0
+bcount count 0 v='v(start) + max(0, floor((time - tsettle - tcode)/tck))'
+bk0 c0_count 0 v='vdd*(floor(v(count) + 0.5) - 2*floor((v(count) + 0.5)/2))'
+bk1 c1_count 0 v='vdd*(floor((v(count) + 0.5)/2) - 2*floor((v(count) + 0.5)/4))'
+bk2 c2_count 0 v='vdd*(floor((v(count) + 0.5)/4) - 2*floor((v(count) + 0.5)/8))'
+bk3 c3_count 0 v='vdd*(floor((v(count) + 0.5)/8) - 2*floor((v(count) + 0.5)/16))'
+bk4 c4_count 0 v='vdd*(floor((v(count) + 0.5)/16) - 2*floor((v(count) + 0.5)/32))'
+bk5 c5_count 0 v='vdd*(floor((v(count) + 0.5)/32) - 2*floor((v(count) + 0.5)/64))'
+bt0 0 c0_held i='v(stopped) < 0.5 ? 1m*(v(c0_count) - v(c0_held)) : 0'
+bt1 0 c1_held i='v(stopped) < 0.5 ? 1m*(v(c1_count) - v(c1_held)) : 0'
+bt2 0 c2_held i='v(stopped) < 0.5 ? 1m*(v(c2_count) - v(c2_held)) : 0'
+bt3 0 c3_held i='v(stopped) < 0.5 ? 1m*(v(c3_count) - v(c3_held)) : 0'
+bt4 0 c4_held i='v(stopped) < 0.5 ? 1m*(v(c4_count) - v(c4_held)) : 0'
+bt5 0 c5_held i='v(stopped) < 0.5 ? 1m*(v(c5_count) - v(c5_held)) : 0'
+ct0 c0_held 0 1p
+ct1 c1_held 0 1p
+ct2 c2_held 0 1p
+ct3 c3_held 0 1p
+ct4 c4_held 0 1p
+ct5 c5_held 0 1p
+bc0 c0_src 0 v='static*bit0*vdd + (1 - static)*v(c0_held)'
+bc1 c1_src 0 v='static*bit1*vdd + (1 - static)*v(c1_held)'
+bc2 c2_src 0 v='static*bit2*vdd + (1 - static)*v(c2_held)'
+bc3 c3_src 0 v='static*bit3*vdd + (1 - static)*v(c3_held)'
+bc4 c4_src 0 v='static*bit4*vdd + (1 - static)*v(c4_held)'
+bc5 c5_src 0 v='static*bit5*vdd + (1 - static)*v(c5_held)'
 rc0 c0_src code0 1k
 rc1 c1_src code1 1k
 rc2 c2_src code2 1k
@@ -57,10 +87,20 @@ rc3 c3_src code3 1k
 rc4 c4_src code4 1k
 rc5 c5_src code5 1k
 
-* WRITE WINDOW
-vwin win_src 0 pulse(0 {write*vdd} {tw+0.2n} 100p 100p {twin} {per} {nwrite})
+* WRITE WINDOWS
+* TRIM_BUSY falls nsettle trim clocks after the decision is read, plus three CLK cycles for the
+* handover, and the writes start at the next CLK edge. go opens at that edge and closes after
+* nwrite writes, both while the periodic pulses are low. odd picks the data of every other write.
+vwinp winp 0 pulse(0 1 0.2n 100p 100p {twin} {per})
+vwwlp wwlp 0 pulse(0 1 0.4n 100p 100p {twin} {per})
+vrwlp rwlp 0 pulse(0 1 0.2n 100p 100p 2n {per})
+btgo tgo 0 v='v(stopped) > 0.5 ? 1e6*per*ceil((v(held)*1e-6 + 2.5n + nsettle*tck + 3*per)/per) : 1e6'
+bgo go 0 v='(1 - static)*((v(stopped) > 0.5 && time > v(tgo)*1e-6 && time < v(tgo)*1e-6 + nwrite*per) ? 1 : 0)'
+bodd odd 0 v='floor((time - v(tgo)*1e-6)/per) - 2*floor((time - v(tgo)*1e-6)/(2*per))'
+bdone done 0 v='(v(stopped) > 0.5 && time > v(tgo)*1e-6 + nwrite*per + 2n) ? 1 : 0'
+bwin win_src 0 v='vdd*v(go)*v(winp)'
 rwin win_src win 100
-vwwl wwl_src 0 pulse({static*vdd} {(static+write)*vdd} {tw+0.4n} 100p 100p {twin} {per} {nwrite})
+bwwl wwl_src 0 v='vdd*(static + v(go)*v(wwlp))'
 rwwl wwl_src wwl15 200
 cwwl15 wwl15 vss 13.44f
 
@@ -68,10 +108,10 @@ cwwl15 wwl15 vss 13.44f
 * Even columns take 0 and odd columns 1 in the first write and the inverse in the next, so
 * each line is pulled low in every other window and rests at its precharge in between.
 * The margin run holds the checkerboard.
-vwbleven wbl_even 0 pulse({(1-static)*vdd} {(1-write)*vdd} {tw+0.2n} 100p 100p {twin} {2*per})
-vwblbeven wblb_even 0 pulse({vdd} {(1-write)*vdd} {tw+per+0.2n} 100p 100p {twin} {2*per})
-vwblodd wbl_odd 0 pulse({vdd} {(1-write)*vdd} {tw+per+0.2n} 100p 100p {twin} {2*per})
-vwblbodd wblb_odd 0 pulse({(1-static)*vdd} {(1-write)*vdd} {tw+0.2n} 100p 100p {twin} {2*per})
+bwbleven wbl_even 0 v='vdd*(1 - static)*(1 - v(go)*v(winp)*(1 - v(odd)))'
+bwblbeven wblb_even 0 v='vdd*(1 - v(go)*v(winp)*v(odd))'
+bwblodd wbl_odd 0 v='vdd*(1 - v(go)*v(winp)*v(odd))'
+bwblbodd wblb_odd 0 v='vdd*(1 - static)*(1 - v(go)*v(winp)*(1 - v(odd)))'
 
 * WRITE MARGIN RAMP
 * In the margin run the low-going line of columns 14 and 15 follows frac down from VDD.
@@ -149,7 +189,7 @@ cwblb15 wblb15 vss 16f
 * READ ROW
 * Row 0 is read in every write cycle and its word line stays high in the margin run.
 * 5 kohm to VDD stands for the precharge and keeper of each read bitline.
-vrwl rwl_src 0 pulse({static*vdd} {(static+write)*vdd} {tw+0.2n} 100p 100p {2n} {per} {nwrite})
+brwl rwl_src 0 v='vdd*(static + v(go)*v(rwlp))'
 rrwl rwl_src rwl0 200
 crwl0 rwl0 vss 13.44f
 rrbl0 rbl0 vdd 5k
@@ -193,23 +233,153 @@ rrwl15 rwl15 vss 200
 xvssm vref_ladder code5 code4 code3 code2 code1 code0 win trim vreg vssm vdd vss vssm_gen
 xcmp vssm vref_vssm trim_clk cmp vdd vss comparator
 
+* RAIL STRAPS
+* Each vertical strap runs from the switch at row 0 to row 15, 0.2 ohm and 0.52 fF of metal2 wire
+* a row pitch. Rows 0 to 14 add 13.4 fF of row strap each, split between the two ends.
+rsl1 rail vl1 0.2 $ wire
+csl1 vl1 vss 0.52f $ wire
+rsl2 vl1 vl2 0.2 $ wire
+csl2 vl2 vss 0.52f $ wire
+rsl3 vl2 vl3 0.2 $ wire
+csl3 vl3 vss 0.52f $ wire
+rsl4 vl3 vl4 0.2 $ wire
+csl4 vl4 vss 0.52f $ wire
+rsl5 vl4 vl5 0.2 $ wire
+csl5 vl5 vss 0.52f $ wire
+rsl6 vl5 vl6 0.2 $ wire
+csl6 vl6 vss 0.52f $ wire
+rsl7 vl6 vl7 0.2 $ wire
+csl7 vl7 vss 0.52f $ wire
+rsl8 vl7 vl8 0.2 $ wire
+csl8 vl8 vss 0.52f $ wire
+rsl9 vl8 vl9 0.2 $ wire
+csl9 vl9 vss 0.52f $ wire
+rsl10 vl9 vl10 0.2 $ wire
+csl10 vl10 vss 0.52f $ wire
+rsl11 vl10 vl11 0.2 $ wire
+csl11 vl11 vss 0.52f $ wire
+rsl12 vl11 vl12 0.2 $ wire
+csl12 vl12 vss 0.52f $ wire
+rsl13 vl12 vl13 0.2 $ wire
+csl13 vl13 vss 0.52f $ wire
+rsl14 vl13 vl14 0.2 $ wire
+csl14 vl14 vss 0.52f $ wire
+rsl15 vl14 vl15 0.2 $ wire
+csl15 vl15 vss 0.52f $ wire
+crowl0 rail vss 6.7f $ wire
+crowl1 vl1 vss 6.7f $ wire
+crowl2 vl2 vss 6.7f $ wire
+crowl3 vl3 vss 6.7f $ wire
+crowl4 vl4 vss 6.7f $ wire
+crowl5 vl5 vss 6.7f $ wire
+crowl6 vl6 vss 6.7f $ wire
+crowl7 vl7 vss 6.7f $ wire
+crowl8 vl8 vss 6.7f $ wire
+crowl9 vl9 vss 6.7f $ wire
+crowl10 vl10 vss 6.7f $ wire
+crowl11 vl11 vss 6.7f $ wire
+crowl12 vl12 vss 6.7f $ wire
+crowl13 vl13 vss 6.7f $ wire
+crowl14 vl14 vss 6.7f $ wire
+rsr1 rail vr1 0.2 $ wire
+csr1 vr1 vss 0.52f $ wire
+rsr2 vr1 vr2 0.2 $ wire
+csr2 vr2 vss 0.52f $ wire
+rsr3 vr2 vr3 0.2 $ wire
+csr3 vr3 vss 0.52f $ wire
+rsr4 vr3 vr4 0.2 $ wire
+csr4 vr4 vss 0.52f $ wire
+rsr5 vr4 vr5 0.2 $ wire
+csr5 vr5 vss 0.52f $ wire
+rsr6 vr5 vr6 0.2 $ wire
+csr6 vr6 vss 0.52f $ wire
+rsr7 vr6 vr7 0.2 $ wire
+csr7 vr7 vss 0.52f $ wire
+rsr8 vr7 vr8 0.2 $ wire
+csr8 vr8 vss 0.52f $ wire
+rsr9 vr8 vr9 0.2 $ wire
+csr9 vr9 vss 0.52f $ wire
+rsr10 vr9 vr10 0.2 $ wire
+csr10 vr10 vss 0.52f $ wire
+rsr11 vr10 vr11 0.2 $ wire
+csr11 vr11 vss 0.52f $ wire
+rsr12 vr11 vr12 0.2 $ wire
+csr12 vr12 vss 0.52f $ wire
+rsr13 vr12 vr13 0.2 $ wire
+csr13 vr13 vss 0.52f $ wire
+rsr14 vr13 vr14 0.2 $ wire
+csr14 vr14 vss 0.52f $ wire
+rsr15 vr14 vr15 0.2 $ wire
+csr15 vr15 vss 0.52f $ wire
+crowr0 rail vss 6.7f $ wire
+crowr1 vr1 vss 6.7f $ wire
+crowr2 vr2 vss 6.7f $ wire
+crowr3 vr3 vss 6.7f $ wire
+crowr4 vr4 vss 6.7f $ wire
+crowr5 vr5 vss 6.7f $ wire
+crowr6 vr6 vss 6.7f $ wire
+crowr7 vr7 vss 6.7f $ wire
+crowr8 vr8 vss 6.7f $ wire
+crowr9 vr9 vss 6.7f $ wire
+crowr10 vr10 vss 6.7f $ wire
+crowr11 vr11 vss 6.7f $ wire
+crowr12 vr12 vss 6.7f $ wire
+crowr13 vr13 vss 6.7f $ wire
+crowr14 vr14 vss 6.7f $ wire
+
+* ROW 15 STRAP
+* 16 segments of metal1 wire, 1.0 ohm and 0.84 fF a cell pitch, joined to both vertical straps
+rw0 vl15 s0 0.5 $ wire
+rw1 s0 s1 1.0 $ wire
+rw2 s1 s2 1.0 $ wire
+rw3 s2 s3 1.0 $ wire
+rw4 s3 s4 1.0 $ wire
+rw5 s4 s5 1.0 $ wire
+rw6 s5 s6 1.0 $ wire
+rw7 s6 s7 1.0 $ wire
+rw8 s7 s8 1.0 $ wire
+rw9 s8 s9 1.0 $ wire
+rw10 s9 s10 1.0 $ wire
+rw11 s10 s11 1.0 $ wire
+rw12 s11 s12 1.0 $ wire
+rw13 s12 s13 1.0 $ wire
+rw14 s13 s14 1.0 $ wire
+rw15 s14 s15 1.0 $ wire
+rw16 s15 vr15 0.5 $ wire
+cw0 s0 vss 0.84f $ wire
+cw1 s1 vss 0.84f $ wire
+cw2 s2 vss 0.84f $ wire
+cw3 s3 vss 0.84f $ wire
+cw4 s4 vss 0.84f $ wire
+cw5 s5 vss 0.84f $ wire
+cw6 s6 vss 0.84f $ wire
+cw7 s7 vss 0.84f $ wire
+cw8 s8 vss 0.84f $ wire
+cw9 s9 vss 0.84f $ wire
+cw10 s10 vss 0.84f $ wire
+cw11 s11 vss 0.84f $ wire
+cw12 s12 vss 0.84f $ wire
+cw13 s13 vss 0.84f $ wire
+cw14 s14 vss 0.84f $ wire
+cw15 s15 vss 0.84f $ wire
+
 * WRITTEN ROW 15
-xw0 wbl0 wblb0 wwl15 rbl0 rwl15 vdd rail vss bitcell
-xw1 wbl1 wblb1 wwl15 rbl1 rwl15 vdd rail vss bitcell
-xw2 wbl2 wblb2 wwl15 rbl2 rwl15 vdd rail vss bitcell
-xw3 wbl3 wblb3 wwl15 rbl3 rwl15 vdd rail vss bitcell
-xw4 wbl4 wblb4 wwl15 rbl4 rwl15 vdd rail vss bitcell
-xw5 wbl5 wblb5 wwl15 rbl5 rwl15 vdd rail vss bitcell
-xw6 wbl6 wblb6 wwl15 rbl6 rwl15 vdd rail vss bitcell
-xw7 wbl7 wblb7 wwl15 rbl7 rwl15 vdd rail vss bitcell
-xw8 wbl8 wblb8 wwl15 rbl8 rwl15 vdd rail vss bitcell
-xw9 wbl9 wblb9 wwl15 rbl9 rwl15 vdd rail vss bitcell
-xw10 wbl10 wblb10 wwl15 rbl10 rwl15 vdd rail vss bitcell
-xw11 wbl11 wblb11 wwl15 rbl11 rwl15 vdd rail vss bitcell
-xw12 wbl12 wblb12 wwl15 rbl12 rwl15 vdd rail vss bitcell
-xw13 wbl13 wblb13 wwl15 rbl13 rwl15 vdd rail vss bitcell
-xw14 wbl14 wblb14 wwl15 rbl14 rwl15 vdd rail vss bitcell
-xw15 wbl15 wblb15 wwl15 rbl15 rwl15 vdd rail vss bitcell
+xw0 wbl0 wblb0 wwl15 rbl0 rwl15 vdd s0 vss bitcell
+xw1 wbl1 wblb1 wwl15 rbl1 rwl15 vdd s1 vss bitcell
+xw2 wbl2 wblb2 wwl15 rbl2 rwl15 vdd s2 vss bitcell
+xw3 wbl3 wblb3 wwl15 rbl3 rwl15 vdd s3 vss bitcell
+xw4 wbl4 wblb4 wwl15 rbl4 rwl15 vdd s4 vss bitcell
+xw5 wbl5 wblb5 wwl15 rbl5 rwl15 vdd s5 vss bitcell
+xw6 wbl6 wblb6 wwl15 rbl6 rwl15 vdd s6 vss bitcell
+xw7 wbl7 wblb7 wwl15 rbl7 rwl15 vdd s7 vss bitcell
+xw8 wbl8 wblb8 wwl15 rbl8 rwl15 vdd s8 vss bitcell
+xw9 wbl9 wblb9 wwl15 rbl9 rwl15 vdd s9 vss bitcell
+xw10 wbl10 wblb10 wwl15 rbl10 rwl15 vdd s10 vss bitcell
+xw11 wbl11 wblb11 wwl15 rbl11 rwl15 vdd s11 vss bitcell
+xw12 wbl12 wblb12 wwl15 rbl12 rwl15 vdd s12 vss bitcell
+xw13 wbl13 wblb13 wwl15 rbl13 rwl15 vdd s13 vss bitcell
+xw14 wbl14 wblb14 wwl15 rbl14 rwl15 vdd s14 vss bitcell
+xw15 wbl15 wblb15 wwl15 rbl15 rwl15 vdd s15 vss bitcell
 
 * READ ROW 0
 * Columns 12 and 13 of this row are the hold cells, and the rest of the row is folded.
@@ -232,8 +402,10 @@ bqb12 xh12.qb 0 i='v(forceqb)*(v(xh12.qb)-v(hold_src))'
 
 * ARRAY RAIL
 * The cells' rail is the regulated VSSM in the code search and the writes. In the margin
-* run the written and read rows are held at the lowest mid-write VSSM and the hold cells
-* at the highest, because a window cannot stay open for the length of a ramp.
+* run the written and read rows are held at the lowest mid-write VSSM of the middle cell of
+* row 15 and the hold cells at the highest, because a window cannot stay open for the length
+* of a ramp. The written row's current still crosses the straps there, which leaves its cells
+* a few millivolts lower and errs toward a smaller write margin.
 vrail rail_src 0 0
 rapply rail_src rail 1e9
 rjoin vssm rail 0.01
@@ -242,12 +414,11 @@ rapplyhold rail_hold_src rail_hold 1e9
 rjoinhold rail rail_hold 0.01
 
 * REST OF THE ARRAY ON THE RAIL
-* 236 cells left out: the off pull-down and off pull-up of each, the gate of its on
-* pull-down, and 0.2 pF of strap.
+* 236 cells left out: the off pull-down and off pull-up of each, and the gate of its on
+* pull-down. Their strap is in the rail straps above.
 xfpdoff vdd rail rail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=236 $ off pull-downs, leakage into the rail
 xfpdon rail vdd rail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=236 $ on pull-downs, gate and junction on the rail
 xfpuoff rail vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=236 $ off pull-ups of the low nodes
-crail rail vss 0.2p
 
 * STORED STATES
 * Row 15 starts from the inverse of the first word, so every cell flips in the first write
@@ -289,12 +460,16 @@ crail rail vss 0.2p
 .ic v(xw14.q)={vdd} v(xw14.qb)=0
 .ic v(xw15.q)=0 v(xw15.qb)={vdd}
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
+.ic v(stopped)=0 v(held)=0 v(c0_held)=0 v(c1_held)=0 v(c2_held)=0 v(c3_held)=0 v(c4_held)=0 v(c5_held)=0
 
 .csparam tck={tck}
 .csparam tsettle={tsettle}
+.csparam tcode={tcode}
 .csparam vmid={vdd/2}
-.csparam tstopwrite={tfirst+nwrite*per+2n}
-.csparam tmid={tfirst+0.5n+twin/2}
+.csparam tlong={tsettle+66*tck+nsettle*tck+(nwrite+8)*per}
+.csparam nwrite={nwrite}
+.csparam nsettle={nsettle}
+.csparam twin={twin}
 .csparam per={per}
 .csparam tramp={tramp}
 .csparam supply={vdd}
@@ -306,44 +481,72 @@ set wr_singlescale
 option numdgt=7
 option klu
 
-* CODE SEARCH
-* The run stops at the first decision that finds VSSM above the reference.
-save v(trim_clk) v(cmp) v(seen) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vssm)
-let tsearch = tsettle + 64.5*tck
-stop when v(seen) > $&vmid
-tran 2n $&tsearch 0 20n
-wrdata search.txt v(trim_clk) v(cmp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vssm)
-let trimmed = floor((time[length(time)-1] - tsettle)/tck)
-set trimmed = "$&trimmed"
-delete all
-destroy all
+* Nodes of the tap tree that no code selects, and the search state, have no path to ground
+* at DC. A 1 Tohm shunt on every node lets each operating point converge without gmin stepping.
+option rshunt=1e12
 
-* WRITES AT THE TRIMMED CODE
-alterparam search=0
-alterparam write=1
-alterparam code=$trimmed
-reset
-option klu
-save v(wwl15) v(win) v(vssm) v(vreg) v(vref_src) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.1n $&tstopwrite 0 0.5n
-wrdata writes.txt v(wwl15) v(win) v(vssm) v(vreg) v(vref_src) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+* STATIC CODE
+* Operating points with the replica load on find the smallest code whose static VSSM lies
+* above the reference, and the search starts four codes below it. A search from code 0 would
+* spend most of its run far below the trip point.
+set lo = 0
+set hi = 63
+repeat 6
+  let mid = floor(($lo + $hi)/2)
+  set ncode = "$&mid"
+  alter vstart dc = $ncode
+  op
+  if v(vssm) > v(vref_vssm)
+    set hi = $ncode
+  else
+    let up = $ncode + 1
+    set lo = "$&up"
+  end
+  destroy all
+end
+let begin = $lo - 4
+if begin < 0
+  let begin = 0
+end
+set begin = "$&begin"
+alter vstart dc = $begin
+echo "static_code = $lo"
+echo "search_start = $begin"
+
+* CODE SEARCH AND WRITES
+* One run from the search into nwrite writes at the code it found. It stops after the last write.
+save v(trim_clk) v(cmp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vssm) v(held) v(done)
++ v(wwl15) v(win) v(s7) v(vreg) v(vref_src) v(vdd)
+stop when v(done) > 0.5
+tran 0.1n $&tlong 0 0.5n
+wrdata search.txt v(trim_clk) v(cmp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vssm)
+wrdata writes.txt v(wwl15) v(win) v(vssm) v(s7) v(vreg) v(vref_src) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+let decided = v(held)[length(time)-1]*1e-6
+let trimmed = $begin + floor((decided - tsettle - tcode)/tck)
+set trimmed = "$&trimmed"
+let tgo = per*ceil((decided + 2.5e-9 + nsettle*tck + 3*per)/per)
 
 * MID-WRITE RAIL
-* The write margin is taken at the lowest mid-write VSSM and the hold margin at the highest.
+* The write margin is taken at the lowest mid-write VSSM of the middle cell of row 15 and
+* the hold margin at the highest.
 let vlow = 10
 let vhigh = -10
-foreach k 0 1 2 3 4
-  let tk = tmid + $k*per
-  meas tran vssm_mid_v$k find v(vssm) at=$&tk
-  if vssm_mid_v$k < vlow
-    let vlow = vssm_mid_v$k
+let k = 0
+while k < nwrite
+  let tk = tgo + 0.5n + twin/2 + k*per
+  let vk = 0
+  meas tran vk find v(s7) at=$&tk
+  if vk < vlow
+    let vlow = vk
   end
-  if vssm_mid_v$k > vhigh
-    let vhigh = vssm_mid_v$k
+  if vk > vhigh
+    let vhigh = vk
   end
+  let k = k + 1
 end
 set vlow = "$&vlow"
 set vhigh = "$&vhigh"
+echo "search_code = $trimmed"
 destroy all
 
 * MARGIN RUN
@@ -351,10 +554,11 @@ destroy all
 * near its trip point takes nanoseconds to flip, so the fast ramp only brackets the flip
 * points. A second ramp at 1.5 mV/ns through that bracket finds them within 10 mV below
 * the DC trip points.
-alterparam write=0
 alterparam static=1
+alterparam code=$trimmed
 reset
 option klu
+option rshunt=1e12
 alter rjoin 1e9
 alter rjoinhold 1e9
 alter rapply 0.1

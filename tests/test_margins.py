@@ -41,14 +41,17 @@ def step_inverter(x, trip, width=0.002, vdd=1.8):
 
 
 # KNOWN ANSWERS
-# margins_known: code 23 after a glitch at code 10, mid-write VSSM 262, 271 and 244 mV,
-# flips at 450 mV (writing 0) and 380 mV (writing 1), butterflies of 700 and 600 mV.
+# margins_known: code 23 after a glitch at code 10, 18 writes whose row-15 rail reads 262, 271,
+# fifteen times 250 and 244 mV, flips at 450 mV (writing 0) and 380 mV (writing 1), butterflies
+# of 700 and 600 mV. Pre-write VREG halves its distance to 280 mV at each write.
 
 def test_known_case():
     code, figures = run(os.path.join(CASES, "margins_known"))
     assert code == 0
     assert figures["trim_code"] == 23
     assert figures["trim_fail"] == 0
+    assert figures["writes"] == 18
+    assert figures["settled_write"] == 16
     assert figures["vssm_mid_first_mv"] == pytest.approx(262, abs=0.5)
     assert figures["vssm_mid_last_mv"] == pytest.approx(244, abs=0.5)
     assert figures["vssm_error_mv"] == pytest.approx(21, abs=0.5)
@@ -61,13 +64,43 @@ def test_known_case():
 
 
 def test_mid_write_is_between_the_edges():
-    # VSSM ramps by 40 mV across each pulse, so reading at an edge is off by 20 mV.
+    # The rail ramps by 40 mV across each pulse, so reading at an edge is off by 20 mV, and the
+    # switch end of the rail sits 4 mV above the row.
     data = margins.load(os.path.join(CASES, "margins_known"), "writes.txt",
-                        ["v(wwl15)", "v(vssm)", "v(vref_src)", "v(vdd)"] + margins.CODE_BITS)
+                        ["v(wwl15)", "v(s7)", "v(vreg)", "v(vref_src)", "v(vdd)"] + margins.CODE_BITS)
     writes = margins.mid_write(data)
-    assert [round(1e3 * vssm, 1) for vssm, _, _ in writes] == [262.0, 271.0, 244.0]
-    assert all(reference == pytest.approx(0.25) for _, reference, _ in writes)
-    assert all(applied == 23 for _, _, applied in writes)
+    assert [round(1e3 * vssm, 1) for vssm, _, _, _ in writes] == [262.0, 271.0] + [250.0] * 15 + [244.0]
+    assert all(reference == pytest.approx(0.25) for _, reference, _, _ in writes)
+    assert all(applied == 23 for _, _, applied, _ in writes)
+    assert [round(1e3 * vreg, 2) for _, _, _, vreg in writes[:3]] == [300.0, 290.0, 285.0]
+
+
+# SETTLING OF THE WRITES
+
+def writes_with(vregs):
+    return [(0.25, 0.25, 30, vreg) for vreg in vregs]
+
+
+def test_settled_at_the_sixteenth_write():
+    vregs = [0.28 + 0.02 * 0.5**n for n in range(20)]
+    assert margins.settled_write(writes_with(vregs)) == 16
+
+
+def test_settled_after_the_sixteenth_write():
+    # steps of 1 mV up to write 18, 0.2 mV after it
+    vregs = [0.3 - 0.001 * n for n in range(18)] + [0.2828, 0.2826]
+    assert margins.settled_write(writes_with(vregs)) == 19
+
+
+def test_writes_that_never_settle_fail():
+    vregs = [0.28 + 0.001 * (n % 2) for n in range(24)]
+    with pytest.raises(margins.MarginError):
+        margins.settled_write(writes_with(vregs))
+
+
+def test_fifteen_writes_fail():
+    with pytest.raises(margins.MarginError):
+        margins.settled_write(writes_with([0.28] * 15))
 
 
 def test_flip_voltage_falling_bitline():
@@ -96,7 +129,7 @@ def test_butterfly_of_monostable_cell_has_one_lobe():
 
 # WORST CASE IN BOTH ORDERS
 # margins_swapped: the worse cell of each pair is the other one, and the worst write is a
-# negative error in the first write (229, 262 and 244 mV).
+# negative error in the first write (229, 262, fifteen times 250 and 244 mV).
 
 def test_swapped_case():
     code, figures = run(os.path.join(CASES, "margins_swapped"))
@@ -117,7 +150,7 @@ def test_swapped_case():
     ([-0.010, 0.005, 0.030], 0.030),
 ])
 def test_worst_error_keeps_its_sign(errors, worst):
-    writes = [(0.25 + error, 0.25, 30) for error in errors]
+    writes = [(0.25 + error, 0.25, 30, 0.28) for error in errors]
     assert margins.worst_error(writes) == pytest.approx(worst)
 
 
@@ -132,13 +165,13 @@ def test_lobes_in_both_orders():
 
 # CODE SEARCH
 
-def search_table(final, vdd=1.8, period=100e-9):
-    """Clock, decision and code bits of a search that first reads high at code final."""
+def search_table(final, vdd=1.8, period=100e-9, first=0):
+    """Clock, decision and code bits of a search from code first that first reads high at code final."""
     time, clock, decision, code = [], [], [], []
-    for step in range(final + 1):
-        start = step * period
+    for step in range(first, final + 1):
+        start = (step - first) * period
         for offset, level in ((0.0, vdd), (period / 2, vdd), (period / 2 + 0.1e-9, 0.0)):
-            time.append(start + offset + (0.1e-9 if step and offset == 0.0 else 0.0))
+            time.append(start + offset + (0.1e-9 if step > first and offset == 0.0 else 0.0))
             clock.append(level)
             decision.append(vdd if step == final and offset > period / 2 else 0.0)
             code.append(step)
@@ -156,6 +189,16 @@ def search_table(final, vdd=1.8, period=100e-9):
 @pytest.mark.parametrize("final", [0, 1, 37, 63])
 def test_search_ends_at_the_first_high_decision(final):
     assert margins.trim_code(search_table(final)) == final
+
+
+@pytest.mark.parametrize("first, final", [(19, 23), (23, 27), (0, 3)])
+def test_search_from_a_start_code_ends_at_the_first_high_decision(first, final):
+    assert margins.trim_code(search_table(final, first=first)) == final
+
+
+def test_search_that_starts_above_the_trip_point_fails():
+    with pytest.raises(margins.MarginError):
+        margins.trim_code(search_table(30, first=30))
 
 
 def test_search_without_a_flip_fails(tmp_path):
@@ -222,6 +265,8 @@ def test_missing_file_fails(tmp_path, name):
     ("write_margin.txt", "v(xw15.qb)"),
     ("hold.txt", "v(forceqb)"),
     ("writes.txt", "v(wwl15)"),
+    ("writes.txt", "v(s7)"),
+    ("writes.txt", "v(vreg)"),
     ("search.txt", "v(cmp)"),
 ])
 def test_missing_column_fails(tmp_path, name, column):

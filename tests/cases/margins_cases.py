@@ -48,22 +48,31 @@ def search(folder, final, glitch=None):
           ["time", "v(trim_clk)", "v(cmp)", "v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(vssm)"], rows)
 
 
-def writes(folder, code, mids, vref=0.25, per=10e-9, t0=5e-9, width=1.5e-9, slope=0.02):
-    # wwl pulses of 1.5 ns; vssm ramps linearly inside each pulse so an edge reads a different value
+def writes(folder, code, mids, vregs, vref=0.25, per=10e-9, t0=5e-9, width=1.5e-9, slope=0.02, drop=0.004):
+    # wwl pulses of 1.5 ns; the row's rail ramps linearly inside each pulse so an edge reads a
+    # different value, and the switch end sits drop above it. VREG holds vregs[n] before write n.
     rows = []
     bits = [VDD * ((code >> b) & 1) for b in range(5, -1, -1)]
     idle = 0.0
-    rows.append([0.0, 0.0, 0.0, idle, 0.28, vref, VDD] + bits)
-    for n, mid in enumerate(mids):
+    rows.append([0.0, 0.0, 0.0, idle, idle, vregs[0], vref, VDD] + bits)
+    for n, (mid, vreg) in enumerate(zip(mids, vregs)):
         start = t0 + n*per
         rise, fall = start, start + width
-        for t, wwl, vssm in ((rise - 0.05e-9, 0.0, idle), (rise + 0.05e-9, VDD, mid - slope),
-                             (fall - 0.05e-9, VDD, mid + slope), (fall + 0.05e-9, 0.0, idle),
-                             (start + 5e-9, 0.0, idle)):
-            rows.append([t, wwl, wwl, vssm, 0.28, vref, VDD] + bits)
-    rows.append([t0 + len(mids)*per + 2e-9, 0, 0, idle, 0.28, vref, VDD] + bits)
+        for t, wwl, rail in ((rise - 2e-9, 0.0, idle), (rise - 0.05e-9, 0.0, idle),
+                             (rise + 0.05e-9, VDD, mid - slope), (fall - 0.05e-9, VDD, mid + slope),
+                             (fall + 0.05e-9, 0.0, idle), (start + 5e-9, 0.0, idle)):
+            level = vreg if wwl == 0 else rail + drop
+            vssm = rail if wwl == 0 else rail + drop
+            rows.append([t, wwl, wwl, vssm, rail, level, vref, VDD] + bits)
+    rows.append([t0 + len(mids)*per + 2e-9, 0, 0, idle, idle, vregs[-1], vref, VDD] + bits)
     write(os.path.join(folder, "writes.txt"),
-          ["time", "v(wwl15)", "v(win)", "v(vssm)", "v(vreg)", "v(vref_src)", "v(vdd)", "v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"], rows)
+          ["time", "v(wwl15)", "v(win)", "v(vssm)", "v(s7)", "v(vreg)", "v(vref_src)", "v(vdd)",
+           "v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"], rows)
+
+
+def settling(count, start=0.28, first=0.02):
+    # pre-write VREG halves its distance to start at every write
+    return [start + first * 0.5**n for n in range(count)]
 
 
 def ramp(folder, flip0, flip1, rail):
@@ -103,7 +112,7 @@ def case(name, code, mids, flips, trips0, trips1, glitch=None):
     folder = os.path.join(ROOT, name)
     os.makedirs(folder, exist_ok=True)
     search(folder, code, glitch=glitch)
-    writes(folder, code, mids)
+    writes(folder, code, mids, settling(len(mids)))
     ramp(folder, *flips, min(mids))
     holds(folder, trips0, trips1, max(mids))
 
@@ -122,6 +131,8 @@ def garble(name, source):
 
 
 # CASES
-case("margins_known", 23, [0.262, 0.271, 0.244], (0.45, 0.38), (0.7, 0.9), (0.8, 1.2), glitch=10)
-case("margins_swapped", 23, [0.229, 0.262, 0.244], (0.38, 0.45), (0.8, 1.2), (0.7, 0.9), glitch=10)
+KNOWN = [0.262, 0.271] + [0.25] * 15 + [0.244]
+SWAPPED = [0.229, 0.262] + [0.25] * 15 + [0.244]
+case("margins_known", 23, KNOWN, (0.45, 0.38), (0.7, 0.9), (0.8, 1.2), glitch=10)
+case("margins_swapped", 23, SWAPPED, (0.38, 0.45), (0.8, 1.2), (0.7, 0.9), glitch=10)
 garble("margins_garbled", "margins_known")
