@@ -21,16 +21,16 @@ xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, four times the input 
 
 * STRONGARM
 xtail tail arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow tail so the pair integrates for long before the latch regenerates, clean at ff_hot
-xinp dp gp tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12 um2 for 1 mV sigma of threshold, 1.4 mV across the pair
-xinn dn gn tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12 um2 for 1 mV sigma of threshold, 1.4 mV across the pair
-xlpp op on dp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch, its offset divided by the pair gain
-xlpn on op dn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch, its offset divided by the pair gain
-xlnp op on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch, 4 mV sigma before the pair gain
-xlnn on op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch, 4 mV sigma before the pair gain
-xrop op arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-xron on arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-xrdp dp arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-xrdn dn arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
+xinp dp gp tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 24 um2, 1 mV sigma across the pair
+xinn dn gn tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 24 um2, 1 mV sigma across the pair
+xlpp op on dp vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, 4 um2 so its offset over the pair gain stays near 1 mV
+xlpn on op dn vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, 4 um2 so its offset over the pair gain stays near 1 mV
+xlnp op on vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, 4 um2 so its offset over the pair gain stays near 1 mV
+xlnn on op vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, 4 um2 so its offset over the pair gain stays near 1 mV
+xrop op arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset, long so its leakage matches at ff_hot
+xron on arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset, long so its leakage matches at ff_hot
+xrdp dp arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset, long so its leakage matches at ff_hot
+xrdn dn arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset, long so its leakage matches at ff_hot
 
 * SR LATCH
 * The lower input conducts more, so on rises when inp is above inn and sets the latch.
