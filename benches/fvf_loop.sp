@@ -321,6 +321,7 @@ meas ac ugf when tdb=0 fall=1
 if ugf > 0
   meas ac phu find tph at=ugf
 end
+let phu = phu - 360*ceil(phu/360)
 let pm = 180 + phu
 let ugf_mhz = ugf/1e6
 set pm_search = "$&pm"
@@ -343,6 +344,7 @@ meas ac ugf when tdb=0 fall=1
 if ugf > 0
   meas ac phu find tph at=ugf
 end
+let phu = phu - 360*ceil(phu/360)
 let pm = 180 + phu
 let ugf_mhz = ugf/1e6
 set pm_idle = "$&pm"
@@ -366,6 +368,7 @@ meas ac ugf when tdb=0 fall=1
 if ugf > 0
   meas ac phu find tph at=ugf
 end
+let phu = phu - 360*ceil(phu/360)
 let pm = 180 + phu
 let ugf_mhz = ugf/1e6
 set pm_write = "$&pm"
@@ -375,7 +378,9 @@ echo "phase_margin_deg_write = $&pm"
 destroy all
 
 * LEAST OF THE THREE
-* A failed crossing leaves ugf at -1 and the phase at -1000, so the figure fails
+* The phase is taken into (-360, 0] before the margin, since the unwrapped phase can pass +180 when
+* the crossover lies far out. A failed crossing leaves ugf at -1 and the phase at -1000, so the
+* figure fails.
 let pm_least = $pm_idle
 if $pm_write < $pm_idle
   let pm_least = $pm_write

@@ -369,8 +369,9 @@ echo "idle_current_ua = $&idle_ua"
 * STAIRCASE FROM CODE 0
 * The code counts up on every trim clock from code 0 with trim high, as in a search. The rail is
 * taken at each falling edge, where the comparator decides, and the first code that lies above the
-* reference is the one the search would stop at. Node a winds up while the feed-forward holds the
-* rail above its static level at low codes, so this catches a slow recovery that a DC search misses.
+* reference is the one the search would stop at. The follower gate's settling is taken over the
+* eight steps up to the static code, as the time after the code changes until the gate stays within
+* 1 mV of its level at the decision.
 alter vc5 dc = 0
 alter vc4 dc = 0
 alter vc3 dc = 0
@@ -413,14 +414,14 @@ alter @vwin1[pulse] = [ 0 0 1 1 1 1 2 1 ]
 alter @vwin2[pulse] = [ 0 0 1 1 1 1 2 1 ]
 alter @vwwl1[pulse] = [ 0 0 1 1 1 1 2 1 ]
 alter @vwwl2[pulse] = [ 0 0 1 1 1 1 2 1 ]
-save v(vssm) v(code0) v(code5)
+save v(vssm) v(code0) v(code5) v(xdut.g)
 let steps = $ncode + 11
 if steps > 64
   let steps = 64
 end
 set steps = "$&steps"
 let tstop = tson + $steps*tck
-tran 1n $&tstop 0 1n
+tran 0.5n $&tstop 0 0.5n
 set found = -1
 set lag = -1000
 let k = 0
@@ -439,6 +440,28 @@ while k < $steps
   end
   let k = k + 1
 end
+let settle = 0
+let k = $ncode - 8
+if k < 0
+  let k = 0
+end
+while k <= $ncode
+  let t0 = tson + k*tck
+  let t1 = t0 + tck/2
+  let gk = 0
+  meas tran gk find v(xdut.g) at=$&t1
+  let after = time - t0
+  let before = t1 - time
+  let outside = abs(v(xdut.g) - gk) - 1m
+  let away = (after + abs(after))*(before + abs(before))*(outside + abs(outside))/(8*(abs(after) + 1e-18)*(abs(before) + 1e-18)*(abs(outside) + 1e-12))
+  let last = vecmax(away*(time - t0))
+  if last > settle
+    let settle = last
+  end
+  let k = k + 1
+end
+let settle_ns = 1e9*settle
+echo "gate_settle_ns = $&settle_ns"
 let miss = $found - $ncode
 if $found < 0
   let miss = 99

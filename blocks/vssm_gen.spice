@@ -15,11 +15,15 @@ Xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * The buffer has a gain of 5/4 about tap 0, so the gate span that the follower needs between
 * ff_hot and ss_cold fits the code range 14 to 49. The divider's capacitors match its resistor
 * ratio, so the feedback has one ratio at every frequency and no pole inside the loop.
-Xmbt tail nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, settles the hold within a quarter trim clock
-Xmbp bd tap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt so the pair works with the tap near 0.55 V at ss_cold
-Xmbn g fb tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mbp
-Xmbd bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, a regular device at L 1 needs 1.33 V at ss_cold
-Xmbo g bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, lets g reach 1.3 V at 1.6 V
+* In a search the tail runs five times its idle current, so the gate follows each code step
+* quickly while the replica load is on.
+Xmbt tail nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, holds the gate against a write's kick
+Xmbb tail nb boost vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ 160 uA more in a search, for a 35 MHz crossover at ss_cold
+Xmbs boost trim vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost switch, 20 mV drop at 160 uA
+Xmbp bd tap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt for the tap near 0.55 V, short since the search trims its offset out
+Xmbn g fb tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mbp
+Xmbd bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt, 0.9 V at 100 uA and ss_cold
+Xmbo g bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, stays saturated with g at 1.05 V from 1.6 V
 Vloop fb fbd 0 $ loop-gain probe, 0 V outside fvf_loop
 Xrfb0 g fbd vss sky130_fd_pr__res_high_po_0p35 l=120 $ one unit, 0.7 Mohm
 Xrfb1 fbd fb1 vss sky130_fd_pr__res_high_po_0p35 l=120 $ four units to tap 0, 0.1 uA into the ladder
