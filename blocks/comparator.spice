@@ -23,10 +23,10 @@ xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, four times the input 
 xtail tail arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow tail so the pair integrates for long before the latch regenerates, clean at ff_hot
 xinp dp gp tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 24 um2, 1 mV sigma across the pair
 xinn dn gn tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 24 um2, 1 mV sigma across the pair
-xlpp op on dp vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, 4 um2 so its offset over the pair gain stays near 1 mV
-xlpn on op dn vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, 4 um2 so its offset over the pair gain stays near 1 mV
-xlnp op on vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, 4 um2 so its offset over the pair gain stays near 1 mV
-xlnn on op vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, 4 um2 so its offset over the pair gain stays near 1 mV
+xlpp op on dp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch, a larger one regenerates too slowly at ss_cold and remembers the last decision
+xlpn on op dn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch, a larger one regenerates too slowly at ss_cold and remembers the last decision
+xlnp op on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch, a larger one regenerates too slowly at ss_cold and remembers the last decision
+xlnn on op vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch, a larger one regenerates too slowly at ss_cold and remembers the last decision
 xrop op arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset, long so its leakage matches at ff_hot
 xron on arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset, long so its leakage matches at ff_hot
 xrdp dp arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset, long so its leakage matches at ff_hot
