@@ -43,6 +43,14 @@ Trim
 - The same floor failed the trim under mismatch. Over 8 samples at tt the floor rose above 250 mV in three, and the search stopped at code 0 with TRIM_FAIL set, because the floor is set by the feed-forward mirror's ratio against the replica, open loop. The feed-forward now runs in writes only, and the loop sources the whole replica load during a search. The search then stops at the static code at all five corners, and no sample of 10 at tt fails.
 - Still open: with the source device carrying the whole replica load in a search, VREG peaks 66 to 105 mV above its idle level when the search ends, and is back within 0.1 mV well before 2.5 us. A write issued at once after TRIM_BUSY falls would meet the peak. Under continuous writes the rail still creeps where the feed-forward exceeds the row current (ff_hot, and mismatch samples at tt up to +49 mV after five writes), and sags where it falls short (ss_cold, -11.6 mV at the eighth write). The tap settles within 1 mV only 25 to 42 ns after a code step, against 10 ns in the plan.
 
+Core layout
+-----------
+
+- The first local-interconnect pads were only as wide as their contacts, and both DRC decks flagged 112 of them, because li.5 asks for 0.08 um of li on two adjacent edges. Every landing now reaches 0.08 um towards its open side and along the bitline.
+- Separate poly-contact implant boxes around the word-line and q-gate contacts stood 0.26 um apart (0.27 um minimum), and the rwl and qb poly contacts lay within 0.235 um of p+ in a tap and in the pull-up band. The implant is now one strip across the cell, and the contacts were moved clear.
+- The first floorplan was 3.0 by 4.835 um (14.5 um2), because every row carried its own tap strips and the read stack sat under the q-gate contact. The taps moved to the ends of the shared rails and the read stack was turned round, which gives 2.84 by 4.13 um (11.73 um2) against the 10.9 um2 estimate.
+- With ``parasitics = "rc"``, Magic put 2 to 4 kohm between the shared VSSM contact and each pull-down source, against about 100 ohm of spreading resistance by hand, and a second contact on each source changed nothing. The core is extracted with capacitance only, and the strap's 0.59 ohm a cell pitch is taken from its drawn width.
+
 Benches
 -------
 
