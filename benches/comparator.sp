@@ -23,6 +23,7 @@ cout out 0 5f
 
 .csparam tstop={2*nstep*tper}
 .csparam thalf={nstep*tper}
+.csparam tfirst={tper}
 .csparam vmid={vdd/2}
 .csparam vreference={vref_vssm}
 
@@ -30,7 +31,9 @@ cout out 0 5f
 set num_threads=1
 save v(inp) v(inn) v(out) v(clk)
 tran 0.5n $&tstop
-meas tran t_up when v(out)=$&vmid rise=1
+* The output settles from its operating point in the first clock period, and a rising edge
+* there is no decision, so the rising threshold is sought from the second period on.
+meas tran t_up when v(out)=$&vmid rise=1 td=$&tfirst
 meas tran t_down when v(out)=$&vmid fall=1 td=$&thalf
 meas tran v_up find v(inp) at=t_up
 meas tran v_down find v(inp) at=t_down
