@@ -62,15 +62,15 @@ Xpph3b phb3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218
 Xnph3i ph3 phb3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpph3i ph3 phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PREDECODE LINE WIRE (40 um at 0.2 fF/um)
-Xpl0w pl0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xph0w ph0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xpl1w pl1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xph1w ph1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xpl2w pl2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xph2w ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xpl3w pl3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xph3w ph3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* PREDECODE LINE WIRE
+cpl0w pl0 vss 8f $ wire, 40 um to four row gates
+cph0w ph0 vss 8f $ wire, 40 um to four row gates
+cpl1w pl1 vss 8f $ wire, 40 um to four row gates
+cph1w ph1 vss 8f $ wire, 40 um to four row gates
+cpl2w pl2 vss 8f $ wire, 40 um to four row gates
+cph2w ph2 vss 8f $ wire, 40 um to four row gates
+cpl3w pl3 vss 8f $ wire, 40 um to four row gates
+cph3w ph3 vss 8f $ wire, 40 um to four row gates
 
 * ROW DRIVERS
 Xnr0a wlb0 en r0m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79 $ three in series, sized for a fall as fast as the pull-up
