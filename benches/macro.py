@@ -76,7 +76,7 @@ def figures(directory):
     # CELL CONTENTS AT THE END
     final_time = column(final, "time")
     for row, column_index in macro_gen.real_cells():
-        node = f"v({macro_gen.cell_path(row, column_index)}.q)"
+        node = f"v({macro_gen.storage_node(row, column_index, 'q')})"
         stored = column(final, node)[-1] > vdd / 2
         want = rows[row] >> column_index & 1 if row in rows else macro_gen.initial_bit(row, column_index)
         failed += int(stored != bool(want))
@@ -125,16 +125,30 @@ def figures(directory):
     result["rbl_margin_mv"] = margin * 1e3
 
     # POWER OVER THE CHECKERBOARD CYCLES
+    # Each supply branch has its own meter. The references count with the regulator.
     start = edges[macro_gen.CHECKERBOARD.start]
     stop = edges[macro_gen.CHECKERBOARD.stop]
-    power = (-column(wave, "v(vdd)") * column(wave, "i(vvdd)")
-             - column(wave, "v(ladder_src)") * column(wave, "i(vladder)")
-             - column(wave, "v(vssm_src)") * column(wave, "i(vvssm)"))
-    result["power_mw"] = mean_between(time, power, start, stop) * 1e3
+    supply = column(wave, "v(vdd)")
+    references = (column(wave, "v(ladder_src)") * column(wave, "i(vladder)")
+                  + column(wave, "v(vssm_src)") * column(wave, "i(vvssm)"))
+    total = 0.0
+    for name in macro_gen.BRANCHES:
+        branch = supply * column(wave, f"i(vm{name})")
+        if name == "regulator":
+            branch = branch - references
+        power = mean_between(time, branch, start, stop) * 1e3
+        result[f"power_{name}_mw"] = power
+        total += power
+    source = mean_between(time, -supply * column(wave, "i(vvdd)") - references, start, stop) * 1e3
+    if abs(source - total) > 1e-3 * max(abs(source), 1e-3):
+        raise WaveError(f"the branch meters give {total:.4g} mW, the supply {source:.4g} mW")
+    result["power_mw"] = total
 
     # VSSM AT MID-WRITE AND WINDOW WIDTHS
     widths = []
     vssm = column(wave, "v(xdut.vssm)")
+    far = column(wave, f"v({macro_gen.RAIL_FAR})")
+    drop = 0.0
     for cycle, (write_row, _, _, _) in enumerate(macro_gen.CYCLES):
         if write_row is None:
             continue
@@ -145,9 +159,13 @@ def figures(directory):
         if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
             raise WaveError(f"cycle {cycle}: write word line does not make one pulse")
         widths.append(fall[0] - rise[0])
-        result[f"vssm_mid_c{cycle}_mv"] = value_at(time, vssm, (rise[0] + fall[0]) / 2) * 1e3
+        middle = (rise[0] + fall[0]) / 2
+        result[f"vssm_mid_c{cycle}_mv"] = value_at(time, vssm, middle) * 1e3
+        if write_row == 15:
+            drop = max(drop, value_at(time, far, middle) - value_at(time, vssm, middle))
     result["write_window_max_ns"] = max(widths) * 1e9
     result["write_window_min_ns"] = min(widths) * 1e9
+    result["vssm_row15_rise_mv"] = drop * 1e3
     return result
 
 

@@ -4,38 +4,65 @@ from pathlib import Path
 
 # PATTERN
 # Each cycle: (write row or None, write data, read row or None, read address when REN is low)
-# Rows 0 and 15 hold real cells in every column. The data written by an idle write port
-# (WEN low) goes to a row that holds data, so a stray write is caught by the final read-back.
+# Rows 0 and 15 hold real cells in every column, rows 1 to 3 in columns 12 to 15 (the core)
+# and rows 4 to 14 in column 15 only. The data written by an idle write port (WEN low) goes
+# to a row that holds data, so a stray write is caught by the final read-back.
 INITIAL = {0: 0x3C3C, 15: 0xC3C3}
-CORE_ROWS = {1: 0x9000, 2: 0x5000, 3: 0xA000}  # columns 12-15 of rows 1-3 are real cells
-CYCLES = [
+CORE_ROWS = {1: 0x5000, 2: 0x2000, 3: 0x6000}
+CHECKERBOARD_CYCLES = [
     (15, 0xAAAA, 0, None),
     (0, 0x5555, 15, None),
     (15, 0x5555, 0, None),
     (0, 0xAAAA, 15, None),
-    (15, 0x8000, 0, None),
-    (0, 0x0001, 15, None),
-    (15, 0x0100, 0, None),
-    (0, 0x1000, 15, None),
+]
+WALKING_CYCLES = [(15 if bit % 2 == 0 else 0, 1 << bit, 0 if bit % 2 == 0 else 15, None) for bit in range(16)]
+# Rows 1 to 3 through the ports: each core row takes a word with column 15 set and then one
+# with it clear, so column 15 idles at 0 again before the end.
+CORE_CYCLES = [
+    (1, 0xA000, 0, None),
+    (2, 0x9000, 1, None),
+    (3, 0xC000, 2, None),
+    (1, 0x5000, 3, None),
+    (2, 0x6000, 1, None),
+    (3, 0x3000, 2, None),
+    (0, 0x0F0F, 3, None),
+]
+IDLE_PORT_CYCLES = [
     (None, 0x6FFF, 0, 1),
     (15, 0x0010, None, 2),
     (None, 0xFFFF, 15, 15),
     (None, 0x0000, 0, 3),
 ]
-CHECKERBOARD = range(0, 4)
+CYCLES = CHECKERBOARD_CYCLES + WALKING_CYCLES + CORE_CYCLES + IDLE_PORT_CYCLES
+CHECKERBOARD = range(0, len(CHECKERBOARD_CYCLES))
 IDLE_CYCLES = 4      # cycles with both enables low while the trim hands the array back
 SOURCE_OHMS = 100
 PIN_LOAD_FF = 10
+
+# Supply branches of the macro in the order of its supply ports, each fed through its own meter
+BRANCHES = ("regulator", "ctrl", "wordline", "write", "read", "array", "trim")
+
+
+def real_columns(row):
+    """Bit mask of the columns that hold real cells in a row."""
+    if row in (0, 15):
+        return 0xFFFF
+    if row in CORE_ROWS:
+        return 0xF000
+    return 0x8000
 
 
 def expected():
     """Per read cycle the expected DOUT word, and the final contents of every real row."""
     rows = dict(INITIAL)
+    rows.update(CORE_ROWS)
     dout = None
     reads = []
     for write_row, data, read_row, _ in CYCLES:
         if read_row is not None:
-            dout = rows[read_row]
+            # folded columns have no read stack, so their bitline stays high and reads 1
+            mask = real_columns(read_row)
+            dout = rows[read_row] & mask | 0xFFFF & ~mask
         reads.append(dout)
         if write_row is not None:
             rows[write_row] = data
@@ -75,6 +102,8 @@ def write_deck(path):
     add("")
     add("* SUPPLIES AND REFERENCES")
     add("vvdd vdd 0 {vdd}")
+    for name in BRANCHES:
+        add(f"vm{name} vdd vdd_{name} 0")
     add("vladder ladder_src 0 {vref_ladder}")
     add("rladder ladder_src vref_ladder 50")
     add("vvssm vssm_src 0 {vref_vssm}")
@@ -124,7 +153,7 @@ def write_deck(path):
     add("+ " + bus("din", 15))
     add("+ " + bus("dout", 15))
     add("+ assist trim_clk rst_n trim_req " + bus("trim_code", 5) + " trim_busy trim_fail")
-    add("+ vref_ladder vref_vssm vdd 0 scrivet")
+    add("+ vref_ladder vref_vssm " + " ".join(f"vdd_{name}" for name in BRANCHES) + " 0 scrivet")
     add("")
     add("* SENSE TRIP")
     add("* A spare sense stage with its bitline swept in DC gives the trip of the skewed inverter.")
@@ -136,11 +165,14 @@ def write_deck(path):
     add(ic_lines())
     add("")
     add("* SAVED NODES")
-    saves = ["clk", "vdd", "ladder_src", "vssm_src", "trim_busy", "trim_fail", "xdut.vssm", "xdut.strobe", "xdut.rwl0", "xdut.rwl15",
-             "xdut.wwl0", "xdut.wwl15"]
+    saves = ["clk", "vdd", "ladder_src", "vssm_src", "trim_busy", "trim_fail", "xdut.vssm", "xdut.strobe",
+             RAIL_FAR]
+    saves += [f"xdut.rwl{row}" for row in range(4)] + ["xdut.rwl15"]
+    saves += [f"xdut.wwl{row}" for row in range(4)] + ["xdut.wwl15"]
     saves += [f"dout{bit}" for bit in range(16)] + [f"trim_code{bit}" for bit in range(6)]
     saves += [f"xdut.rbl{bit}" for bit in range(16)]
-    add(".save " + " ".join(f"v({node})" for node in saves) + " i(vvdd) i(vladder) i(vvssm)")
+    currents = ["i(vvdd)", "i(vladder)", "i(vvssm)"] + [f"i(vm{name})" for name in BRANCHES]
+    add(".save " + " ".join(f"v({node})" for node in saves) + " " + " ".join(currents))
     add(".save " + " ".join(f"v({node})" for node in final_nodes()))
     add(".save v(xtrip.so)")
     add("")
@@ -148,6 +180,7 @@ def write_deck(path):
     add("")
     add("* The trim phase has events only at trim clock edges, so the step is capped at 5 ns")
     add("* and the pattern's edges are resolved by the truncation error control.")
+    add(".option klu")
     add(".tran 20p {tstop} 0 5n")
     add(".control")
     add("set num_threads=1")
@@ -155,8 +188,7 @@ def write_deck(path):
     add("set wr_vecnames")
     add("option numdgt=7")
     add("run")
-    add("wrdata macro_wave.dat " + " ".join(f"v({node})" for node in saves)
-        + " i(vvdd) i(vladder) i(vvssm)")
+    add("wrdata macro_wave.dat " + " ".join(f"v({node})" for node in saves) + " " + " ".join(currents))
     add("let final_index = length(time) - 1")
     add("wrdata macro_final.dat " + " ".join(f"v({node})" for node in final_nodes()))
     add("dc vtrip 0 $&vsupply 0.002")
@@ -167,7 +199,7 @@ def write_deck(path):
 
 
 def real_cells():
-    """Row and column of every real cell, with its instance path inside the array."""
+    """Row and column of every real cell."""
     cells = []
     for row in (0, 15):
         for column in range(16):
@@ -180,10 +212,18 @@ def real_cells():
     return cells
 
 
-def cell_path(row, column):
+# STORAGE NODES
+# Every .ic and final read of a cell goes through storage_node(), so the core's names can be
+# swapped for the labels of its extracted layout here alone.
+CORE_NODE = "xdut.xarray.xcore.xr{row}c{column}.{node}"
+ARRAY_NODE = "xdut.xarray.xr{row}c{column}.{node}"
+RAIL_FAR = "xdut.xarray.vssm15_7"    # middle of row 15's strap, the far end of the rail
+
+
+def storage_node(row, column, node):
     if row <= 3 and column >= 12:
-        return f"xdut.xarray.xcore.xr{row}c{column - 12}"
-    return f"xdut.xarray.xr{row}c{column}"
+        return CORE_NODE.format(row=row, column=column - 12, node=node)
+    return ARRAY_NODE.format(row=row, column=column, node=node)
 
 
 def initial_bit(row, column):
@@ -198,13 +238,13 @@ def ic_lines():
     entries = []
     for row, column in real_cells():
         bit = initial_bit(row, column)
-        path = cell_path(row, column)
-        entries.append(f"v({path}.q)={'{vdd}' if bit else 0} v({path}.qb)={0 if bit else '{vdd}'}")
+        q, qb = storage_node(row, column, "q"), storage_node(row, column, "qb")
+        entries.append(f"v({q})={'{vdd}' if bit else 0} v({qb})={0 if bit else '{vdd}'}")
     return "\n".join(".ic " + entry for entry in entries)
 
 
 def final_nodes():
-    return [f"{cell_path(row, column)}.q" for row, column in real_cells()]
+    return [storage_node(row, column, "q") for row, column in real_cells()]
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-.subckt ctrl clk wen ren waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 assist own rrbl wa3 wa2 wa1 wa0 ra3 ra2 ra1 ra0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 wwl_en rwl_en wd_en wpch rpch strobe win vdd vss
+.subckt ctrl clk wen ren waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 assist own rrbl wa3 wa2 wa1 wa0 ra3 ra2 ra1 ra0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 wwl_en rwl_en wd_en wpch rpch strobe win vssm vdd vss
 
 * CLOCK
 Xclkinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
@@ -6,7 +6,7 @@ Xclkinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
 * INPUT LATCH GATE
 * The latches reopen only when CLK is low and the word-line replica has fallen, so a late
 * write word line never sees the next address or data.
-Xlgate clk repwl vss vss vdd vdd lgate sky130_fd_sc_hd__nor2_4 $ 27 latch gates and 60 um of wire
+Xlgate clk repfar vss vss vdd vdd lgate sky130_fd_sc_hd__nor2_4 $ 27 latch gates and 60 um of wire
 
 * INPUT LATCHES
 Xllwen wen lgate vss vss vdd vdd lwen sky130_fd_sc_hd__dlxtp_1
@@ -48,7 +48,7 @@ Xstop clkb stopn vss vss vdd vdd stop sky130_fd_sc_hd__nor2_1
 Xstopn wset stop vss vss vdd vdd stopn sky130_fd_sc_hd__nor2_1
 
 * WORD-LINE REPLICA
-* Same NAND3 and driver as a row of the word-line driver, on the load of one row
+* Same NAND3 and driver as a row of the word-line driver, on the gates and wire of one row
 Xnrepa repb wwl_en repm1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ row NAND3 copy
 Xnrepb repm1 vdd repm2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ row NAND3 copy
 Xnrepc repm2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ row NAND3 copy
@@ -57,14 +57,32 @@ Xprepb repb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 Xprepc repb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ row NAND3 copy, held off
 Xnrepd repwl repb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ row driver copy
 Xprepd repwl repb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ row driver copy
-Xnrepload vss repwl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32 $ 32 pass gates of a row
-Xrepwire repwl vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 70 um of row wire at 0.2 fF/um
+rrepw0 repwl repmid 32 $ wire, columns 0 to 7 at 4 ohm a cell
+crepw0 repmid vss 6.72f $ wire, 34 um
+Xnrepmid vss repmid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=16 $ pass gates of eight cells
+rrepw1 repmid repfar 32 $ wire, columns 8 to 15 at 4 ohm a cell
+crepw1 repfar vss 6.72f $ wire, 34 um
+Xnrepfar vss repfar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=14 $ pass gates of seven cells, the replica cell is the eighth
 
-* WINDOW END DELAY
-Xwdly0 repwl vss vss vdd vdd wdly0 sky130_fd_sc_hd__dlygate4sd3_1
-Xwdly1 wdly0 vss vss vdd vdd wdly1 sky130_fd_sc_hd__dlygate4sd3_1
-Xwdly2 wdly1 vss vss vdd vdd wdly2 sky130_fd_sc_hd__dlygate4sd2_1
-Xwdly3 wdly2 vss vss vdd vdd wset sky130_fd_sc_hd__dlygate4sd1_1
+* WRITE REPLICA CELL
+* A column-15 cell on the raised rail, written to 1 by a copy of the column driver in every
+* write and cleared while CLK is low. Its flip ends the write window, so the window follows
+* the corner instead of a delay sized for sf_cold.
+Xrepwd vdd wd_en wpch rwbl rwblb vdd vss write_driver
+Xrpul repq repqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ bitcell copy
+Xrpur repqb repq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ bitcell copy
+Xrpdl repq repqb vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 $ bitcell copy
+Xrpdr repqb repq vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 $ bitcell copy
+Xrpgl rwbl repfar repq vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 $ bitcell copy
+Xrpgr rwblb repfar repqb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 $ bitcell copy
+Xrclr repq clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four times the pull-up, clears within the low phase
+Xnrwbl rwbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=15 $ junctions of the other 15 cells
+Xnrwblb rwblb vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=15 $ junctions of the other 15 cells
+crwbl rwbl vss 8.32f $ wire, 42 um of bitline
+crwblb rwblb vss 8.32f $ wire, 42 um of bitline
+
+* WINDOW END
+Xwdone repq vss vss vdd vdd wset sky130_fd_sc_hd__dlygate4sd1_1 $ slack for cells slower than the replica
 
 * DRIVER ENABLE AND PRECHARGE RELEASE
 * wd_en follows wwl_en by two buffers at both edges, and the precharge is held off until

@@ -23,7 +23,10 @@ class Synthetic:
         self.rbl_low = 1.5            # RBL of a must-stay-high column during a read
         self.rbl_dip = None           # (pattern cycle, bit, volts) for one deeper droop
         self.current = 0.5e-3         # VDD current, so power is VDD * current
+        self.ladder = 0.0             # ladder reference current
+        self.shares = {name: 1 / len(macro_gen.BRANCHES) for name in macro_gen.BRANCHES}
         self.vssm = 0.25
+        self.rail_rise = 0.004        # far end of row 15's strap above the switch during a write
         self.window = 1.5e-9
         self.flip = None              # (pattern cycle, bit) of a DOUT bit read wrong
         self.stored_flip = None       # (row, column) of a cell that ends wrong
@@ -38,16 +41,18 @@ class Synthetic:
         clk = np.where((time >= first) & (phase < PERIOD / 2), VDD, 0.0)
         columns = {"time": time, "v(clk)": clk, "v(vdd)": np.full_like(time, VDD),
                    "v(ladder_src)": np.full_like(time, 1.2), "v(vssm_src)": np.full_like(time, 0.25),
-                   "i(vvdd)": np.full_like(time, -self.current), "i(vladder)": np.zeros_like(time),
+                   "i(vvdd)": np.full_like(time, -self.current), "i(vladder)": np.full_like(time, -self.ladder),
                    "i(vvssm)": np.zeros_like(time), "v(trim_busy)": np.zeros_like(time),
                    "v(trim_fail)": np.zeros_like(time)}
+        for name, share in self.shares.items():
+            columns[f"i(vm{name})"] = np.full_like(time, self.current * share)
         for bit in range(6):
             columns[f"v(trim_code{bit})"] = np.full_like(time, VDD if (27 >> bit) & 1 else 0.0)
         reads, _ = macro_gen.expected()
         dout = np.zeros((16, len(time)))
         strobe = np.zeros_like(time)
-        rwl = {0: np.zeros_like(time), 15: np.zeros_like(time)}
-        wwl = {0: np.zeros_like(time), 15: np.zeros_like(time)}
+        rwl = {row: np.zeros_like(time) for row in (0, 1, 2, 3, 15)}
+        wwl = {row: np.zeros_like(time) for row in (0, 1, 2, 3, 15)}
         rbl = np.full((16, len(time)), VDD)
         vssm = np.zeros_like(time)
         word = 0
@@ -79,7 +84,8 @@ class Synthetic:
             columns[f"v(xdut.rbl{bit})"] = rbl[bit]
         columns["v(xdut.strobe)"] = strobe
         columns["v(xdut.vssm)"] = vssm
-        for row in (0, 15):
+        columns[f"v({macro_gen.RAIL_FAR})"] = vssm + self.rail_rise
+        for row in (0, 1, 2, 3, 15):
             columns[f"v(xdut.rwl{row})"] = rwl[row]
             columns[f"v(xdut.wwl{row})"] = wwl[row]
         write_table(directory / "macro_wave.dat", columns)
@@ -90,7 +96,7 @@ class Synthetic:
             bit = rows[row] >> column & 1 if row in rows else macro_gen.initial_bit(row, column)
             if self.stored_flip == (row, column):
                 bit ^= 1
-            final[f"v({macro_gen.cell_path(row, column)}.q)"] = np.full(2, VDD * bit)
+            final[f"v({macro_gen.storage_node(row, column, 'q')})"] = np.full(2, VDD * bit)
         write_table(directory / "macro_final.dat", final)
 
         sweep = np.linspace(0, VDD, 181)
@@ -162,6 +168,55 @@ def test_power_scales_with_current(tmp_path):
     synthetic.current = 1.0e-3
     synthetic.write(tmp_path)
     assert macro.figures(tmp_path)["power_mw"] == pytest.approx(1.8, rel=0.01)
+
+
+@pytest.mark.parametrize("branch", ["ctrl", "array"])
+def test_power_by_branch(tmp_path, branch):
+    synthetic = Synthetic()
+    synthetic.shares = {name: 0.0 for name in macro_gen.BRANCHES}
+    synthetic.shares[branch] = 0.75
+    synthetic.shares["regulator"] = 0.25
+    synthetic.ladder = 10e-6
+    synthetic.write(tmp_path)
+    result = macro.figures(tmp_path)
+    assert result[f"power_{branch}_mw"] == pytest.approx(VDD * 0.375, rel=0.01)
+    assert result["power_regulator_mw"] == pytest.approx(VDD * 0.125 + 1.2 * 0.01, rel=0.01)
+    assert result["power_write_mw"] == pytest.approx(0, abs=1e-9)
+    assert result["power_mw"] == pytest.approx(VDD * 0.5 + 1.2 * 0.01, rel=0.01)
+
+
+def test_meters_that_miss_a_branch_fail(tmp_path):
+    synthetic = Synthetic()
+    synthetic.shares["trim"] = 0.0
+    synthetic.write(tmp_path)
+    with pytest.raises(macro.WaveError):
+        macro.figures(tmp_path)
+
+
+def test_rail_rise_at_row_15(tmp_path):
+    synthetic = Synthetic()
+    synthetic.rail_rise = 0.009
+    synthetic.write(tmp_path)
+    assert macro.figures(tmp_path)["vssm_row15_rise_mv"] == pytest.approx(9, abs=0.1)
+
+
+def test_pattern_covers_the_specified_cases():
+    walked = {data for row, data, _, _ in macro_gen.CYCLES if row in (0, 15) and bin(data).count("1") == 1}
+    assert walked == {1 << bit for bit in range(16)}
+    reads, rows = macro_gen.expected()
+    read_rows = {read_row for _, _, read_row, _ in macro_gen.CYCLES}
+    written_rows = {row for row, _, _, _ in macro_gen.CYCLES}
+    assert {1, 2, 3} <= read_rows and {1, 2, 3} <= written_rows
+    for row in range(1, 15):
+        assert rows.get(row, 0) >> 15 & 1 == 0
+        assert macro_gen.initial_bit(row, 15) == 0
+
+
+def test_folded_columns_read_one():
+    reads, _ = macro_gen.expected()
+    for (_, _, read_row, _), word in zip(macro_gen.CYCLES, reads):
+        if read_row in (1, 2, 3):
+            assert word & 0x0FFF == 0x0FFF
 
 
 @pytest.mark.parametrize("name", ["macro_wave.dat", "macro_final.dat", "macro_trip.dat"])

@@ -1,118 +1,121 @@
 .subckt array wbl15 wbl14 wbl13 wbl12 wbl11 wbl10 wbl9 wbl8 wbl7 wbl6 wbl5 wbl4 wbl3 wbl2 wbl1 wbl0 wblb15 wblb14 wblb13 wblb12 wblb11 wblb10 wblb9 wblb8 wblb7 wblb6 wblb5 wblb4 wblb3 wblb2 wblb1 wblb0 wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 rrbl vdd vssm vss
 
 * CORE, ROWS 0 TO 3 AND COLUMNS 12 TO 15
-xcore wbl15 wbl14 wbl13 wbl12 wblb15 wblb14 wblb13 wblb12 wwl3 wwl2 wwl1 wwl0 rbl15 rbl14 rbl13 rbl12 rwl3 rwl2 rwl1 rwl0 vdd vssm vss core4x4
+* The core has one rail port, taken where its own strap meets row 0 at column 14.
+xcore wbl15 wbl14 wbl13 wbl12 wblb15 wblb14 wblb13 wblb12 wwl3_e wwl2_e wwl1_e wwl0_12 rbl15 rbl14 rbl13 rbl12 rwl3_e rwl2_e rwl1_e rwl0_12 vdd vssm0_14 vss core4x4
 
 * ROW 0
-xr0c0 wbl0 wblb0 wwl0 rbl0 rwl0 vdd vssm vss bitcell
-xr0c1 wbl1 wblb1 wwl0 rbl1 rwl0 vdd vssm vss bitcell
-xr0c2 wbl2 wblb2 wwl0 rbl2 rwl0 vdd vssm vss bitcell
-xr0c3 wbl3 wblb3 wwl0 rbl3 rwl0 vdd vssm vss bitcell
-xr0c4 wbl4 wblb4 wwl0 rbl4 rwl0 vdd vssm vss bitcell
-xr0c5 wbl5 wblb5 wwl0 rbl5 rwl0 vdd vssm vss bitcell
-xr0c6 wbl6 wblb6 wwl0 rbl6 rwl0 vdd vssm vss bitcell
-xr0c7 wbl7 wblb7 wwl0 rbl7 rwl0 vdd vssm vss bitcell
-xr0c8 wbl8 wblb8 wwl0 rbl8 rwl0 vdd vssm vss bitcell
-xr0c9 wbl9 wblb9 wwl0 rbl9 rwl0 vdd vssm vss bitcell
-xr0c10 wbl10 wblb10 wwl0 rbl10 rwl0 vdd vssm vss bitcell
-xr0c11 wbl11 wblb11 wwl0 rbl11 rwl0 vdd vssm vss bitcell
+xr0c0 wbl0 wblb0 wwl0_0 rbl0 rwl0_0 vdd vssm0_0 vss bitcell
+xr0c1 wbl1 wblb1 wwl0_1 rbl1 rwl0_1 vdd vssm0_1 vss bitcell
+xr0c2 wbl2 wblb2 wwl0_2 rbl2 rwl0_2 vdd vssm0_2 vss bitcell
+xr0c3 wbl3 wblb3 wwl0_3 rbl3 rwl0_3 vdd vssm0_3 vss bitcell
+xr0c4 wbl4 wblb4 wwl0_4 rbl4 rwl0_4 vdd vssm0_4 vss bitcell
+xr0c5 wbl5 wblb5 wwl0_5 rbl5 rwl0_5 vdd vssm0_5 vss bitcell
+xr0c6 wbl6 wblb6 wwl0_6 rbl6 rwl0_6 vdd vssm0_6 vss bitcell
+xr0c7 wbl7 wblb7 wwl0_7 rbl7 rwl0_7 vdd vssm0_7 vss bitcell
+xr0c8 wbl8 wblb8 wwl0_8 rbl8 rwl0_8 vdd vssm0_8 vss bitcell
+xr0c9 wbl9 wblb9 wwl0_9 rbl9 rwl0_9 vdd vssm0_9 vss bitcell
+xr0c10 wbl10 wblb10 wwl0_10 rbl10 rwl0_10 vdd vssm0_10 vss bitcell
+xr0c11 wbl11 wblb11 wwl0_11 rbl11 rwl0_11 vdd vssm0_11 vss bitcell
 
 * ROW 15
-xr15c0 wbl0 wblb0 wwl15 rbl0 rwl15 vdd vssm vss bitcell
-xr15c1 wbl1 wblb1 wwl15 rbl1 rwl15 vdd vssm vss bitcell
-xr15c2 wbl2 wblb2 wwl15 rbl2 rwl15 vdd vssm vss bitcell
-xr15c3 wbl3 wblb3 wwl15 rbl3 rwl15 vdd vssm vss bitcell
-xr15c4 wbl4 wblb4 wwl15 rbl4 rwl15 vdd vssm vss bitcell
-xr15c5 wbl5 wblb5 wwl15 rbl5 rwl15 vdd vssm vss bitcell
-xr15c6 wbl6 wblb6 wwl15 rbl6 rwl15 vdd vssm vss bitcell
-xr15c7 wbl7 wblb7 wwl15 rbl7 rwl15 vdd vssm vss bitcell
-xr15c8 wbl8 wblb8 wwl15 rbl8 rwl15 vdd vssm vss bitcell
-xr15c9 wbl9 wblb9 wwl15 rbl9 rwl15 vdd vssm vss bitcell
-xr15c10 wbl10 wblb10 wwl15 rbl10 rwl15 vdd vssm vss bitcell
-xr15c11 wbl11 wblb11 wwl15 rbl11 rwl15 vdd vssm vss bitcell
-xr15c12 wbl12 wblb12 wwl15 rbl12 rwl15 vdd vssm vss bitcell
-xr15c13 wbl13 wblb13 wwl15 rbl13 rwl15 vdd vssm vss bitcell
-xr15c14 wbl14 wblb14 wwl15 rbl14 rwl15 vdd vssm vss bitcell
-xr15c15 wbl15 wblb15 wwl15 rbl15 rwl15 vdd vssm vss bitcell
+xr15c0 wbl0 wblb0 wwl15_0 rbl0 rwl15_0 vdd vssm15_0 vss bitcell
+xr15c1 wbl1 wblb1 wwl15_1 rbl1 rwl15_1 vdd vssm15_1 vss bitcell
+xr15c2 wbl2 wblb2 wwl15_2 rbl2 rwl15_2 vdd vssm15_2 vss bitcell
+xr15c3 wbl3 wblb3 wwl15_3 rbl3 rwl15_3 vdd vssm15_3 vss bitcell
+xr15c4 wbl4 wblb4 wwl15_4 rbl4 rwl15_4 vdd vssm15_4 vss bitcell
+xr15c5 wbl5 wblb5 wwl15_5 rbl5 rwl15_5 vdd vssm15_5 vss bitcell
+xr15c6 wbl6 wblb6 wwl15_6 rbl6 rwl15_6 vdd vssm15_6 vss bitcell
+xr15c7 wbl7 wblb7 wwl15_7 rbl7 rwl15_7 vdd vssm15_7 vss bitcell
+xr15c8 wbl8 wblb8 wwl15_8 rbl8 rwl15_8 vdd vssm15_8 vss bitcell
+xr15c9 wbl9 wblb9 wwl15_9 rbl9 rwl15_9 vdd vssm15_9 vss bitcell
+xr15c10 wbl10 wblb10 wwl15_10 rbl10 rwl15_10 vdd vssm15_10 vss bitcell
+xr15c11 wbl11 wblb11 wwl15_11 rbl11 rwl15_11 vdd vssm15_11 vss bitcell
+xr15c12 wbl12 wblb12 wwl15_12 rbl12 rwl15_12 vdd vssm15_12 vss bitcell
+xr15c13 wbl13 wblb13 wwl15_13 rbl13 rwl15_13 vdd vssm15_13 vss bitcell
+xr15c14 wbl14 wblb14 wwl15_14 rbl14 rwl15_14 vdd vssm15_14 vss bitcell
+xr15c15 wbl15 wblb15 wwl15_15 rbl15 rwl15_15 vdd vssm15_15 vss bitcell
 
 * COLUMN 15
-xr4c15 wbl15 wblb15 wwl4 rbl15 rwl4 vdd vssm vss bitcell
-xr5c15 wbl15 wblb15 wwl5 rbl15 rwl5 vdd vssm vss bitcell
-xr6c15 wbl15 wblb15 wwl6 rbl15 rwl6 vdd vssm vss bitcell
-xr7c15 wbl15 wblb15 wwl7 rbl15 rwl7 vdd vssm vss bitcell
-xr8c15 wbl15 wblb15 wwl8 rbl15 rwl8 vdd vssm vss bitcell
-xr9c15 wbl15 wblb15 wwl9 rbl15 rwl9 vdd vssm vss bitcell
-xr10c15 wbl15 wblb15 wwl10 rbl15 rwl10 vdd vssm vss bitcell
-xr11c15 wbl15 wblb15 wwl11 rbl15 rwl11 vdd vssm vss bitcell
-xr12c15 wbl15 wblb15 wwl12 rbl15 rwl12 vdd vssm vss bitcell
-xr13c15 wbl15 wblb15 wwl13 rbl15 rwl13 vdd vssm vss bitcell
-xr14c15 wbl15 wblb15 wwl14 rbl15 rwl14 vdd vssm vss bitcell
+xr4c15 wbl15 wblb15 wwl4_e rbl15 rwl4_e vdd vssmr4 vss bitcell
+xr5c15 wbl15 wblb15 wwl5_e rbl15 rwl5_e vdd vssmr5 vss bitcell
+xr6c15 wbl15 wblb15 wwl6_e rbl15 rwl6_e vdd vssmr6 vss bitcell
+xr7c15 wbl15 wblb15 wwl7_e rbl15 rwl7_e vdd vssmr7 vss bitcell
+xr8c15 wbl15 wblb15 wwl8_e rbl15 rwl8_e vdd vssmr8 vss bitcell
+xr9c15 wbl15 wblb15 wwl9_e rbl15 rwl9_e vdd vssmr9 vss bitcell
+xr10c15 wbl15 wblb15 wwl10_e rbl15 rwl10_e vdd vssmr10 vss bitcell
+xr11c15 wbl15 wblb15 wwl11_e rbl15 rwl11_e vdd vssmr11 vss bitcell
+xr12c15 wbl15 wblb15 wwl12_e rbl15 rwl12_e vdd vssmr12 vss bitcell
+xr13c15 wbl15 wblb15 wwl13_e rbl15 rwl13_e vdd vssmr13 vss bitcell
+xr14c15 wbl15 wblb15 wwl14_e rbl15 rwl14_e vdd vssmr14 vss bitcell
 
 * REPLICA READ COLUMN
-* Every driver gate is tied high, so rrbl falls whenever a read word line rises.
+* Every driver gate is tied high, so rrbl falls whenever a read word line rises. Each stack
+* sits beyond column 15, at the far end of its word line.
 xrepd0 repmid0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa0 rrbl rwl0 repmid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa0 rrbl rwl0_12 repmid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd1 repmid1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa1 rrbl rwl1 repmid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa1 rrbl rwl1_e repmid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd2 repmid2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa2 rrbl rwl2 repmid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa2 rrbl rwl2_e repmid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd3 repmid3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa3 rrbl rwl3 repmid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa3 rrbl rwl3_e repmid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd4 repmid4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa4 rrbl rwl4 repmid4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa4 rrbl rwl4_e repmid4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd5 repmid5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa5 rrbl rwl5 repmid5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa5 rrbl rwl5_e repmid5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd6 repmid6 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa6 rrbl rwl6 repmid6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa6 rrbl rwl6_e repmid6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd7 repmid7 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa7 rrbl rwl7 repmid7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa7 rrbl rwl7_e repmid7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd8 repmid8 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa8 rrbl rwl8 repmid8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa8 rrbl rwl8_e repmid8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd9 repmid9 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa9 rrbl rwl9 repmid9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa9 rrbl rwl9_e repmid9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd10 repmid10 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa10 rrbl rwl10 repmid10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa10 rrbl rwl10_e repmid10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd11 repmid11 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa11 rrbl rwl11 repmid11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa11 rrbl rwl11_e repmid11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd12 repmid12 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa12 rrbl rwl12 repmid12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa12 rrbl rwl12_e repmid12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd13 repmid13 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa13 rrbl rwl13 repmid13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa13 rrbl rwl13_e repmid13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd14 repmid14 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa14 rrbl rwl14 repmid14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa14 rrbl rwl14_e repmid14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xrepd15 repmid15 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-xrepa15 rrbl rwl15 repmid15 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrepa15 rrbl rwl15_15 repmid15 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 
 * FOLDED ROW LOADS
 * Gates of the cells left out, on a grounded channel, so the word line sees their full gate charge.
-xfw1 vss wwl1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=24 $ 12 cells, two pass gates each
-xfr1 vss rwl1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
-xfw2 vss wwl2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=24 $ 12 cells, two pass gates each
-xfr2 vss rwl2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
-xfw3 vss wwl3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=24 $ 12 cells, two pass gates each
-xfr3 vss rwl3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
-xfw4 vss wwl4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr4 vss rwl4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw5 vss wwl5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr5 vss rwl5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw6 vss wwl6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr6 vss rwl6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw7 vss wwl7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr7 vss rwl7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw8 vss wwl8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr8 vss rwl8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw9 vss wwl9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr9 vss rwl9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw10 vss wwl10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr10 vss rwl10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw11 vss wwl11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr11 vss rwl11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw12 vss wwl12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr12 vss rwl12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw13 vss wwl13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr13 vss rwl13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
-xfw14 vss wwl14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
-xfr14 vss rwl14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+* They sit at the middle of their row's word line.
+xfw1 vss wwl1_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=24 $ 12 cells, two pass gates each
+xfr1 vss rwl1_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
+xfw2 vss wwl2_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=24 $ 12 cells, two pass gates each
+xfr2 vss rwl2_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
+xfw3 vss wwl3_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=24 $ 12 cells, two pass gates each
+xfr3 vss rwl3_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
+xfw4 vss wwl4_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr4 vss rwl4_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw5 vss wwl5_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr5 vss rwl5_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw6 vss wwl6_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr6 vss rwl6_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw7 vss wwl7_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr7 vss rwl7_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw8 vss wwl8_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr8 vss rwl8_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw9 vss wwl9_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr9 vss rwl9_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw10 vss wwl10_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr10 vss rwl10_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw11 vss wwl11_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr11 vss rwl11_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw12 vss wwl12_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr12 vss rwl12_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw13 vss wwl13_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr13 vss rwl13_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
+xfw14 vss wwl14_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
+xfr14 vss rwl14_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
 
 * FOLDED COLUMN LOADS
 * Half the off pass gates lead to a low storage node (on vssm) and half to a high one (vdd).
@@ -209,14 +212,475 @@ xfra14 rbl14 vss fmid14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xfrd14 fmid14 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=11
 
 * FOLDED RAIL LOAD
-* 201 cells left out: the off pull-down and off pull-up of each, and the gate of its on pull-down.
-xfpdoff vdd vssm vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=201
-xfpdon vssm vdd vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=201
-xfpuoff vssm vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=201
+* Each folded row hangs its cells on the vertical straps at its row, half on each side: the
+* off pull-down and off pull-up of each cell, and the gate of its on pull-down.
+xfpdoffl1 vdd vssml1 vssml1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpdonl1 vssml1 vdd vssml1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpuoffl1 vssml1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
+xfpdoffr1 vdd vssmr1 vssmr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpdonr1 vssmr1 vdd vssmr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpuoffr1 vssmr1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
+xfpdoffl2 vdd vssml2 vssml2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpdonl2 vssml2 vdd vssml2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpuoffl2 vssml2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
+xfpdoffr2 vdd vssmr2 vssmr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpdonr2 vssmr2 vdd vssmr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpuoffr2 vssmr2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
+xfpdoffl3 vdd vssml3 vssml3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpdonl3 vssml3 vdd vssml3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpuoffl3 vssml3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
+xfpdoffr3 vdd vssmr3 vssmr3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpdonr3 vssmr3 vdd vssmr3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfpuoffr3 vssmr3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
+xfpdoffl4 vdd vssml4 vssml4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl4 vssml4 vdd vssml4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl4 vssml4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr4 vdd vssmr4 vssmr4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr4 vssmr4 vdd vssmr4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr4 vssmr4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl5 vdd vssml5 vssml5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl5 vssml5 vdd vssml5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl5 vssml5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr5 vdd vssmr5 vssmr5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr5 vssmr5 vdd vssmr5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr5 vssmr5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl6 vdd vssml6 vssml6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl6 vssml6 vdd vssml6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl6 vssml6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr6 vdd vssmr6 vssmr6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr6 vssmr6 vdd vssmr6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr6 vssmr6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl7 vdd vssml7 vssml7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl7 vssml7 vdd vssml7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl7 vssml7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr7 vdd vssmr7 vssmr7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr7 vssmr7 vdd vssmr7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr7 vssmr7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl8 vdd vssml8 vssml8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl8 vssml8 vdd vssml8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl8 vssml8 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr8 vdd vssmr8 vssmr8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr8 vssmr8 vdd vssmr8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr8 vssmr8 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl9 vdd vssml9 vssml9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl9 vssml9 vdd vssml9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl9 vssml9 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr9 vdd vssmr9 vssmr9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr9 vssmr9 vdd vssmr9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr9 vssmr9 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl10 vdd vssml10 vssml10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl10 vssml10 vdd vssml10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl10 vssml10 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr10 vdd vssmr10 vssmr10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr10 vssmr10 vdd vssmr10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr10 vssmr10 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl11 vdd vssml11 vssml11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl11 vssml11 vdd vssml11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl11 vssml11 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr11 vdd vssmr11 vssmr11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr11 vssmr11 vdd vssmr11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr11 vssmr11 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl12 vdd vssml12 vssml12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl12 vssml12 vdd vssml12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl12 vssml12 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr12 vdd vssmr12 vssmr12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr12 vssmr12 vdd vssmr12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr12 vssmr12 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl13 vdd vssml13 vssml13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl13 vssml13 vdd vssml13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl13 vssml13 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr13 vdd vssmr13 vssmr13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr13 vssmr13 vdd vssmr13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr13 vssmr13 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
+xfpdoffl14 vdd vssml14 vssml14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpdonl14 vssml14 vdd vssml14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
+xfpuoffl14 vssml14 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=8
+xfpdoffr14 vdd vssmr14 vssmr14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpdonr14 vssmr14 vdd vssmr14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfpuoffr14 vssmr14 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
 
-* WIRE LOADS
-* 4.2 um by 2.6 um cell pitch at 0.2 fF/um, less the lines inside the core. Wire
-* resistance is left out, because a 67 um metal line adds well under a picosecond.
+* RAIL STRAPS
+* Each real row runs a metal1 strap, 1.0 ohm and 0.84 fF a cell pitch, into the two metal2
+* vertical straps, 0.2 ohm and 0.52 fF a row pitch. The switch and the footer join both
+* vertical straps at row 0, where the comparator senses the rail.
+rvl1 vssm vssml1 0.2 $ wire
+cvl1 vssml1 vss 0.52f $ wire
+rvl2 vssml1 vssml2 0.2 $ wire
+cvl2 vssml2 vss 0.52f $ wire
+rvl3 vssml2 vssml3 0.2 $ wire
+cvl3 vssml3 vss 0.52f $ wire
+rvl4 vssml3 vssml4 0.2 $ wire
+cvl4 vssml4 vss 0.52f $ wire
+rvl5 vssml4 vssml5 0.2 $ wire
+cvl5 vssml5 vss 0.52f $ wire
+rvl6 vssml5 vssml6 0.2 $ wire
+cvl6 vssml6 vss 0.52f $ wire
+rvl7 vssml6 vssml7 0.2 $ wire
+cvl7 vssml7 vss 0.52f $ wire
+rvl8 vssml7 vssml8 0.2 $ wire
+cvl8 vssml8 vss 0.52f $ wire
+rvl9 vssml8 vssml9 0.2 $ wire
+cvl9 vssml9 vss 0.52f $ wire
+rvl10 vssml9 vssml10 0.2 $ wire
+cvl10 vssml10 vss 0.52f $ wire
+rvl11 vssml10 vssml11 0.2 $ wire
+cvl11 vssml11 vss 0.52f $ wire
+rvl12 vssml11 vssml12 0.2 $ wire
+cvl12 vssml12 vss 0.52f $ wire
+rvl13 vssml12 vssml13 0.2 $ wire
+cvl13 vssml13 vss 0.52f $ wire
+rvl14 vssml13 vssml14 0.2 $ wire
+cvl14 vssml14 vss 0.52f $ wire
+rvl15 vssml14 vssml15 0.2 $ wire
+cvl15 vssml15 vss 0.52f $ wire
+rvr1 vssm vssmr1 0.2 $ wire
+cvr1 vssmr1 vss 0.52f $ wire
+rvr2 vssmr1 vssmr2 0.2 $ wire
+cvr2 vssmr2 vss 0.52f $ wire
+rvr3 vssmr2 vssmr3 0.2 $ wire
+cvr3 vssmr3 vss 0.52f $ wire
+rvr4 vssmr3 vssmr4 0.2 $ wire
+cvr4 vssmr4 vss 0.52f $ wire
+rvr5 vssmr4 vssmr5 0.2 $ wire
+cvr5 vssmr5 vss 0.52f $ wire
+rvr6 vssmr5 vssmr6 0.2 $ wire
+cvr6 vssmr6 vss 0.52f $ wire
+rvr7 vssmr6 vssmr7 0.2 $ wire
+cvr7 vssmr7 vss 0.52f $ wire
+rvr8 vssmr7 vssmr8 0.2 $ wire
+cvr8 vssmr8 vss 0.52f $ wire
+rvr9 vssmr8 vssmr9 0.2 $ wire
+cvr9 vssmr9 vss 0.52f $ wire
+rvr10 vssmr9 vssmr10 0.2 $ wire
+cvr10 vssmr10 vss 0.52f $ wire
+rvr11 vssmr10 vssmr11 0.2 $ wire
+cvr11 vssmr11 vss 0.52f $ wire
+rvr12 vssmr11 vssmr12 0.2 $ wire
+cvr12 vssmr12 vss 0.52f $ wire
+rvr13 vssmr12 vssmr13 0.2 $ wire
+cvr13 vssmr13 vss 0.52f $ wire
+rvr14 vssmr13 vssmr14 0.2 $ wire
+cvr14 vssmr14 vss 0.52f $ wire
+rvr15 vssmr14 vssmr15 0.2 $ wire
+cvr15 vssmr15 vss 0.52f $ wire
+rs0_l vssm vssm0_0 0.5 $ wire
+rs0_1 vssm0_0 vssm0_1 1.0 $ wire
+rs0_2 vssm0_1 vssm0_2 1.0 $ wire
+rs0_3 vssm0_2 vssm0_3 1.0 $ wire
+rs0_4 vssm0_3 vssm0_4 1.0 $ wire
+rs0_5 vssm0_4 vssm0_5 1.0 $ wire
+rs0_6 vssm0_5 vssm0_6 1.0 $ wire
+rs0_7 vssm0_6 vssm0_7 1.0 $ wire
+rs0_8 vssm0_7 vssm0_8 1.0 $ wire
+rs0_9 vssm0_8 vssm0_9 1.0 $ wire
+rs0_10 vssm0_9 vssm0_10 1.0 $ wire
+rs0_11 vssm0_10 vssm0_11 1.0 $ wire
+rs0_12 vssm0_11 vssm0_12 1.0 $ wire
+rs0_13 vssm0_12 vssm0_13 1.0 $ wire
+rs0_14 vssm0_13 vssm0_14 1.0 $ wire
+rs0_15 vssm0_14 vssm0_15 1.0 $ wire
+rs0_r vssm0_15 vssm 0.5 $ wire
+cs0_0 vssm0_0 vss 0.84f $ wire
+cs0_1 vssm0_1 vss 0.84f $ wire
+cs0_2 vssm0_2 vss 0.84f $ wire
+cs0_3 vssm0_3 vss 0.84f $ wire
+cs0_4 vssm0_4 vss 0.84f $ wire
+cs0_5 vssm0_5 vss 0.84f $ wire
+cs0_6 vssm0_6 vss 0.84f $ wire
+cs0_7 vssm0_7 vss 0.84f $ wire
+cs0_8 vssm0_8 vss 0.84f $ wire
+cs0_9 vssm0_9 vss 0.84f $ wire
+cs0_10 vssm0_10 vss 0.84f $ wire
+cs0_11 vssm0_11 vss 0.84f $ wire
+rs15_l vssml15 vssm15_0 0.5 $ wire
+rs15_1 vssm15_0 vssm15_1 1.0 $ wire
+rs15_2 vssm15_1 vssm15_2 1.0 $ wire
+rs15_3 vssm15_2 vssm15_3 1.0 $ wire
+rs15_4 vssm15_3 vssm15_4 1.0 $ wire
+rs15_5 vssm15_4 vssm15_5 1.0 $ wire
+rs15_6 vssm15_5 vssm15_6 1.0 $ wire
+rs15_7 vssm15_6 vssm15_7 1.0 $ wire
+rs15_8 vssm15_7 vssm15_8 1.0 $ wire
+rs15_9 vssm15_8 vssm15_9 1.0 $ wire
+rs15_10 vssm15_9 vssm15_10 1.0 $ wire
+rs15_11 vssm15_10 vssm15_11 1.0 $ wire
+rs15_12 vssm15_11 vssm15_12 1.0 $ wire
+rs15_13 vssm15_12 vssm15_13 1.0 $ wire
+rs15_14 vssm15_13 vssm15_14 1.0 $ wire
+rs15_15 vssm15_14 vssm15_15 1.0 $ wire
+rs15_r vssm15_15 vssmr15 0.5 $ wire
+cs15_0 vssm15_0 vss 0.84f $ wire
+cs15_1 vssm15_1 vss 0.84f $ wire
+cs15_2 vssm15_2 vss 0.84f $ wire
+cs15_3 vssm15_3 vss 0.84f $ wire
+cs15_4 vssm15_4 vss 0.84f $ wire
+cs15_5 vssm15_5 vss 0.84f $ wire
+cs15_6 vssm15_6 vss 0.84f $ wire
+cs15_7 vssm15_7 vss 0.84f $ wire
+cs15_8 vssm15_8 vss 0.84f $ wire
+cs15_9 vssm15_9 vss 0.84f $ wire
+cs15_10 vssm15_10 vss 0.84f $ wire
+cs15_11 vssm15_11 vss 0.84f $ wire
+cs15_12 vssm15_12 vss 0.84f $ wire
+cs15_13 vssm15_13 vss 0.84f $ wire
+cs15_14 vssm15_14 vss 0.84f $ wire
+cs15_15 vssm15_15 vss 0.84f $ wire
+csl1 vssml1 vss 5.04f $ wire, half the row's strap
+csr1 vssmr1 vss 5.04f $ wire, half the row's strap
+csl2 vssml2 vss 5.04f $ wire, half the row's strap
+csr2 vssmr2 vss 5.04f $ wire, half the row's strap
+csl3 vssml3 vss 5.04f $ wire, half the row's strap
+csr3 vssmr3 vss 5.04f $ wire, half the row's strap
+csl4 vssml4 vss 6.72f $ wire, half the row's strap
+csr4 vssmr4 vss 6.72f $ wire, half the row's strap
+csl5 vssml5 vss 6.72f $ wire, half the row's strap
+csr5 vssmr5 vss 6.72f $ wire, half the row's strap
+csl6 vssml6 vss 6.72f $ wire, half the row's strap
+csr6 vssmr6 vss 6.72f $ wire, half the row's strap
+csl7 vssml7 vss 6.72f $ wire, half the row's strap
+csr7 vssmr7 vss 6.72f $ wire, half the row's strap
+csl8 vssml8 vss 6.72f $ wire, half the row's strap
+csr8 vssmr8 vss 6.72f $ wire, half the row's strap
+csl9 vssml9 vss 6.72f $ wire, half the row's strap
+csr9 vssmr9 vss 6.72f $ wire, half the row's strap
+csl10 vssml10 vss 6.72f $ wire, half the row's strap
+csr10 vssmr10 vss 6.72f $ wire, half the row's strap
+csl11 vssml11 vss 6.72f $ wire, half the row's strap
+csr11 vssmr11 vss 6.72f $ wire, half the row's strap
+csl12 vssml12 vss 6.72f $ wire, half the row's strap
+csr12 vssmr12 vss 6.72f $ wire, half the row's strap
+csl13 vssml13 vss 6.72f $ wire, half the row's strap
+csr13 vssmr13 vss 6.72f $ wire, half the row's strap
+csl14 vssml14 vss 6.72f $ wire, half the row's strap
+csr14 vssmr14 vss 6.72f $ wire, half the row's strap
+
+* WORD LINES
+* 4 ohm and 0.84 fF a cell pitch. Real rows are wired cell by cell. A folded row has its
+* loads at the middle of its cells and its real cells at the far end.
+rwwl0_0 wwl0 wwl0_0 4 $ wire
+cwwl0_0 wwl0_0 vss 0.84f $ wire
+rwwl0_1 wwl0_0 wwl0_1 4 $ wire
+cwwl0_1 wwl0_1 vss 0.84f $ wire
+rwwl0_2 wwl0_1 wwl0_2 4 $ wire
+cwwl0_2 wwl0_2 vss 0.84f $ wire
+rwwl0_3 wwl0_2 wwl0_3 4 $ wire
+cwwl0_3 wwl0_3 vss 0.84f $ wire
+rwwl0_4 wwl0_3 wwl0_4 4 $ wire
+cwwl0_4 wwl0_4 vss 0.84f $ wire
+rwwl0_5 wwl0_4 wwl0_5 4 $ wire
+cwwl0_5 wwl0_5 vss 0.84f $ wire
+rwwl0_6 wwl0_5 wwl0_6 4 $ wire
+cwwl0_6 wwl0_6 vss 0.84f $ wire
+rwwl0_7 wwl0_6 wwl0_7 4 $ wire
+cwwl0_7 wwl0_7 vss 0.84f $ wire
+rwwl0_8 wwl0_7 wwl0_8 4 $ wire
+cwwl0_8 wwl0_8 vss 0.84f $ wire
+rwwl0_9 wwl0_8 wwl0_9 4 $ wire
+cwwl0_9 wwl0_9 vss 0.84f $ wire
+rwwl0_10 wwl0_9 wwl0_10 4 $ wire
+cwwl0_10 wwl0_10 vss 0.84f $ wire
+rwwl0_11 wwl0_10 wwl0_11 4 $ wire
+cwwl0_11 wwl0_11 vss 0.84f $ wire
+rwwl0_12 wwl0_11 wwl0_12 4 $ wire
+rwwl15_0 wwl15 wwl15_0 4 $ wire
+cwwl15_0 wwl15_0 vss 0.84f $ wire
+rwwl15_1 wwl15_0 wwl15_1 4 $ wire
+cwwl15_1 wwl15_1 vss 0.84f $ wire
+rwwl15_2 wwl15_1 wwl15_2 4 $ wire
+cwwl15_2 wwl15_2 vss 0.84f $ wire
+rwwl15_3 wwl15_2 wwl15_3 4 $ wire
+cwwl15_3 wwl15_3 vss 0.84f $ wire
+rwwl15_4 wwl15_3 wwl15_4 4 $ wire
+cwwl15_4 wwl15_4 vss 0.84f $ wire
+rwwl15_5 wwl15_4 wwl15_5 4 $ wire
+cwwl15_5 wwl15_5 vss 0.84f $ wire
+rwwl15_6 wwl15_5 wwl15_6 4 $ wire
+cwwl15_6 wwl15_6 vss 0.84f $ wire
+rwwl15_7 wwl15_6 wwl15_7 4 $ wire
+cwwl15_7 wwl15_7 vss 0.84f $ wire
+rwwl15_8 wwl15_7 wwl15_8 4 $ wire
+cwwl15_8 wwl15_8 vss 0.84f $ wire
+rwwl15_9 wwl15_8 wwl15_9 4 $ wire
+cwwl15_9 wwl15_9 vss 0.84f $ wire
+rwwl15_10 wwl15_9 wwl15_10 4 $ wire
+cwwl15_10 wwl15_10 vss 0.84f $ wire
+rwwl15_11 wwl15_10 wwl15_11 4 $ wire
+cwwl15_11 wwl15_11 vss 0.84f $ wire
+rwwl15_12 wwl15_11 wwl15_12 4 $ wire
+cwwl15_12 wwl15_12 vss 0.84f $ wire
+rwwl15_13 wwl15_12 wwl15_13 4 $ wire
+cwwl15_13 wwl15_13 vss 0.84f $ wire
+rwwl15_14 wwl15_13 wwl15_14 4 $ wire
+cwwl15_14 wwl15_14 vss 0.84f $ wire
+rwwl15_15 wwl15_14 wwl15_15 4 $ wire
+cwwl15_15 wwl15_15 vss 0.84f $ wire
+rwwl1_m wwl1 wwl1_m 24 $ wire, to the middle of columns 0 to 11
+cwwl1_m wwl1_m vss 10.08f $ wire, columns 0 to 11
+rwwl1_e wwl1_m wwl1_e 24 $ wire, on to column 12
+rwwl2_m wwl2 wwl2_m 24 $ wire, to the middle of columns 0 to 11
+cwwl2_m wwl2_m vss 10.08f $ wire, columns 0 to 11
+rwwl2_e wwl2_m wwl2_e 24 $ wire, on to column 12
+rwwl3_m wwl3 wwl3_m 24 $ wire, to the middle of columns 0 to 11
+cwwl3_m wwl3_m vss 10.08f $ wire, columns 0 to 11
+rwwl3_e wwl3_m wwl3_e 24 $ wire, on to column 12
+rwwl4_m wwl4 wwl4_m 30 $ wire, to the middle of columns 0 to 14
+cwwl4_m wwl4_m vss 11.76f $ wire, columns 0 to 13
+rwwl4_e wwl4_m wwl4_e 30 $ wire, on to column 15
+cwwl4_e wwl4_e vss 1.68f $ wire, columns 14 and 15
+rwwl5_m wwl5 wwl5_m 30 $ wire, to the middle of columns 0 to 14
+cwwl5_m wwl5_m vss 11.76f $ wire, columns 0 to 13
+rwwl5_e wwl5_m wwl5_e 30 $ wire, on to column 15
+cwwl5_e wwl5_e vss 1.68f $ wire, columns 14 and 15
+rwwl6_m wwl6 wwl6_m 30 $ wire, to the middle of columns 0 to 14
+cwwl6_m wwl6_m vss 11.76f $ wire, columns 0 to 13
+rwwl6_e wwl6_m wwl6_e 30 $ wire, on to column 15
+cwwl6_e wwl6_e vss 1.68f $ wire, columns 14 and 15
+rwwl7_m wwl7 wwl7_m 30 $ wire, to the middle of columns 0 to 14
+cwwl7_m wwl7_m vss 11.76f $ wire, columns 0 to 13
+rwwl7_e wwl7_m wwl7_e 30 $ wire, on to column 15
+cwwl7_e wwl7_e vss 1.68f $ wire, columns 14 and 15
+rwwl8_m wwl8 wwl8_m 30 $ wire, to the middle of columns 0 to 14
+cwwl8_m wwl8_m vss 11.76f $ wire, columns 0 to 13
+rwwl8_e wwl8_m wwl8_e 30 $ wire, on to column 15
+cwwl8_e wwl8_e vss 1.68f $ wire, columns 14 and 15
+rwwl9_m wwl9 wwl9_m 30 $ wire, to the middle of columns 0 to 14
+cwwl9_m wwl9_m vss 11.76f $ wire, columns 0 to 13
+rwwl9_e wwl9_m wwl9_e 30 $ wire, on to column 15
+cwwl9_e wwl9_e vss 1.68f $ wire, columns 14 and 15
+rwwl10_m wwl10 wwl10_m 30 $ wire, to the middle of columns 0 to 14
+cwwl10_m wwl10_m vss 11.76f $ wire, columns 0 to 13
+rwwl10_e wwl10_m wwl10_e 30 $ wire, on to column 15
+cwwl10_e wwl10_e vss 1.68f $ wire, columns 14 and 15
+rwwl11_m wwl11 wwl11_m 30 $ wire, to the middle of columns 0 to 14
+cwwl11_m wwl11_m vss 11.76f $ wire, columns 0 to 13
+rwwl11_e wwl11_m wwl11_e 30 $ wire, on to column 15
+cwwl11_e wwl11_e vss 1.68f $ wire, columns 14 and 15
+rwwl12_m wwl12 wwl12_m 30 $ wire, to the middle of columns 0 to 14
+cwwl12_m wwl12_m vss 11.76f $ wire, columns 0 to 13
+rwwl12_e wwl12_m wwl12_e 30 $ wire, on to column 15
+cwwl12_e wwl12_e vss 1.68f $ wire, columns 14 and 15
+rwwl13_m wwl13 wwl13_m 30 $ wire, to the middle of columns 0 to 14
+cwwl13_m wwl13_m vss 11.76f $ wire, columns 0 to 13
+rwwl13_e wwl13_m wwl13_e 30 $ wire, on to column 15
+cwwl13_e wwl13_e vss 1.68f $ wire, columns 14 and 15
+rwwl14_m wwl14 wwl14_m 30 $ wire, to the middle of columns 0 to 14
+cwwl14_m wwl14_m vss 11.76f $ wire, columns 0 to 13
+rwwl14_e wwl14_m wwl14_e 30 $ wire, on to column 15
+cwwl14_e wwl14_e vss 1.68f $ wire, columns 14 and 15
+rrwl0_0 rwl0 rwl0_0 4 $ wire
+crwl0_0 rwl0_0 vss 0.84f $ wire
+rrwl0_1 rwl0_0 rwl0_1 4 $ wire
+crwl0_1 rwl0_1 vss 0.84f $ wire
+rrwl0_2 rwl0_1 rwl0_2 4 $ wire
+crwl0_2 rwl0_2 vss 0.84f $ wire
+rrwl0_3 rwl0_2 rwl0_3 4 $ wire
+crwl0_3 rwl0_3 vss 0.84f $ wire
+rrwl0_4 rwl0_3 rwl0_4 4 $ wire
+crwl0_4 rwl0_4 vss 0.84f $ wire
+rrwl0_5 rwl0_4 rwl0_5 4 $ wire
+crwl0_5 rwl0_5 vss 0.84f $ wire
+rrwl0_6 rwl0_5 rwl0_6 4 $ wire
+crwl0_6 rwl0_6 vss 0.84f $ wire
+rrwl0_7 rwl0_6 rwl0_7 4 $ wire
+crwl0_7 rwl0_7 vss 0.84f $ wire
+rrwl0_8 rwl0_7 rwl0_8 4 $ wire
+crwl0_8 rwl0_8 vss 0.84f $ wire
+rrwl0_9 rwl0_8 rwl0_9 4 $ wire
+crwl0_9 rwl0_9 vss 0.84f $ wire
+rrwl0_10 rwl0_9 rwl0_10 4 $ wire
+crwl0_10 rwl0_10 vss 0.84f $ wire
+rrwl0_11 rwl0_10 rwl0_11 4 $ wire
+crwl0_11 rwl0_11 vss 0.84f $ wire
+rrwl0_12 rwl0_11 rwl0_12 4 $ wire
+rrwl15_0 rwl15 rwl15_0 4 $ wire
+crwl15_0 rwl15_0 vss 0.84f $ wire
+rrwl15_1 rwl15_0 rwl15_1 4 $ wire
+crwl15_1 rwl15_1 vss 0.84f $ wire
+rrwl15_2 rwl15_1 rwl15_2 4 $ wire
+crwl15_2 rwl15_2 vss 0.84f $ wire
+rrwl15_3 rwl15_2 rwl15_3 4 $ wire
+crwl15_3 rwl15_3 vss 0.84f $ wire
+rrwl15_4 rwl15_3 rwl15_4 4 $ wire
+crwl15_4 rwl15_4 vss 0.84f $ wire
+rrwl15_5 rwl15_4 rwl15_5 4 $ wire
+crwl15_5 rwl15_5 vss 0.84f $ wire
+rrwl15_6 rwl15_5 rwl15_6 4 $ wire
+crwl15_6 rwl15_6 vss 0.84f $ wire
+rrwl15_7 rwl15_6 rwl15_7 4 $ wire
+crwl15_7 rwl15_7 vss 0.84f $ wire
+rrwl15_8 rwl15_7 rwl15_8 4 $ wire
+crwl15_8 rwl15_8 vss 0.84f $ wire
+rrwl15_9 rwl15_8 rwl15_9 4 $ wire
+crwl15_9 rwl15_9 vss 0.84f $ wire
+rrwl15_10 rwl15_9 rwl15_10 4 $ wire
+crwl15_10 rwl15_10 vss 0.84f $ wire
+rrwl15_11 rwl15_10 rwl15_11 4 $ wire
+crwl15_11 rwl15_11 vss 0.84f $ wire
+rrwl15_12 rwl15_11 rwl15_12 4 $ wire
+crwl15_12 rwl15_12 vss 0.84f $ wire
+rrwl15_13 rwl15_12 rwl15_13 4 $ wire
+crwl15_13 rwl15_13 vss 0.84f $ wire
+rrwl15_14 rwl15_13 rwl15_14 4 $ wire
+crwl15_14 rwl15_14 vss 0.84f $ wire
+rrwl15_15 rwl15_14 rwl15_15 4 $ wire
+crwl15_15 rwl15_15 vss 0.84f $ wire
+rrwl1_m rwl1 rwl1_m 24 $ wire, to the middle of columns 0 to 11
+crwl1_m rwl1_m vss 10.08f $ wire, columns 0 to 11
+rrwl1_e rwl1_m rwl1_e 24 $ wire, on to column 12
+rrwl2_m rwl2 rwl2_m 24 $ wire, to the middle of columns 0 to 11
+crwl2_m rwl2_m vss 10.08f $ wire, columns 0 to 11
+rrwl2_e rwl2_m rwl2_e 24 $ wire, on to column 12
+rrwl3_m rwl3 rwl3_m 24 $ wire, to the middle of columns 0 to 11
+crwl3_m rwl3_m vss 10.08f $ wire, columns 0 to 11
+rrwl3_e rwl3_m rwl3_e 24 $ wire, on to column 12
+rrwl4_m rwl4 rwl4_m 30 $ wire, to the middle of columns 0 to 14
+crwl4_m rwl4_m vss 11.76f $ wire, columns 0 to 13
+rrwl4_e rwl4_m rwl4_e 30 $ wire, on to column 15
+crwl4_e rwl4_e vss 1.68f $ wire, columns 14 and 15
+rrwl5_m rwl5 rwl5_m 30 $ wire, to the middle of columns 0 to 14
+crwl5_m rwl5_m vss 11.76f $ wire, columns 0 to 13
+rrwl5_e rwl5_m rwl5_e 30 $ wire, on to column 15
+crwl5_e rwl5_e vss 1.68f $ wire, columns 14 and 15
+rrwl6_m rwl6 rwl6_m 30 $ wire, to the middle of columns 0 to 14
+crwl6_m rwl6_m vss 11.76f $ wire, columns 0 to 13
+rrwl6_e rwl6_m rwl6_e 30 $ wire, on to column 15
+crwl6_e rwl6_e vss 1.68f $ wire, columns 14 and 15
+rrwl7_m rwl7 rwl7_m 30 $ wire, to the middle of columns 0 to 14
+crwl7_m rwl7_m vss 11.76f $ wire, columns 0 to 13
+rrwl7_e rwl7_m rwl7_e 30 $ wire, on to column 15
+crwl7_e rwl7_e vss 1.68f $ wire, columns 14 and 15
+rrwl8_m rwl8 rwl8_m 30 $ wire, to the middle of columns 0 to 14
+crwl8_m rwl8_m vss 11.76f $ wire, columns 0 to 13
+rrwl8_e rwl8_m rwl8_e 30 $ wire, on to column 15
+crwl8_e rwl8_e vss 1.68f $ wire, columns 14 and 15
+rrwl9_m rwl9 rwl9_m 30 $ wire, to the middle of columns 0 to 14
+crwl9_m rwl9_m vss 11.76f $ wire, columns 0 to 13
+rrwl9_e rwl9_m rwl9_e 30 $ wire, on to column 15
+crwl9_e rwl9_e vss 1.68f $ wire, columns 14 and 15
+rrwl10_m rwl10 rwl10_m 30 $ wire, to the middle of columns 0 to 14
+crwl10_m rwl10_m vss 11.76f $ wire, columns 0 to 13
+rrwl10_e rwl10_m rwl10_e 30 $ wire, on to column 15
+crwl10_e rwl10_e vss 1.68f $ wire, columns 14 and 15
+rrwl11_m rwl11 rwl11_m 30 $ wire, to the middle of columns 0 to 14
+crwl11_m rwl11_m vss 11.76f $ wire, columns 0 to 13
+rrwl11_e rwl11_m rwl11_e 30 $ wire, on to column 15
+crwl11_e rwl11_e vss 1.68f $ wire, columns 14 and 15
+rrwl12_m rwl12 rwl12_m 30 $ wire, to the middle of columns 0 to 14
+crwl12_m rwl12_m vss 11.76f $ wire, columns 0 to 13
+rrwl12_e rwl12_m rwl12_e 30 $ wire, on to column 15
+crwl12_e rwl12_e vss 1.68f $ wire, columns 14 and 15
+rrwl13_m rwl13 rwl13_m 30 $ wire, to the middle of columns 0 to 14
+crwl13_m rwl13_m vss 11.76f $ wire, columns 0 to 13
+rrwl13_e rwl13_m rwl13_e 30 $ wire, on to column 15
+crwl13_e rwl13_e vss 1.68f $ wire, columns 14 and 15
+rrwl14_m rwl14 rwl14_m 30 $ wire, to the middle of columns 0 to 14
+crwl14_m rwl14_m vss 11.76f $ wire, columns 0 to 13
+rrwl14_e rwl14_m rwl14_e 30 $ wire, on to column 15
+crwl14_e rwl14_e vss 1.68f $ wire, columns 14 and 15
+
+* BITLINE WIRE
+* 2.6 um a row at 0.2 fF/um, less the lines inside the core. Wire resistance is left out,
+* because a 42 um metal line adds well under a picosecond.
 cwbl0 wbl0 vss 8.32f
 cwblb0 wblb0 vss 8.32f
 crbl0 rbl0 vss 8.32f
@@ -266,37 +730,4 @@ cwbl15 wbl15 vss 6.24f
 cwblb15 wblb15 vss 6.24f
 crbl15 rbl15 vss 6.24f
 crrbl rrbl vss 8.32f
-cwwl0 wwl0 vss 10.08f
-crwl0 rwl0 vss 10.08f
-cwwl1 wwl1 vss 10.08f
-crwl1 rwl1 vss 10.08f
-cwwl2 wwl2 vss 10.08f
-crwl2 rwl2 vss 10.08f
-cwwl3 wwl3 vss 10.08f
-crwl3 rwl3 vss 10.08f
-cwwl4 wwl4 vss 13.44f
-crwl4 rwl4 vss 13.44f
-cwwl5 wwl5 vss 13.44f
-crwl5 rwl5 vss 13.44f
-cwwl6 wwl6 vss 13.44f
-crwl6 rwl6 vss 13.44f
-cwwl7 wwl7 vss 13.44f
-crwl7 rwl7 vss 13.44f
-cwwl8 wwl8 vss 13.44f
-crwl8 rwl8 vss 13.44f
-cwwl9 wwl9 vss 13.44f
-crwl9 rwl9 vss 13.44f
-cwwl10 wwl10 vss 13.44f
-crwl10 rwl10 vss 13.44f
-cwwl11 wwl11 vss 13.44f
-crwl11 rwl11 vss 13.44f
-cwwl12 wwl12 vss 13.44f
-crwl12 rwl12 vss 13.44f
-cwwl13 wwl13 vss 13.44f
-crwl13 rwl13 vss 13.44f
-cwwl14 wwl14 vss 13.44f
-crwl14 rwl14 vss 13.44f
-cwwl15 wwl15 vss 13.44f
-crwl15 rwl15 vss 13.44f
-cvssm vssm vss 201.60f $ strap along all rows outside the core
 .ends array
