@@ -35,7 +35,7 @@ Xcfb1 fbd base sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
 Xch g vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF hold, keeps the follower gate kick near 5 mV
 
 * FOLLOWER
-Xmn vdd g vreg vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ sources 1.4 mA at 0.25 V, puts the 250 mV code between 18 and 44
+Xmn vdd g vreg vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ sources 1.4 mA at 0.25 V, puts the 250 mV code near 15 at ff_hot and 44 at ss_cold
 Xmsink vreg nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA class-A sink, sets the idle level
 
 * ARRAY SWITCH AND FOOTER
