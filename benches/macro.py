@@ -162,10 +162,10 @@ def figures(directory):
         middle = (rise[0] + fall[0]) / 2
         result[f"vssm_mid_c{cycle}_mv"] = value_at(time, vssm, middle) * 1e3
         if write_row == 15:
-            drop = max(drop, value_at(time, far, middle) - value_at(time, vssm, middle))
+            drop = max(drop, value_at(time, vssm, middle) - value_at(time, far, middle))
     result["write_window_max_ns"] = max(widths) * 1e9
     result["write_window_min_ns"] = min(widths) * 1e9
-    result["vssm_row15_rise_mv"] = drop * 1e3
+    result["vssm_row15_drop_mv"] = drop * 1e3
     return result
 
 

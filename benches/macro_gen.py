@@ -180,7 +180,8 @@ def write_deck(path):
     add("")
     add("* The trim phase has events only at trim clock edges, so the step is capped at 5 ns")
     add("* and the pattern's edges are resolved by the truncation error control.")
-    add(".option klu")
+    # Device bypass halved the time a point in a 400 ns trial of this deck.
+    add(".option klu bypass=1")
     add(".tran 20p {tstop} 0 5n")
     add(".control")
     add("set num_threads=1")

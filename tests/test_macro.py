@@ -26,7 +26,7 @@ class Synthetic:
         self.ladder = 0.0             # ladder reference current
         self.shares = {name: 1 / len(macro_gen.BRANCHES) for name in macro_gen.BRANCHES}
         self.vssm = 0.25
-        self.rail_rise = 0.004        # far end of row 15's strap above the switch during a write
+        self.rail_drop = 0.004        # far end of row 15's strap below the switch during a write
         self.window = 1.5e-9
         self.flip = None              # (pattern cycle, bit) of a DOUT bit read wrong
         self.stored_flip = None       # (row, column) of a cell that ends wrong
@@ -84,7 +84,7 @@ class Synthetic:
             columns[f"v(xdut.rbl{bit})"] = rbl[bit]
         columns["v(xdut.strobe)"] = strobe
         columns["v(xdut.vssm)"] = vssm
-        columns[f"v({macro_gen.RAIL_FAR})"] = vssm + self.rail_rise
+        columns[f"v({macro_gen.RAIL_FAR})"] = vssm - self.rail_drop
         for row in (0, 1, 2, 3, 15):
             columns[f"v(xdut.rwl{row})"] = rwl[row]
             columns[f"v(xdut.wwl{row})"] = wwl[row]
@@ -193,11 +193,12 @@ def test_meters_that_miss_a_branch_fail(tmp_path):
         macro.figures(tmp_path)
 
 
-def test_rail_rise_at_row_15(tmp_path):
+@pytest.mark.parametrize("drop", [0.009, -0.003])
+def test_rail_drop_at_row_15(tmp_path, drop):
     synthetic = Synthetic()
-    synthetic.rail_rise = 0.009
+    synthetic.rail_drop = drop
     synthetic.write(tmp_path)
-    assert macro.figures(tmp_path)["vssm_row15_rise_mv"] == pytest.approx(9, abs=0.1)
+    assert macro.figures(tmp_path)["vssm_row15_drop_mv"] == pytest.approx(max(drop, 0) * 1e3, abs=0.1)
 
 
 def test_pattern_covers_the_specified_cases():
