@@ -214,9 +214,9 @@ def real_cells():
 
 
 # STORAGE NODES
-# Every .ic and final read of a cell goes through storage_node(), so the core's names can be
-# swapped for the labels of its extracted layout here alone.
-CORE_NODE = "xdut.xarray.xcore.xr{row}c{column}.{node}"
+# Every .ic and final read of a cell goes through storage_node(). The core is simulated from
+# its extracted layout, a flat netlist in which the label xrRcC/q of its top cell becomes xrRcC_q.
+CORE_NODE = "xdut.xarray.xcore.xr{row}c{column}_{node}"
 ARRAY_NODE = "xdut.xarray.xr{row}c{column}.{node}"
 RAIL_FAR = "xdut.xarray.vssm15_7"    # middle of row 15's strap, the far end of the rail
 
