@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who tried to break it by working concrete cases by hand. A second reading of the plan added five cases (R2-1 to R2-5). Every finding below changed the plan before the circuits were drawn up. No requirement was eased to close one.
+The plan was read by reviewers who had only the specification and the plan, and who tried to break it by working concrete cases by hand. A second reading of the plan added five cases (R2-1 to R2-5). Every finding in the first table changed the plan before the circuits were drawn up. No requirement was eased to close one.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - serious
      - The input device's gate follows the rail step and kicks the ladder tap by over 100 mV, while a 1 pF tap capacitor makes each trim step settle in 140 ns.
      - The input device carries only its bias and is small. A small MIM capacitor holds the tap.
-     - tap_settle_ns of the trim bench; tap_kick_first_mv and tap_kick_cont_mv of the step bench; vssm_error
+     - settle_ns and gate_settle_ns of the trim bench; gate_kick_mv of the step bench; vssm_error
    * - DR-5
      - serious
      - TRIM_BUSY rises at any point of a CLK cycle, so writes issued before the writer sees it are lost, and a write cut short leaves mixed bits.
@@ -66,7 +66,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - minor
      - Planted faults aimed at the mismatch rows would cost 17 to 40 minutes of CI.
      - Faults are aimed at the short benches only.
-     - the planted faults (not built yet, listed as open)
+     - the layout fault (LVS, about 1 s) in signoff/core.toml and the regulator fault (step bench) in signoff/scrivet.toml; the model and logic faults are not built yet and are listed as open
    * - DR-12
      - serious
      - The vssm_error row did not run at ff_hot, where the row current is largest.
@@ -75,7 +75,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - R2-1
      - serious
      - A write after an idle period sees a 1.27 mA step. A reservoir alone would need about 240 pF, and the loop cannot turn the source device on within 0.75 ns. A large reservoir would also let the loop see only the mean current, while the code was trimmed at the steady row current.
-     - The write window switches in a feed-forward source current matched to the replica row, so the loop supplies only the remainder. VSSM is measured at a first write after idle and in continuous writes.
+     - The write window switched in a feed-forward source current matched to the replica row, so the loop supplied only the remainder. RV-1 replaced this with a trimmed follower whose held gate needs no loop action at the step. VSSM is measured at a first write after idle and in continuous writes.
      - own rows vssm_first_write and vssm_continuous_write on the step bench (a search, 2.5 us idle, then a write every cycle); vssm_error; macro bench mid-write VSSM of every write
    * - R2-2
      - serious
@@ -97,3 +97,78 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - A search with ASSIST low would short VREG to ground through the switch and the footer, end at code 63 and set TRIM_FAIL.
      - ASSIST gates the write window's switch only. A search always turns the footer off and the switch and replica load on.
      - trim bench, which searches with the write window held low as ctrl holds it with ASSIST low; own row trim_window_low
+
+Review of the first cut
+-----------------------
+
+The first cut met its function but not its VSSM error or power, and a second review worked concrete cases through its circuits and benches (RV-1 to RV-12). Each finding below has its fix and the run or test that covers it. Figures are from schematic simulation unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1
+     - fatal
+     - The write-time VSSM was set open loop by a feed-forward current from one small level diode, whose threshold spread moves it 14 to 18% a sigma. At 2.5 sigma the feed-forward exceeded the row current, and VREG ratcheted up to +107 mV at ff_hot after five writes. The source device carried 13 to 16 uA in a write and 1.93 mA in a search, so trim and write did not share an operating point.
+     - The row current now comes from a low-Vt follower (100/0.15, drain at VDD, source on VREG), the device that the search trims under the replica load. Its gate is the tap, carried by a buffer with a gain of 5/4 onto a 2 pF hold. The feed-forward, mirror, integrators and 30 pF reservoir are gone. Idle VREG still sits 150 to 207 mV above its write level (listed as open).
+     - vssm_error over 40 samples at each of ss_cold, sf_cold, fs_hot and ff_hot (margins bench); vssm_first_write, vssm_continuous_write and vssm_idle_write (step bench); the macro bench's mid-write VSSM, which is still short of its level in the macro's shorter write window (listed as open)
+   * - RV-2
+     - serious
+     - After a search VREG peaked 66 to 105 mV above its level for up to 2.5 us, and no bench wrote in that time.
+     - The trim logic holds TRIM_BUSY for two trim clocks after the search stops (SETTLE state).
+     - vssm_first_write, a write in the first CLK cycle after TRIM_BUSY falls (step bench)
+   * - RV-3
+     - serious
+     - Power was 1.38 mW at tt against 1.2 mW, with 0.57 mW not accounted for.
+     - 0 V meters on seven supply branches of the macro, printed as power_<branch>_mw. Pull-down and pass gate at 0.84/0.3 (row current about 40% lower), the write window ended by a replica cell written in column 15, and no replica load outside a search.
+     - power row (1.18 mW at tt) and the power_* figures of the macro bench, with their tests in tests/test_macro.py; the 0.8 mW aim is not reached, and the shorter window leaves the mid-write rail low (open)
+   * - RV-4
+     - serious
+     - The kit's standard cells were simulated from SPICE with no junctions or wiring, so self-timed intervals were optimistic.
+     - Every kit cell is listed with parasitics = "c", except inv_1 and inv_2 of the trim level, whose extracted layout stalled the macro's transient. The cells inside ctrl are still taken from the kit's SPICE, because ctrl is a listed block and hides them (see the failure notes).
+     - open, in signoff/pending (two attempts recorded)
+   * - RV-5
+     - serious
+     - Long control, data and address nets carried no wire, and VSSM was one node with no resistance.
+     - Plain R and C wire on the control, data and address lines and on every real word line. VSSM is a strap of 16 segments on each real row, joined at both ends to vertical straps that meet the switch at row 0, where the comparator senses.
+     - vssm_row15_drop_mv of the macro bench (4.2 to 6.0 mV); margins and step benches on the same rail model
+   * - RV-6
+     - minor
+     - Wire loads were drawn as kit MIM capacitors.
+     - Plain capacitors marked as wire.
+     - blocks/wl_driver.spice and blocks/ctrl.spice as simulated by the macro bench
+   * - RV-7
+     - serious
+     - The walking one covered four words, column 15's idle cells in rows 1 and 3 held 1, and core rows 1 to 3 were never written or read through the ports.
+     - The one walks through all 16 bits, every idle cell of column 15 holds 0, and rows 1 to 3 are written and read through the ports.
+     - test_pattern_covers_the_specified_cases in tests/test_macro.py; bits_failed of the macro bench
+   * - RV-8
+     - serious
+     - The margins bench wrote five times from an operating point, and the step and loop benches tied the pass gates to ground without a bitline.
+     - The margins bench runs from the search into 24 writes and takes its figures once the pre-write VREG moves less than 0.5 mV between writes (at least 16). All three benches carry one bitline load (150 ohm and 16 fF a line).
+     - tests/test_margins.py (settling and the 16-write floor); margins bench
+   * - RV-9
+     - serious
+     - The offset figure averaged the rising and falling thresholds although the search approaches from below, hysteresis was unbounded, and sigma rested on 10 samples.
+     - Input pair 16/1.5 and reset devices 0.84/0.3 (rising threshold sigma 1.8 to 1.9 mV over 40 samples, against 4.1 mV at ff_hot before). Own rows on the rising threshold and on hysteresis, each over 40 samples.
+     - comparator_rising_threshold and comparator_hysteresis (comparator bench, 40 samples at four corners); hysteresis still misses at ff_hot and is listed
+   * - RV-10
+     - serious
+     - The tap settled in 25 to 42 ns against 10 ns planned.
+     - The tap buffer of RV-1, with a 160 uA tail boost during a search only.
+     - tap_settle (step bench at ss_cold), still unmet and listed
+   * - RV-11
+     - serious
+     - Phase margin was taken only in DC states, where the write loop never engages.
+     - The loop bench probes the buffer loop idle, in a search and at its write operating point, and over 40 samples at ss_cold.
+     - fvf_phase_margin at five corners; fvf_phase_margin_samples at ss_cold
+   * - RV-12
+     - minor
+     - The regulator was written from a parameter table.
+     - blocks/vssm_gen.spice is hand-written with a reason beside each device. Only the ladder and tap tree stay generated, in blocks/vssm_ladder.spice with blocks/gen/vssm_ladder.py.
+     - the vssm_ladder cell in signoff/scrivet.toml, whose generator rewrites it unchanged; every bench that holds the regulator

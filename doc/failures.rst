@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. All were seen in schematic simulations in ngspice.
+Each entry is a failure met while building the macro, with its cause and the fix. All but the layout notes were seen in schematic simulations in ngspice.
 
 Bitcell and read path
 ---------------------
@@ -18,6 +18,10 @@ Word lines, write driver and control
 - A clkbuf_4 on CLK cost 0.1 ns on every path. CLK now drives the NAND3 gates directly.
 - The write window was 1.2 ns at tt with a two-cell delay chain. Four cells give 1.43 ns.
 
+- With the write window ended by a replica cell written in column 15, the window is 0.69 ns at ff_hot to 1.47 ns at ss_cold (0.89 ns at tt, against 1.43 ns from the delay chain), and power at tt fell from 1.38 to 1.18 mW. The rail has not reached its level at the middle of so short a window: the macro reads 151 to 256 mV at mid-write over the five corners, while the margins and step benches, which hold a 1.5 ns window, read within 10 mV of 250 mV. This is still open.
+- Two kit inverters of the trim level, simulated from their extracted layout, held the macro's transient to about 37 Newton iterations a time point with no node moving, and the bench ran past its 30 minutes at three corners. They are back on the kit's SPICE. The other kit cells were listed with their extracted layout too, but ctrl, a listed block, holds them and so hides their layout, and they are still simulated from the kit's SPICE.
+- A macro run's post script imports the bench generator from the working tree when the run ends. Core node names changed during two runs, and their post scripts failed on names the decks did not hold.
+
 VSSM regulator
 --------------
 
@@ -29,6 +33,14 @@ VSSM regulator
 - The feed-forward to row current ratio spread from 0.79 to 0.95 over the corners, because the replica used 0.42/0.3 devices and its drain saw another voltage than the row. The replica is now three cell-sized devices in series with a scaled copy of the array switch in the mirror input (0.85 to 0.94).
 - An inverter in the feed-forward enable kept 0.75 mA flowing for 0.3 ns after the row had stopped. The enable gate is now driven directly by the window, the trim and the switch gate.
 - A longer bias source (6.4/4) for more gain at the follower's input node dropped the idle phase margin at fs_hot to 44.5 degrees. The lead resistor was raised from 50 to 75 kohm (56.4 degrees).
+
+Regulator after the first-cut review
+------------------------------------
+
+- A regular-Vt PMOS mirror at L 1 in the tap buffer needed 1.33 V of gate drive at ss_cold, so the buffer saturated with its output at 0.965 V and the search ran out at code 63. The mirror devices are low-Vt.
+- The follower needs 0.74 V of gate for 250 mV at ff_hot and 0.97 V at ss_cold, 32 codes apart at unity buffer gain, which left the code range too narrow. The buffer has a gain of 5/4 about tap 0, and the 250 mV code lies between 15 and 44 at the five nominal corners. One of 40 mismatch samples at ff_hot stopped at code 13, below the planned 14.
+- A 40 uA buffer tail gave a first-write error of -5.9 mV at ff_hot and a follower gate that settled in 46 ns at ss_cold. A 160 uA boost of the tail, switched on only during a search, brought the first write to -2.8 mV. The gate still settles in 24 to 34 ns, because the tap itself settles with a time constant near 7 ns from the ladder and the tap tree.
+- A planted fault that removed the buffer's divider capacitors left the phase margin at 81 degrees, and one that swapped the pair's inputs removed the crossover, so the loop row read "not measured" instead of failing. Neither is kept. The kept fault removes the 2 pF hold, which the first-write row catches (-27.3 mV at ff_hot).
 
 Trim
 ----
@@ -42,6 +54,9 @@ Trim
 - The search still stopped three to five codes high (44 against a static 40 at ss_cold). At low codes the feed-forward, then on during a search, gave more than the replica load took, so the rail sat on a floor (206 mV at ss_cold, 247 mV at fs_hot) with the source device off. The follower wound its input node up to VDD on the 2 pF search integrator, and M1's few microamps of excess needed 600 to 900 ns to bring it back. The search integrator is now 0.13 pF, and a search-state run was added to the loop bench, whose old loaded state was the write window only.
 - The same floor failed the trim under mismatch. Over 8 samples at tt the floor rose above 250 mV in three, and the search stopped at code 0 with TRIM_FAIL set, because the floor is set by the feed-forward mirror's ratio against the replica, open loop. The feed-forward now runs in writes only, and the loop sources the whole replica load during a search. The search then stops at the static code at all five corners, and no sample of 10 at tt fails.
 - Still open: with the source device carrying the whole replica load in a search, VREG peaks 66 to 105 mV above its idle level when the search ends, and is back within 0.1 mV well before 2.5 us. A write issued at once after TRIM_BUSY falls would meet the peak. Under continuous writes the rail still creeps where the feed-forward exceeds the row current (ff_hot, and mismatch samples at tt up to +49 mV after five writes), and sags where it falls short (ss_cold, -11.6 mV at the eighth write). The tap settles within 1 mV only 25 to 42 ns after a code step, against 10 ns in the plan.
+
+- A 4/1 latch in the comparator halved the offset at ff_hot but regenerated so slowly at ss_cold that the last decision carried into the next, with rising thresholds up to +9 mV and 10.5 mV of hysteresis. The latch is back at 2/0.5. The input pair at 16/1.5 and the reset devices at 0.84/0.3 alone take the rising threshold to 1.8 to 1.9 mV sigma over 40 samples.
+- Five of 40 ff_hot samples fall 1 to 2.5 mV above their rising trip point on the falling staircase (negative hysteresis). The cause is not found, and a rerun of one sample with two more saved nodes gave -1.0 mV instead of -2.5 mV.
 
 Core layout
 -----------
@@ -63,3 +78,8 @@ Benches
 - A line-end ``*`` is not a comment in ngspice. Device comments use ``$``.
 - .param values are not visible inside ``.control``, so a ``tran`` or ``dc`` there with a parameter in braces fails. Benches hand such values over with ``.csparam``.
 - The macro bench did not finish within 12 minutes. Each instance of the kit's nfet_01v8 and pfet_01v8 carries its own copies of 48 binned model cards, and ngspice's subcircuit expansion grows faster than the square of the instance count (5 s for 100 bitcells, 148 s for 400), so the 2943 devices of the macro take 150 s before the first time point and about 40 ms a time point. A step cap of 100 ps through the 5.8 us power-up trim was the rest. The cap is now 5 ns, since the trim phase has events only at trim clock edges.
+
+- A margins sample that searched from code 0 at 0.5 ns steps took over 25 CPU minutes, and its operating points fell into gmin and source stepping, because unselected tap-tree nodes have no DC path. The bench now finds the static code from operating points and starts the search four codes below it, with a 1 Tohm shunt on every node. A sample takes 38 s at tt and about 70 s at ss_cold.
+- The comparator's output settling from its operating point crossed mid-rail at 0.28 ns and read as a decision at -35.8 mV in 3 of 40 ff_hot samples. The rising threshold is sought from the second clock period.
+- With a crossover far out, the unwrapped loop phase passed +180 degrees and the loop bench printed margins above 360 degrees. The phase is taken into (-360, 0] first.
+- In a ``let`` inside ``.control``, ``>`` is read as an output redirect. Benches use ``gt`` and ``lt``.
