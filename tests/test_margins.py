@@ -36,6 +36,23 @@ def edit(path, old, new, count=1):
     path.write_text(text.replace(old, new, count))
 
 
+def set_columns(path, values):
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    for key, text in values.items():
+        index = header.index(key) if isinstance(key, str) else key
+        for row in rows:
+            row[index] = text
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
+def assert_fails(folder):
+    code, figures = run(folder)
+    assert code != 0
+    assert not figures
+
+
 def step_inverter(x, trip, width=0.002, vdd=1.8):
     return np.clip(vdd * (0.5 - (x - trip) / width), 0, vdd)
 
@@ -203,45 +220,20 @@ def test_search_that_starts_above_the_trip_point_fails():
 
 def test_search_without_a_flip_fails(tmp_path):
     folder = copy_case(tmp_path)
-    path = folder / "search.txt"
-    lines = path.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[2] = "0.000000000e+00"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    code, figures = run(folder)
-    assert code != 0
-    assert not figures
+    set_columns(folder / "search.txt", {2: "0.000000000e+00"})
+    assert_fails(folder)
 
 
 def test_code_that_does_not_step_fails(tmp_path):
     folder = copy_case(tmp_path)
-    path = folder / "search.txt"
-    lines = path.read_text().splitlines()
-    header = lines[0].split()
-    bit = header.index("v(code0)")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[bit] = "0.000000000e+00"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    code, figures = run(folder)
-    assert code != 0
-    assert not figures
+    set_columns(folder / "search.txt", {"v(code0)": "0.000000000e+00"})
+    assert_fails(folder)
 
 
 def test_writes_at_another_code_fail(tmp_path):
     folder = copy_case(tmp_path)
-    path = folder / "writes.txt"
-    lines = path.read_text().splitlines()
-    header = lines[0].split()
-    bit = header.index("v(code3)")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[bit] = "1.800000000e+00"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    code, figures = run(folder)
-    assert code != 0
-    assert not figures
+    set_columns(folder / "writes.txt", {"v(code3)": "1.800000000e+00"})
+    assert_fails(folder)
 
 
 # BAD INPUT
@@ -288,30 +280,14 @@ def test_empty_file_fails(tmp_path, name):
 
 def test_margin_run_on_another_rail_fails(tmp_path):
     folder = copy_case(tmp_path)
-    path = folder / "write_margin.txt"
-    lines = path.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[-1] = "2.500000000e-01"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    code, figures = run(folder)
-    assert code != 0
-    assert not figures
+    set_columns(folder / "write_margin.txt", {-1: "2.500000000e-01"})
+    assert_fails(folder)
 
 
 def test_cell_that_never_flips_fails(tmp_path):
     folder = copy_case(tmp_path)
-    path = folder / "write_margin.txt"
-    lines = path.read_text().splitlines()
-    header = lines[0].split()
-    q, qb = header.index("v(xw14.q)"), header.index("v(xw14.qb)")
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[q], row[qb] = "1.800000000e+00", "5.000000000e-02"
-    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    code, figures = run(folder)
-    assert code != 0
-    assert not figures
+    set_columns(folder / "write_margin.txt", {"v(xw14.q)": "1.800000000e+00", "v(xw14.qb)": "5.000000000e-02"})
+    assert_fails(folder)
 
 
 def test_no_run_folder_fails():
