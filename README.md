@@ -2,7 +2,7 @@
 
 Scrivet is a 16-word by 16-bit two-port SRAM hard macro in SKY130 (sky130A, 1.8 V devices). In each 100 MHz cycle it writes one row through the 6T write port of an 8T cell and reads another through a two-transistor read stack, down to 1.60 V. During a write, the cell ground rail VSSM of the whole array is raised to a trimmed 250 mV, which weakens the cells against the write driver. The technique follows "A Stable 2-Port SRAM Cell Design Against Simultaneously Read/Write-Disturbed Accesses" (IEEE Journal of Solid-State Circuits, vol. 43, no. 9, 2008), Section II.
 
-This is a first cut. Every block is hand-written SPICE on the kit's devices, and the whole macro writes and reads its pattern after its power-up trim. The drawn core, the model, the logic bench and flow and the datasheet are not built yet. signoff/pending lists each of them, with every row that is not met yet.
+Every block is hand-written SPICE on the kit's devices, and the whole macro writes and reads its pattern after its power-up trim, with the 4 by 4 core drawn (layout/core4x4.py) and simulated from its extracted layout. The model, the logic bench and flow and the datasheet are not built yet. signoff/pending lists each of them, with every row that is not met yet.
 
 ```
             WADDR  WEN  DIN[15:0]   RADDR  REN        CLK   ASSIST
@@ -23,34 +23,70 @@ This is a first cut. Every block is hand-written SPICE on the kit's devices, and
         +-----v------+              +------v-----+           |
         |write_driver|x16           | read_sense |x16 --> DOUT[15:0]
         +------------+              +------------+           |
- VREF_LADDER -> vssm_gen (ladder, FVF on VREG, switch, footer, replica load)
+ VREF_LADDER -> vssm_gen (ladder, tap buffer, held follower on VREG, switch, footer, replica load)
  VREF_VSSM   -> comparator -> trim (SystemVerilog, d_cosim) -> TRIM_CODE, TRIM_BUSY, TRIM_FAIL
 ```
 
 ## Results
 
-Every figure is from schematic simulation in ngspice. None is from an extracted layout or from the model. The runs are `signoff sim signoff/scrivet.toml BENCH --corner tt,ss_cold,sf_cold,fs_hot,ff_hot` on the committed netlists (margins with `--samples 40` at ss_cold and ff_hot), and `make check` reruns every row at its corners.
+Every figure below is from ngspice on the committed netlists, in the clean-clone CI run of `.ci/run` (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`). The macro bench simulates core4x4 from its extracted layout (capacitance only) and every other block from its schematic. The other benches hold schematics only, and the core bench holds the extracted core alone. No figure comes from the model yet.
 
-| Row or figure | Value | Limit | Bench |
-|---|---|---|---|
-| Pattern bits failed, write and read in one cycle | 0 at all five corners | 0 | macro |
-| Read access, CLK to the last DOUT crossing | 0.78 ns (ff_hot) to 1.65 ns (ss_cold) | 4.0 ns | macro |
-| Must-stay-high RBL above the sense trip, RWL rise to strobe fall | 566 mV (fs_hot), 677 mV (ff_hot) | 300 mV at ff_hot | macro |
-| Power, checkerboard write with read | 1.38 mW at tt (not met) | 1.2 mW | macro |
-| Write window | 1.06 ns (ff_hot) to 2.20 ns (sf_cold), 1.42 ns at tt | ends 1 ns before the falling edge | macro |
-| Mid-write VSSM, ten writes | 262 to 274 mV at tt, 244 to 295 mV over the corners | 250 mV after trim | macro |
-| Write margin, least of 40 samples | 669 mV (ss_cold), 1031 mV (ff_hot) | 200 mV | margins |
-| Hold margin, least of 40 samples | 462 mV (ss_cold), 601 mV (ff_hot) | 120 mV | margins |
-| VSSM error after trim, 40 samples | -18.8 to +16.8 mV (ss_cold), +36 to +107 mV (ff_hot, not met) | 25 mV | margins |
-| First and eighth write, less the trimmed level | +1.0 to +13.2 mV and -11.6 to +9.9 mV | own rows, 7 mV | vssm_step |
-| Search code less the static code | 0 at all five corners | 0 | vssm_step |
-| Regulator phase margin, idle, write and search | 59.5 degrees least (fs_hot, idle) | 45 degrees | fvf_loop |
-| Power-up trim done after reset release | 3.05 us (ff_hot) to 4.35 us (ss_cold) | 7.0 us | trim |
-| Trimmed code | 27 (ff_hot) to 40 (ss_cold) | no TRIM_FAIL | trim |
-| Comparator threshold | within 0.5 mV nominal, sigma 1.6 mV (ff_hot) and 2.0 mV (ss_cold) over 10 samples | 7 mV at 3 sigma | comparator |
-| Array leakage at ff_hot | 0.028 uA | 2 uA (stretch) | leakage |
+| Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| Pattern bits failed, write and read in one cycle | 0 | 0 | 0 | 0 | 0 | 0 | macro |
+| Read access, CLK to the last DOUT crossing (ns) | 1.07 | 1.72 | 1.45 | 1.38 | 0.81 | 4.0 | macro |
+| Must-stay-high RBL above the sense trip (mV) | | | | | 581 | 300 at ff_hot | macro |
+| Power, checkerboard write with read (mW) | 1.18 | | | | | 1.2 at tt | macro |
+| Write window, replica-ended (ns) | 0.88 to 0.90 | 1.44 to 1.47 | 1.21 to 1.23 | 1.13 to 1.15 | 0.69 to 0.70 | ends 1 ns before the falling edge | macro |
+| Mid-write VSSM at the switch (mV) | 190 to 226 | 189 to 233 | 180 to 232 | 160 to 188 | 212 to 256 | 250 after trim (open) | macro |
+| VSSM drop along row 15 at mid-write (mV) | 5.1 | 3.8 | 4.2 | 3.9 | 6.0 | | macro |
+| First write after TRIM_BUSY falls, less the trimmed level (mV) | -1.0 | +1.3 | +0.3 | +1.6 | -2.8 | 7 | vssm_step |
+| Sixteenth write in a row, less the trimmed level (mV) | -0.6 | +2.0 | +0.7 | +2.3 | -2.4 | 7 | vssm_step |
+| Search code less the static code | 0 | 0 | 0 | 0 | 0 | 0 | vssm_step |
+| Follower gate settling after a code step (ns) | | 34.2 (open) | | | | 10 at ss_cold | vssm_step |
+| Tap buffer phase margin, least of idle, search and write (deg) | 88.2 | 86.0 | 87.0 | 87.5 | 87.1 | 45 | fvf_loop |
+| Power-up trim done after reset release (us) | 3.75 | 4.95 | 3.75 | 3.85 | 2.05 | 7.0 | trim |
+| Trimmed code, TRIM_FAIL | 32, 0 | 44, 0 | 32, 0 | 33, 0 | 15, 0 | no TRIM_FAIL | trim |
+| Array leakage (uA) | | | | | 0.013 | 2 (stretch) | leakage |
+| Extracted core, checkerboard and inverse bits failed | 0 | 0 | 0 | 0 | 0 | 0 | core_rw |
 
-The rows not met are in signoff/pending with their causes: power (the written row draws 1.75 mA against 1.27 mA planned) and the mid-write VSSM error (the feed-forward share creeps or sags under writes in a row).
+### Mismatch
+
+Each figure is over 40 fixed-seed samples of the margins, comparator and fvf_loop benches in the same CI run (schematic). `make mc SEEDS=40` runs the same samples outside CI.
+
+| Figure (mV, or deg) | ss_cold | sf_cold | fs_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Write margin, least / mean / sigma | 670 / 704 / 11.2 | 763 / 796 / 11.6 | 626 / 659 / 10.7 | 958 / 992 / 10.9 | least 200 |
+| Hold margin, least / mean / sigma | 491 / 506 / 7.5 | 551 / 572 / 7.0 | 497 / 507 / 7.2 | 679 / 696 / 6.5 | least 120 |
+| VSSM error, least to greatest / mean / sigma | -4.0 to +10.2 / +6.0 / 3.0 | -4.1 to +10.7 / +5.4 / 3.6 | -4.4 to +10.1 / +4.7 / 4.3 | -9.4 to +6.7 / -1.2 / 4.6 | within 25 |
+| Comparator rising threshold, least to greatest / mean / sigma | -4.5 to +4.0 / -0.3 / 1.8 | -4.5 to +4.0 / -0.3 / 1.8 * | -5.0 to +4.5 / -0.3 / 1.9 * | -5.0 to +5.0 / -0.7 / 1.9 | within 7 |
+| Comparator hysteresis, least to greatest | +0.5 to +1.0 | 0 to +1.0 * | 0 to +1.0 * | -2.5 to +0.5 (open) | -0.5 to 2 |
+| Tap buffer phase margin, least / mean | 85.4 / 85.9 | | | | least 45 |
+
+The comparator's rows run at ss_cold and ff_hot in CI. The figures marked * come from `signoff sim signoff/scrivet.toml comparator --corner sf_cold --samples 40` and the same at fs_hot, on the committed comparator.
+
+The VSSM error is taken on the margins bench, whose write window is 1.5 ns. The macro's own mid-write rail reads lower (table above), so the error row does not yet stand for the macro. That item is open, with the tap settling and the comparator's hysteresis at ff_hot, in signoff/pending.
+
+### Power by block
+
+The macro bench meters each supply branch with a 0 V source. At tt (CI run, schematic with the extracted core):
+
+| Branch | mW |
+|---|---|
+| VSSM regulator and comparator | 0.364 |
+| ctrl (latches, write window, strobe) | 0.363 |
+| Write drivers and write bitlines | 0.233 |
+| Read senses and read bitlines | 0.117 |
+| Word-line drivers | 0.092 |
+| Array | 0.015 |
+| Trim level bridges | 0.001 |
+| Total | 1.184 |
+
+### Drawn core
+
+layout/core4x4.py draws the 8T cell in 2.84 um along the word lines by 4.13 um along the bitlines (11.73 um2, against an estimate of 10.9 um2) and mirrors it into the 4 by 4 core with shared rails and a 0.60 um metal-1 VSSM strap on each row (0.59 ohm a cell pitch). The core's bounding box, with its edge bars and taps, is 243.7 um2. DRC (KLayout and Magic) is clean, and netgen matches it to blocks/core4x4.spice (`make core`, SIGNOFF PASS).
+
+![Drawn core](doc/core4x4.png)
 
 ## Use
 
@@ -61,15 +97,17 @@ The project needs `signoff`, the sign-off command installed on this machine. Its
 | `make typ` | The whole macro at tt, 1.8 V and 27 C: power-up trim, then the pattern. It prints VSSM at each mid-write and the write-window widths |
 | `make corners CORNER=ss_cold VDD=1.60 TEMP=-20` | The macro at one corner |
 | `make trim CORNER=tt VDD=1.60` | The power-up trim bench |
-| `make mc SEEDS=40` | The margins bench over fixed seeds, then the comparator's threshold over the same seeds |
+| `make mc SEEDS=40` | The margins bench over fixed seeds, then the comparator's thresholds and the tap buffer's phase margin over the same seeds |
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 in build/gmid |
-| `make check` | The tests, then `signoff run` on signoff/scrivet.toml, then the open items |
+| `make core` | Draws the core (build/layout/core4x4.gds) and runs `signoff run signoff/core.toml` |
+| `make check` | The tests, then `signoff run` on signoff/scrivet.toml and signoff/core.toml, then the open items |
 
 CI runs `.ci/run`, which installs make, g++, numpy, scipy, pytest and gdstk and then calls `make check`.
 
 ## Files
 
-- blocks/: one subcircuit per block (blocks/gen/vssm_gen.py writes blocks/vssm_gen.spice)
+- blocks/: one subcircuit per block (blocks/gen/vssm_ladder.py writes blocks/vssm_ladder.spice, the ladder and tap tree)
+- layout/: the core's gdstk script and its plot
 - top/: array, full array, trim logic bridge and macro levels
 - rtl/: the trim search and its d_cosim wrapper
 - benches/: testbenches and the scripts that compute their figures
