@@ -18,7 +18,7 @@ Word lines, write driver and control
 - A clkbuf_4 on CLK cost 0.1 ns on every path. CLK now drives the NAND3 gates directly.
 - The write window was 1.2 ns at tt with a two-cell delay chain. Four cells give 1.43 ns.
 
-- With the write window ended by a replica cell written in column 15, the window is 0.69 ns at ff_hot to 1.47 ns at ss_cold (0.89 ns at tt, against 1.43 ns from the delay chain), and power at tt fell from 1.38 to 1.18 mW. The macro then read 160 to 256 mV at mid-write over the five corners, 189 to 233 mV even at ss_cold with its 1.44 ns window, while the margins and step benches, which hold a 1.5 ns window, read within 11 mV of 250 mV. The cause is not found yet, and the item is open.
+- With the write window ended by a replica cell written in column 15, the window is 0.69 ns at ff_hot to 1.47 ns at ss_cold (0.89 ns at tt, against 1.43 ns from the delay chain), and power at tt fell from 1.38 to 1.18 mW. The macro then read 160 to 256 mV at mid-write over the five corners, 189 to 233 mV even at ss_cold with its 1.44 ns window, while the margins and step benches, which hold a 1.5 ns window, read within 11 mV of 250 mV. The macro's waves show why. The array switch closes 0.4 ns (tt) to 0.6 ns (ss_cold) after the written word line crosses VDD/2, the written cells charge the rail on their own until then, and mid-write falls on that ramp. The word-line enable must wait for the switch gate, and this is still open.
 - Two kit inverters of the trim level, simulated from their extracted layout, held the macro's transient to about 37 Newton iterations a time point with no node moving, and the bench ran past its 30 minutes at three corners. They are back on the kit's SPICE. The other kit cells were listed with their extracted layout too, but ctrl, a listed block, holds them and so hides their layout, and they are still simulated from the kit's SPICE.
 - A macro run's post script imports the bench generator from the working tree when the run ends. Core node names changed during two runs, and their post scripts failed on names the decks did not hold.
 

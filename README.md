@@ -65,7 +65,7 @@ Each figure is over 40 fixed-seed samples of the margins, comparator and fvf_loo
 
 The comparator's rows run at ss_cold and ff_hot in CI. The figures marked * come from `signoff sim signoff/scrivet.toml comparator --corner sf_cold --samples 40` and the same at fs_hot, on the committed comparator.
 
-The VSSM error is taken on the margins bench, whose write window is 1.5 ns. The macro's own mid-write rail reads lower (table above), so the error row does not yet stand for the macro. That item is open, with the tap settling and the comparator's hysteresis at ff_hot, in signoff/pending.
+The VSSM error is taken on the margins bench, whose write window is 1.5 ns. The macro's own mid-write rail reads lower (table above), because its array switch closes 0.4 to 0.6 ns after the written word line rises, so the error row does not yet stand for the macro. That item is open, with the tap settling and the comparator's hysteresis at ff_hot, in signoff/pending.
 
 ### Power by block
 
