@@ -29,7 +29,7 @@ rwwl wwls wwl 200
 vtrim trims 0 0
 rtrim trims trim 1k
 
-xdut vref code5 code4 code3 code2 code1 code0 win trim vreg vssm vdd 0 vssm_gen
+xdut vref code5 code4 code3 code2 code1 code0 win trim vreg vssm railb vdd 0 vssm_gen
 
 * LOOP PROBE
 * Voltage injection at Vloop, the 0 V probe between the buffer's feedback divider and its input

@@ -230,7 +230,7 @@ rwwl0 wwl0 vss 200
 rrwl15 rwl15 vss 200
 
 * REGULATOR AND COMPARATOR
-xvssm vref_ladder code5 code4 code3 code2 code1 code0 win trim vreg vssm vdd vss vssm_gen
+xvssm vref_ladder code5 code4 code3 code2 code1 code0 win trim vreg vssm railb vdd vss vssm_gen
 xcmp vssm vref_vssm trim_clk cmp vdd vss comparator
 
 * RAIL STRAPS

@@ -30,7 +30,7 @@ vreq trim_req 0 0
 rwin win 0 1k
 
 * TRIM PATH
-xvssm vref_ladder trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 win search vreg vssm vdd 0 vssm_gen
+xvssm vref_ladder trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 win search vreg vssm railb vdd 0 vssm_gen
 xcmp vssm vref_vssm trim_clk cmp vdd 0 comparator
 xtrim clk trim_clk rst_n trim_req cmp trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_busy trim_fail own search vdd 0 trim
 

@@ -49,7 +49,7 @@ cwwl wwl 0 13.44f
 vtrim trims 0 dc 0 pulse(0 {vdd} {tson} {tr} {tr} {tsearch-tr} 1)
 rtrim trims trim 1k
 
-xdut vref code5 code4 code3 code2 code1 code0 win trim vreg vssm vdd 0 vssm_gen
+xdut vref code5 code4 code3 code2 code1 code0 win trim vreg vssm railb vdd 0 vssm_gen
 
 * ARRAY RAIL
 * Each vertical strap runs from the switch at row 0 to row 15, 0.2 ohm and 0.52 fF of metal2 wire

@@ -1,5 +1,5 @@
 * VSSM regulator: a trimmed low-Vt follower whose gate is the buffered ladder tap.
-.subckt vssm_gen vref code5 code4 code3 code2 code1 code0 win trim vreg vssm vdd vss
+.subckt vssm_gen vref code5 code4 code3 code2 code1 code0 win trim vreg vssm railb vdd vss
 
 * LADDER AND TAP
 xladder vref code5 code4 code3 code2 code1 code0 tap base vdd vss vssm_ladder
@@ -57,6 +57,10 @@ Xisw1p swm swn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 Xisw1n swm swn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch buffer
 Xisw2p swg swm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ switch buffer
 Xisw2n swg swm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch buffer
+* The word-line enable waits for railb to fall, so no written cell pulls on the rail before
+* the switch has joined it to VREG.
+Xirbp railb swg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch-on sense, light on the switch gate
+Xirbn railb swg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falls within 50 ps into 40 um of wire
 Xmsw vssm swg vreg vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6 $ about 5 ohm on
 Xmft vssm ftg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clears 0.4 pF in 100 ps
 

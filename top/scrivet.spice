@@ -49,7 +49,7 @@ xrs15 rbl15 rpch15 strobe15 dout15 vdd_rs vss read_sense
 
 * VSSM ASSIST
 * The comparator senses the array rail behind the switch, so the switch drop is trimmed out.
-xvssm vref_ladder trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 win search vreg vssm vdd vss vssm_gen
+xvssm vref_ladder trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 win search vreg vssm railb vdd vss vssm_gen
 xcmp vssm vref_vssm trim_clk cmp vdd vss comparator
 xtrim clk trim_clk rst_n trim_req cmp trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_busy trim_fail own search vdd_trim vss trim
 
