@@ -21,6 +21,12 @@ rclk clk_src clk 200
 xdut inp inn clk out vdd vss comparator
 cout out 0 5f
 
+* TIME STEP
+* Truncation error is held at trtol 1 (default 7), because at the default the SR latch jumped
+* state for one time point on the StrongARM's edges at ff_hot, and the measures read that glitch
+* on out as a decision. A 50 ps step cap gives the same thresholds within one step, at six times the run time.
+.option trtol=1
+
 .csparam tstop={2*nstep*tper}
 .csparam thalf={nstep*tper}
 .csparam tfirst={tper}
