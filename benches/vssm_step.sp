@@ -32,18 +32,21 @@ rc0 c0t code0 1k
 * trim is raised at the code found, as at the end of a search, and dropped at toff. TRIM_BUSY
 * falls nsettle trim clocks later, plus three CLK cycles for the CLK-domain handover, and the
 * first write comes in the next CLK cycle. Sixteen writes follow back to back, then one more
-* after tidle.
+* after tidle. Each written word line waits for railb as ctrl holds it, and crosses VDD/2
+* twait after railb falls. ctrl gives 0.3 to 0.5 ns, and the bench takes the later, where the
+* joined rail stands longest without the row's current. The window falls with the word line.
+* A short run before the search finds railb's delay from the window.
 .param tson=20n tsearch=1u tidle=2.5u tw=1.5n tper={1/fclk} tr=100p tck={1/ftrim}
-.param nsettle=2 nwrite=16
+.param nsettle=2 nwrite=16 twait=0.5n tprobe=5n
 .param toff={tson+tsearch} tbusy={toff+nsettle*tck+3*tper}
 .param tfirst={tper*ceil(tbusy/tper)} tlate={tfirst+(nwrite-1)*tper+tidle}
 .csparam toff={toff} tw={tw} tfirst={tfirst} tlate={tlate} tper={tper} tr={tr} tck={tck} tson={tson} vreference={vref_vssm}
-.csparam nwrite={nwrite}
-vwin1 wins1 0 dc 0 pulse(0 {vdd} {tfirst} {tr} {tr} {tw} {tper} {nwrite})
-vwin2 wins wins1 dc 0 pulse(0 {vdd} {tlate} {tr} {tr} {tw} 1 1)
+.csparam nwrite={nwrite} twait={twait} tprobe={tprobe} vmid={vdd/2} vladder={vref_ladder}
+vwin1 wins1 0 dc 0 pulse(0 {vdd} {tprobe} {tr} {tr} {tw} 1 1)
+vwin2 wins wins1 dc 0 pulse(0 0 {tlate} {tr} {tr} {tw} 1 1)
 rwin wins win 1k
-vwwl1 wwls1 0 dc 0 pulse(0 {vdd} {tfirst+0.2n} {tr} {tr} {tw} {tper} {nwrite})
-vwwl2 wwls wwls1 dc 0 pulse(0 {vdd} {tlate+0.2n} {tr} {tr} {tw} 1 1)
+vwwl1 wwls1 0 dc 0 pulse(0 0 {tfirst} {tr} {tr} {tw} {tper} {nwrite})
+vwwl2 wwls wwls1 dc 0 pulse(0 0 {tlate} {tr} {tr} {tw} 1 1)
 rwwl wwls wwl 200
 cwwl wwl 0 13.44f
 vtrim trims 0 dc 0 pulse(0 {vdd} {tson} {tr} {tr} {tsearch-tr} 1)
@@ -254,11 +257,28 @@ cwbl15 wbl15 0 16f
 .control
 set num_threads=1
 
-* CODE SEARCH WITH THE REPLICA LOAD
-* smallest code whose static VSSM lies above the reference, as the trim search finds it
+* RAILB DELAY
 op
 let vsup = v(vdd)
 set vsup = "$&vsup"
+let tstop = tprobe + 3n
+tran 10p $&tstop
+meas tran rail_on when v(railb)=vmid fall=1
+let lead = rail_on - tprobe - tr/2
+let lead_ns = 1e9*lead
+echo "railb_delay_ns = $&lead_ns"
+set lead = "$&lead"
+let t1 = tfirst + $lead + twait
+let w = $lead + twait + tw
+alter @vwin1[pulse] = [ 0 $vsup $&tfirst $&tr $&tr $&w $&tper $&nwrite ]
+alter @vwwl1[pulse] = [ 0 $vsup $&t1 $&tr $&tr $&tw $&tper $&nwrite ]
+let t1 = tlate + $lead + twait
+alter @vwin2[pulse] = [ 0 $vsup $&tlate $&tr $&tr $&w 1 1 ]
+alter @vwwl2[pulse] = [ 0 $vsup $&t1 $&tr $&tr $&tw 1 1 ]
+destroy all
+
+* CODE SEARCH WITH THE REPLICA LOAD
+* smallest code whose static VSSM lies above the reference, as the trim search finds it
 alter vtrim dc = $vsup
 set lo = 0
 set hi = 63
@@ -330,15 +350,15 @@ alter vtrim dc = 0
 
 * SEARCH, SETTLE, THEN WRITES AT THAT CODE
 * VSSM is taken at the middle cell of row 15, the farthest from the switch.
-save v(vssm) v(vreg) v(s7) v(xdut.g) i(vdd)
-let tstop = tlate+tw+2n
+save v(vssm) v(vreg) v(s7) v(xdut.g) v(vdd) i(vdd) i(vref)
+let tstop = tlate+$lead+twait+tw+2n
 tran 10p $&tstop 0 100p
-let tmid = tfirst+0.2n+tr+tw/2
+let tmid = tfirst+$lead+twait+tr+tw/2
 let tmid_cont = tmid+(nwrite-1)*tper
-let tmid_late = tlate+0.2n+tr+tw/2
+let tmid_late = tlate+$lead+twait+tr+tw/2
 let tbefore = tfirst-1n
 let tbefore_late = tlate-1n
-let topen = tfirst+tw+0.2n
+let topen = tfirst+$lead+twait+tw+2*tr
 let tquiet = tlate-1u
 meas tran first find v(s7) at=$&tmid
 meas tran cont find v(s7) at=$&tmid_cont
@@ -349,6 +369,12 @@ meas tran gate_before find v(xdut.g) at=$&tbefore
 meas tran gate_first find v(xdut.g) at=$&tmid
 meas tran gate_late_before find v(xdut.g) at=$&tbefore_late
 meas tran idle avg i(vdd) from=$&tquiet to=$&tbefore_late
+
+* SUPPLY OVER THE WRITES
+let twrites = tfirst+nwrite*tper
+meas tran writing avg i(vdd) from=$&tfirst to=$&twrites
+meas tran ladder avg i(vref) from=$&tfirst to=$&twrites
+
 let err_first = 1000*first - $static
 let err_cont = 1000*cont - $static
 let err_late = 1000*late - $static
@@ -365,6 +391,8 @@ echo "vreg_idle_above_mv = $&idle_level"
 echo "gate_kick_mv = $&kick"
 echo "gate_unsettled_mv = $&gate_drift"
 echo "idle_current_ua = $&idle_ua"
+let supply_uw = -1e6*(writing*v(vdd)[0] + ladder*vladder)
+echo "write_power_uw = $&supply_uw"
 
 * STAIRCASE FROM CODE 0
 * The code counts up on every trim clock from code 0 with trim high, as in a search. The rail is

@@ -12,8 +12,8 @@ Xrbias3 bi3 nb vss sky130_fd_pr__res_high_po_0p35 l=47 $ 5 uA reference
 Xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA diode, long for matching to its copies
 
 * TAP BUFFER
-* The buffer has a gain of 5/4 about tap 0, so the gate span that the follower needs between
-* ff_hot and ss_cold fits the code range 14 to 49. The divider's capacitors match its resistor
+* The buffer has a gain of 5/4 about tap 10, so the gate span that the follower needs between
+* ff_hot and ss_cold fits the code range 17 to 46. The divider's capacitors match its resistor
 * ratio, so the feedback has one ratio at every frequency and no pole inside the loop.
 * In a search the tail runs five times its idle current, so the gate follows each code step
 * quickly while the replica load is on.
@@ -26,16 +26,16 @@ Xmbd bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 Xmbo g bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, stays saturated with g at 1.05 V from 1.6 V
 Vloop fb fbd 0 $ loop-gain probe, 0 V outside fvf_loop
 Xrfb0 g fbd vss sky130_fd_pr__res_high_po_0p35 l=120 $ one unit, 0.7 Mohm
-Xrfb1 fbd fb1 vss sky130_fd_pr__res_high_po_0p35 l=120 $ four units to tap 0, 0.1 uA into the ladder
-Xrfb2 fb1 fb2 vss sky130_fd_pr__res_high_po_0p35 l=120 $ four units to tap 0
-Xrfb3 fb2 fb3 vss sky130_fd_pr__res_high_po_0p35 l=120 $ four units to tap 0
-Xrfb4 fb3 base vss sky130_fd_pr__res_high_po_0p35 l=120 $ four units to tap 0
+Xrfb1 fbd fb1 vss sky130_fd_pr__res_high_po_0p35 l=120 $ four units to tap 10, 0.1 uA into the ladder
+Xrfb2 fb1 fb2 vss sky130_fd_pr__res_high_po_0p35 l=120 $ four units to tap 10
+Xrfb3 fb2 fb3 vss sky130_fd_pr__res_high_po_0p35 l=120 $ four units to tap 10
+Xrfb4 fb3 base vss sky130_fd_pr__res_high_po_0p35 l=120 $ four units to tap 10
 Xcfb0 g fbd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, four times cfb1 as the resistors are
 Xcfb1 fbd base sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
 Xch g vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF hold, keeps the follower gate kick near 5 mV
 
 * FOLLOWER
-Xmn vdd g vreg vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ sources 1.4 mA at 0.25 V, puts the 250 mV code near 15 at ff_hot and 44 at ss_cold
+Xmn vdd g vreg vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ sources 1.4 mA at 0.25 V, puts the 250 mV code near 17 at ff_hot and 46 at ss_cold
 Xmsink vreg nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA class-A sink, sets the idle level
 
 * ARRAY SWITCH AND FOOTER
