@@ -148,7 +148,9 @@ def figures(directory):
     widths = []
     vssm = column(wave, "v(xdut.vssm)")
     far = column(wave, f"v({macro_gen.RAIL_FAR})")
+    reference = column(wave, "v(vssm_src)")
     drop = 0.0
+    errors = []
     for cycle, (write_row, _, _, _) in enumerate(macro_gen.CYCLES):
         if write_row is None:
             continue
@@ -161,11 +163,13 @@ def figures(directory):
         widths.append(fall[0] - rise[0])
         middle = (rise[0] + fall[0]) / 2
         result[f"vssm_mid_c{cycle}_mv"] = value_at(time, vssm, middle) * 1e3
+        errors.append((value_at(time, vssm, middle) - value_at(time, reference, middle)) * 1e3)
         if write_row == 15:
             drop = max(drop, value_at(time, vssm, middle) - value_at(time, far, middle))
     result["write_window_max_ns"] = max(widths) * 1e9
     result["write_window_min_ns"] = min(widths) * 1e9
     result["vssm_row15_drop_mv"] = drop * 1e3
+    result["vssm_mid_write_error_mv"] = max(errors, key=abs)
     return result
 
 

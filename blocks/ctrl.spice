@@ -1,4 +1,4 @@
-.subckt ctrl clk wen ren waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 assist own rrbl wa3 wa2 wa1 wa0 ra3 ra2 ra1 ra0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 wwl_en rwl_en wd_en wpch rpch strobe win vssm vdd vss
+.subckt ctrl clk wen ren waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 assist railb own rrbl wa3 wa2 wa1 wa0 ra3 ra2 ra1 ra0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 wwl_en rwl_en wd_en wpch rpch strobe win vssm vdd vss
 
 * CLOCK
 Xclkinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
@@ -42,8 +42,13 @@ Xwenb lwen vss vss vdd vdd lwenb sky130_fd_sc_hd__inv_1
 Xwr lwenb lown vss vss vdd vdd wr sky130_fd_sc_hd__nor2_1
 
 * WRITE WINDOW
+* With ASSIST high the word-line enable waits for railb, so the array switch has joined the
+* rail to VREG before a written cell pulls on it. win leads and carries the same stop.
 Xwcore clk wr stopn vss vss vdd vdd wcoreb sky130_fd_sc_hd__nand3_2
-Xwwlen wcoreb vss vss vdd vdd wwl_en sky130_fd_sc_hd__inv_8 $ 16 row NAND3 gates, replica and 40 um of wire
+Xassistb assist vss vss vdd vdd assistb sky130_fd_sc_hd__inv_1
+Xready railb assist vss vss vdd vdd ready sky130_fd_sc_hd__nand2_1
+Xwwlg clk wr stopn ready vss vss vdd vdd wwlb sky130_fd_sc_hd__nand4_2
+Xwwlen wwlb vss vss vdd vdd wwl_en sky130_fd_sc_hd__inv_8 $ 16 row NAND3 gates, replica and 40 um of wire
 Xstop clkb stopn vss vss vdd vdd stop sky130_fd_sc_hd__nor2_1
 Xstopn wset stop vss vss vdd vdd stopn sky130_fd_sc_hd__nor2_1
 
@@ -57,11 +62,11 @@ Xprepb repb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 Xprepc repb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ row NAND3 copy, held off
 Xnrepd repwl repb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ row driver copy
 Xprepd repwl repb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ row driver copy
-rrepw0 repwl repmid 32 $ wire, columns 0 to 7 at 4 ohm a cell
-crepw0 repmid vss 6.72f $ wire, 34 um
+rrepw0 repwl repmid 12 $ wire, columns 0 to 7 at 1.5 ohm a cell
+crepw0 repmid vss 9.2f $ wire, 23 um
 Xnrepmid vss repmid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=16 $ pass gates of eight cells
-rrepw1 repmid repfar 32 $ wire, columns 8 to 15 at 4 ohm a cell
-crepw1 repfar vss 6.72f $ wire, 34 um
+rrepw1 repmid repfar 12 $ wire, columns 8 to 15 at 1.5 ohm a cell
+crepw1 repfar vss 9.2f $ wire, 23 um
 Xnrepfar vss repfar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=14 $ pass gates of seven cells, the replica cell is the eighth
 
 * WRITE REPLICA CELL
@@ -78,25 +83,26 @@ Xrpgr rwblb repfar repqb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0
 Xrclr repq clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four times the pull-up, clears within the low phase
 Xnrwbl rwbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=15 $ junctions of the other 15 cells
 Xnrwblb rwblb vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=15 $ junctions of the other 15 cells
-crwbl rwbl vss 8.32f $ wire, 42 um of bitline
-crwblb rwblb vss 8.32f $ wire, 42 um of bitline
+crwbl rwbl vss 17.3f $ wire, 66 um of bitline
+crwblb rwblb vss 16.6f $ wire, 66 um of bitline
 
 * WINDOW END
 Xwdone repq vss vss vdd vdd wset sky130_fd_sc_hd__dlygate4sd1_1 $ slack for cells slower than the replica
 
 * DRIVER ENABLE AND PRECHARGE RELEASE
-* wd_en follows wwl_en by two buffers at both edges, and the precharge is held off until
-* a delayed copy of the stop, so the bitlines are released before the drivers pull and
+* wd_en opens with the window, ahead of the word line that waits for railb, so each bitline
+* pair carries its data before the row's cells see it. The precharge is held off until a
+* delayed copy of the stop, so the bitlines are released before the drivers pull and
 * restored only after they let go.
-Xwdpre wwl_en vss vss vdd vdd wdpre sky130_fd_sc_hd__buf_2
-Xwden wdpre vss vss vdd vdd wd_en sky130_fd_sc_hd__buf_8 $ 32 driver NAND gates and 64 um of wire
+Xwdpre wcoreb vss vss vdd vdd wdpre sky130_fd_sc_hd__inv_2
+Xwden wdpre vss vss vdd vdd wd_en sky130_fd_sc_hd__buf_8 $ 32 driver NAND gates and 45 um of wire
 Xstopd stop vss vss vdd vdd stopd sky130_fd_sc_hd__dlygate4sd3_1
 Xstopdb stopd vss vss vdd vdd stopdb sky130_fd_sc_hd__inv_1
 Xwpchn clk wr stopdb vss vss vdd vdd wpchb sky130_fd_sc_hd__nand3_2
 Xwpch wpchb vss vss vdd vdd wpch sky130_fd_sc_hd__inv_8 $ 32 precharge gates and 64 um of wire
 
 * ASSIST WINDOW
-Xwin assist wdpre vss vss vdd vdd win sky130_fd_sc_hd__and2_4 $ array switch gate of the rail regulator
+Xwin wcoreb assistb vss vss vdd vdd win sky130_fd_sc_hd__nor2_4 $ array switch gate of the rail regulator and 40 um of wire
 
 * READ WINDOW
 Xrcore clk lren rstopn vss vss vdd vdd rcoreb sky130_fd_sc_hd__nand3_2

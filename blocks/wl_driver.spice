@@ -15,7 +15,7 @@ Xnpl0a plb0 ab1 plm0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.18
 Xnpl0b plm0 ab0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55
 Xppl0a plb0 ab1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 $ parallel pull-ups
 Xppl0b plb0 ab0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
-Xnpl0i pl0 plb0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ line drives four row NAND3 gates and 40 um wire
+Xnpl0i pl0 plb0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ line drives four row NAND3 gates and 66 um wire
 Xppl0i pl0 plb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the rows
 Xnpl1a plb1 ab1 plm1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55
 Xnpl1b plm1 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55
@@ -41,7 +41,7 @@ Xnph0a phb0 ab3 phm0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.18
 Xnph0b phm0 ab2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55
 Xpph0a phb0 ab3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 $ parallel pull-ups
 Xpph0b phb0 ab2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
-Xnph0i ph0 phb0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ line drives four row NAND3 gates and 40 um wire
+Xnph0i ph0 phb0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ line drives four row NAND3 gates and 66 um wire
 Xpph0i ph0 phb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the rows
 Xnph1a phb1 ab3 phm1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55
 Xnph1b phm1 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55
@@ -63,14 +63,14 @@ Xnph3i ph3 phb3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 Xpph3i ph3 phb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PREDECODE LINE WIRE
-cpl0w pl0 vss 8f $ wire, 40 um to four row gates
-cph0w ph0 vss 8f $ wire, 40 um to four row gates
-cpl1w pl1 vss 8f $ wire, 40 um to four row gates
-cph1w ph1 vss 8f $ wire, 40 um to four row gates
-cpl2w pl2 vss 8f $ wire, 40 um to four row gates
-cph2w ph2 vss 8f $ wire, 40 um to four row gates
-cpl3w pl3 vss 8f $ wire, 40 um to four row gates
-cph3w ph3 vss 8f $ wire, 40 um to four row gates
+cpl0w pl0 vss 13.2f $ wire, 66 um to four row gates
+cph0w ph0 vss 13.2f $ wire, 66 um to four row gates
+cpl1w pl1 vss 13.2f $ wire, 66 um to four row gates
+cph1w ph1 vss 13.2f $ wire, 66 um to four row gates
+cpl2w pl2 vss 13.2f $ wire, 66 um to four row gates
+cph2w ph2 vss 13.2f $ wire, 66 um to four row gates
+cpl3w pl3 vss 13.2f $ wire, 66 um to four row gates
+cph3w ph3 vss 13.2f $ wire, 66 um to four row gates
 
 * ROW DRIVERS
 Xnr0a wlb0 en r0m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79 $ three in series, sized for a fall as fast as the pull-up

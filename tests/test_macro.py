@@ -28,6 +28,7 @@ class Synthetic:
         self.vssm = 0.25
         self.rail_drop = 0.004        # far end of row 15's strap below the switch during a write
         self.window = 1.5e-9
+        self.vssm_writes = {}         # pattern cycle: rail during that write
         self.flip = None              # (pattern cycle, bit) of a DOUT bit read wrong
         self.stored_flip = None       # (row, column) of a cell that ends wrong
 
@@ -78,7 +79,7 @@ class Synthetic:
             if write_row is not None:
                 window = (time > edge + 0.2e-9) & (time < edge + 0.2e-9 + self.window)
                 wwl[write_row][window] = VDD
-                vssm[window] = self.vssm
+                vssm[window] = self.vssm_writes.get(index, self.vssm)
         for bit in range(16):
             columns[f"v(dout{bit})"] = dout[bit]
             columns[f"v(xdut.rbl{bit})"] = rbl[bit]
@@ -131,6 +132,7 @@ def test_ideal_run(tmp_path):
     assert result["power_mw"] == pytest.approx(VDD * 0.5, rel=0.01)
     assert result["write_window_max_ns"] == pytest.approx(1.5, abs=0.03)
     assert result["vssm_mid_c0_mv"] == pytest.approx(250, abs=1)
+    assert result["vssm_mid_write_error_mv"] == pytest.approx(0, abs=0.5)
 
 
 @pytest.mark.parametrize("which", [0, 1])
@@ -199,6 +201,19 @@ def test_rail_drop_at_row_15(tmp_path, drop):
     synthetic.rail_drop = drop
     synthetic.write(tmp_path)
     assert macro.figures(tmp_path)["vssm_row15_drop_mv"] == pytest.approx(max(drop, 0) * 1e3, abs=0.1)
+
+
+def write_cycles():
+    return [index for index, (row, _, _, _) in enumerate(macro_gen.CYCLES) if row is not None]
+
+
+@pytest.mark.parametrize("first, last, worst", [(-0.015, 0.010, -15), (0.010, -0.015, -15), (0.020, -0.005, 20)])
+def test_mid_write_error_takes_the_largest_either_way(tmp_path, first, last, worst):
+    cycles = write_cycles()
+    synthetic = Synthetic()
+    synthetic.vssm_writes = {cycles[1]: 0.25 + first, cycles[-2]: 0.25 + last}
+    synthetic.write(tmp_path)
+    assert macro.figures(tmp_path)["vssm_mid_write_error_mv"] == pytest.approx(worst, abs=0.5)
 
 
 def test_pattern_covers_the_specified_cases():

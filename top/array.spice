@@ -88,11 +88,11 @@ xrepa15 rrbl rwl15_15 repmid15 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 * FOLDED ROW LOADS
 * Gates of the cells left out, on a grounded channel, so the word line sees their full gate charge.
 * They sit at the middle of their row's word line.
-xfw1 vss wwl1_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=24 $ 12 cells, two pass gates each
+xfw1 vss wwl1_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=12 $ 12 cells, the pass gates on the high side
 xfr1 vss rwl1_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
-xfw2 vss wwl2_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=24 $ 12 cells, two pass gates each
+xfw2 vss wwl2_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=12 $ 12 cells, the pass gates on the high side
 xfr2 vss rwl2_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
-xfw3 vss wwl3_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=24 $ 12 cells, two pass gates each
+xfw3 vss wwl3_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=12 $ 12 cells, the pass gates on the high side
 xfr3 vss rwl3_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
 xfw4 vss wwl4_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=30 $ 15 cells, two pass gates each
 xfr4 vss rwl4_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=15 $ 15 cells, read access gates
@@ -215,22 +215,16 @@ xfrd14 fmid14 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.24
 * Each folded row hangs its cells on the vertical straps at its row, half on each side: the
 * off pull-down and off pull-up of each cell, and the gate of its on pull-down.
 xfpdoffl1 vdd vssml1 vssml1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
-xfpdonl1 vssml1 vdd vssml1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfpuoffl1 vssml1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
 xfpdoffr1 vdd vssmr1 vssmr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
-xfpdonr1 vssmr1 vdd vssmr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfpuoffr1 vssmr1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
 xfpdoffl2 vdd vssml2 vssml2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
-xfpdonl2 vssml2 vdd vssml2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfpuoffl2 vssml2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
 xfpdoffr2 vdd vssmr2 vssmr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
-xfpdonr2 vssmr2 vdd vssmr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfpuoffr2 vssmr2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
 xfpdoffl3 vdd vssml3 vssml3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
-xfpdonl3 vssml3 vdd vssml3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfpuoffl3 vssml3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
 xfpdoffr3 vdd vssmr3 vssmr3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
-xfpdonr3 vssmr3 vdd vssmr3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfpuoffr3 vssmr3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
 xfpdoffl4 vdd vssml4 vssml4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
 xfpdonl4 vssml4 vdd vssml4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=8
@@ -299,435 +293,454 @@ xfpdoffr14 vdd vssmr14 vssmr14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.121
 xfpdonr14 vssmr14 vdd vssmr14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
 xfpuoffr14 vssmr14 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
 
+* WRITE CURRENT OF FOLDED ROWS 1 TO 3
+* These rows are written through the ports, so their folded cells draw a written row's rail
+* current, from the rail through the on pull-down and the pass gate into the low bitline.
+xfwdl1 fwnl1 vdd vssml1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
+xfwal1 fwnl1 wwl1_m fwb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ pass gates to the low bitlines
+xfwdr1 fwnr1 vdd vssmr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
+xfwar1 fwnr1 wwl1_m fwb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ pass gates to the low bitlines
+xfwdl2 fwnl2 vdd vssml2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
+xfwal2 fwnl2 wwl2_m fwb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ pass gates to the low bitlines
+xfwdr2 fwnr2 vdd vssmr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
+xfwar2 fwnr2 wwl2_m fwb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ pass gates to the low bitlines
+xfwdl3 fwnl3 vdd vssml3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
+xfwal3 fwnl3 wwl3_m fwb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ pass gates to the low bitlines
+xfwdr3 fwnr3 vdd vssmr3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
+xfwar3 fwnr3 wwl3_m fwb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ pass gates to the low bitlines
+rfwb fwb vss 12.5 $ the pull-downs of twelve write drivers in parallel
+
 * RAIL STRAPS
-* Each real row runs a metal1 strap, 1.0 ohm and 0.84 fF a cell pitch, into the two metal2
-* vertical straps, 0.2 ohm and 0.52 fF a row pitch. The switch and the footer join both
+* Each real row runs a metal1 strap, 0.59 ohm and 1.2 fF a cell pitch as drawn, into the two
+* metal2 vertical straps, 0.32 ohm and 0.83 fF a row pitch. The switch and the footer join both
 * vertical straps at row 0, where the comparator senses the rail.
-rvl1 vssm vssml1 0.2 $ wire
-cvl1 vssml1 vss 0.52f $ wire
-rvl2 vssml1 vssml2 0.2 $ wire
-cvl2 vssml2 vss 0.52f $ wire
-rvl3 vssml2 vssml3 0.2 $ wire
-cvl3 vssml3 vss 0.52f $ wire
-rvl4 vssml3 vssml4 0.2 $ wire
-cvl4 vssml4 vss 0.52f $ wire
-rvl5 vssml4 vssml5 0.2 $ wire
-cvl5 vssml5 vss 0.52f $ wire
-rvl6 vssml5 vssml6 0.2 $ wire
-cvl6 vssml6 vss 0.52f $ wire
-rvl7 vssml6 vssml7 0.2 $ wire
-cvl7 vssml7 vss 0.52f $ wire
-rvl8 vssml7 vssml8 0.2 $ wire
-cvl8 vssml8 vss 0.52f $ wire
-rvl9 vssml8 vssml9 0.2 $ wire
-cvl9 vssml9 vss 0.52f $ wire
-rvl10 vssml9 vssml10 0.2 $ wire
-cvl10 vssml10 vss 0.52f $ wire
-rvl11 vssml10 vssml11 0.2 $ wire
-cvl11 vssml11 vss 0.52f $ wire
-rvl12 vssml11 vssml12 0.2 $ wire
-cvl12 vssml12 vss 0.52f $ wire
-rvl13 vssml12 vssml13 0.2 $ wire
-cvl13 vssml13 vss 0.52f $ wire
-rvl14 vssml13 vssml14 0.2 $ wire
-cvl14 vssml14 vss 0.52f $ wire
-rvl15 vssml14 vssml15 0.2 $ wire
-cvl15 vssml15 vss 0.52f $ wire
-rvr1 vssm vssmr1 0.2 $ wire
-cvr1 vssmr1 vss 0.52f $ wire
-rvr2 vssmr1 vssmr2 0.2 $ wire
-cvr2 vssmr2 vss 0.52f $ wire
-rvr3 vssmr2 vssmr3 0.2 $ wire
-cvr3 vssmr3 vss 0.52f $ wire
-rvr4 vssmr3 vssmr4 0.2 $ wire
-cvr4 vssmr4 vss 0.52f $ wire
-rvr5 vssmr4 vssmr5 0.2 $ wire
-cvr5 vssmr5 vss 0.52f $ wire
-rvr6 vssmr5 vssmr6 0.2 $ wire
-cvr6 vssmr6 vss 0.52f $ wire
-rvr7 vssmr6 vssmr7 0.2 $ wire
-cvr7 vssmr7 vss 0.52f $ wire
-rvr8 vssmr7 vssmr8 0.2 $ wire
-cvr8 vssmr8 vss 0.52f $ wire
-rvr9 vssmr8 vssmr9 0.2 $ wire
-cvr9 vssmr9 vss 0.52f $ wire
-rvr10 vssmr9 vssmr10 0.2 $ wire
-cvr10 vssmr10 vss 0.52f $ wire
-rvr11 vssmr10 vssmr11 0.2 $ wire
-cvr11 vssmr11 vss 0.52f $ wire
-rvr12 vssmr11 vssmr12 0.2 $ wire
-cvr12 vssmr12 vss 0.52f $ wire
-rvr13 vssmr12 vssmr13 0.2 $ wire
-cvr13 vssmr13 vss 0.52f $ wire
-rvr14 vssmr13 vssmr14 0.2 $ wire
-cvr14 vssmr14 vss 0.52f $ wire
-rvr15 vssmr14 vssmr15 0.2 $ wire
-cvr15 vssmr15 vss 0.52f $ wire
-rs0_l vssm vssm0_0 0.5 $ wire
-rs0_1 vssm0_0 vssm0_1 1.0 $ wire
-rs0_2 vssm0_1 vssm0_2 1.0 $ wire
-rs0_3 vssm0_2 vssm0_3 1.0 $ wire
-rs0_4 vssm0_3 vssm0_4 1.0 $ wire
-rs0_5 vssm0_4 vssm0_5 1.0 $ wire
-rs0_6 vssm0_5 vssm0_6 1.0 $ wire
-rs0_7 vssm0_6 vssm0_7 1.0 $ wire
-rs0_8 vssm0_7 vssm0_8 1.0 $ wire
-rs0_9 vssm0_8 vssm0_9 1.0 $ wire
-rs0_10 vssm0_9 vssm0_10 1.0 $ wire
-rs0_11 vssm0_10 vssm0_11 1.0 $ wire
-rs0_12 vssm0_11 vssm0_12 1.0 $ wire
-rs0_13 vssm0_12 vssm0_13 1.0 $ wire
-rs0_14 vssm0_13 vssm0_14 1.0 $ wire
-rs0_15 vssm0_14 vssm0_15 1.0 $ wire
-rs0_r vssm0_15 vssm 0.5 $ wire
-cs0_0 vssm0_0 vss 0.84f $ wire
-cs0_1 vssm0_1 vss 0.84f $ wire
-cs0_2 vssm0_2 vss 0.84f $ wire
-cs0_3 vssm0_3 vss 0.84f $ wire
-cs0_4 vssm0_4 vss 0.84f $ wire
-cs0_5 vssm0_5 vss 0.84f $ wire
-cs0_6 vssm0_6 vss 0.84f $ wire
-cs0_7 vssm0_7 vss 0.84f $ wire
-cs0_8 vssm0_8 vss 0.84f $ wire
-cs0_9 vssm0_9 vss 0.84f $ wire
-cs0_10 vssm0_10 vss 0.84f $ wire
-cs0_11 vssm0_11 vss 0.84f $ wire
-rs15_l vssml15 vssm15_0 0.5 $ wire
-rs15_1 vssm15_0 vssm15_1 1.0 $ wire
-rs15_2 vssm15_1 vssm15_2 1.0 $ wire
-rs15_3 vssm15_2 vssm15_3 1.0 $ wire
-rs15_4 vssm15_3 vssm15_4 1.0 $ wire
-rs15_5 vssm15_4 vssm15_5 1.0 $ wire
-rs15_6 vssm15_5 vssm15_6 1.0 $ wire
-rs15_7 vssm15_6 vssm15_7 1.0 $ wire
-rs15_8 vssm15_7 vssm15_8 1.0 $ wire
-rs15_9 vssm15_8 vssm15_9 1.0 $ wire
-rs15_10 vssm15_9 vssm15_10 1.0 $ wire
-rs15_11 vssm15_10 vssm15_11 1.0 $ wire
-rs15_12 vssm15_11 vssm15_12 1.0 $ wire
-rs15_13 vssm15_12 vssm15_13 1.0 $ wire
-rs15_14 vssm15_13 vssm15_14 1.0 $ wire
-rs15_15 vssm15_14 vssm15_15 1.0 $ wire
-rs15_r vssm15_15 vssmr15 0.5 $ wire
-cs15_0 vssm15_0 vss 0.84f $ wire
-cs15_1 vssm15_1 vss 0.84f $ wire
-cs15_2 vssm15_2 vss 0.84f $ wire
-cs15_3 vssm15_3 vss 0.84f $ wire
-cs15_4 vssm15_4 vss 0.84f $ wire
-cs15_5 vssm15_5 vss 0.84f $ wire
-cs15_6 vssm15_6 vss 0.84f $ wire
-cs15_7 vssm15_7 vss 0.84f $ wire
-cs15_8 vssm15_8 vss 0.84f $ wire
-cs15_9 vssm15_9 vss 0.84f $ wire
-cs15_10 vssm15_10 vss 0.84f $ wire
-cs15_11 vssm15_11 vss 0.84f $ wire
-cs15_12 vssm15_12 vss 0.84f $ wire
-cs15_13 vssm15_13 vss 0.84f $ wire
-cs15_14 vssm15_14 vss 0.84f $ wire
-cs15_15 vssm15_15 vss 0.84f $ wire
-csl1 vssml1 vss 5.04f $ wire, half the row's strap
-csr1 vssmr1 vss 5.04f $ wire, half the row's strap
-csl2 vssml2 vss 5.04f $ wire, half the row's strap
-csr2 vssmr2 vss 5.04f $ wire, half the row's strap
-csl3 vssml3 vss 5.04f $ wire, half the row's strap
-csr3 vssmr3 vss 5.04f $ wire, half the row's strap
-csl4 vssml4 vss 6.72f $ wire, half the row's strap
-csr4 vssmr4 vss 6.72f $ wire, half the row's strap
-csl5 vssml5 vss 6.72f $ wire, half the row's strap
-csr5 vssmr5 vss 6.72f $ wire, half the row's strap
-csl6 vssml6 vss 6.72f $ wire, half the row's strap
-csr6 vssmr6 vss 6.72f $ wire, half the row's strap
-csl7 vssml7 vss 6.72f $ wire, half the row's strap
-csr7 vssmr7 vss 6.72f $ wire, half the row's strap
-csl8 vssml8 vss 6.72f $ wire, half the row's strap
-csr8 vssmr8 vss 6.72f $ wire, half the row's strap
-csl9 vssml9 vss 6.72f $ wire, half the row's strap
-csr9 vssmr9 vss 6.72f $ wire, half the row's strap
-csl10 vssml10 vss 6.72f $ wire, half the row's strap
-csr10 vssmr10 vss 6.72f $ wire, half the row's strap
-csl11 vssml11 vss 6.72f $ wire, half the row's strap
-csr11 vssmr11 vss 6.72f $ wire, half the row's strap
-csl12 vssml12 vss 6.72f $ wire, half the row's strap
-csr12 vssmr12 vss 6.72f $ wire, half the row's strap
-csl13 vssml13 vss 6.72f $ wire, half the row's strap
-csr13 vssmr13 vss 6.72f $ wire, half the row's strap
-csl14 vssml14 vss 6.72f $ wire, half the row's strap
-csr14 vssmr14 vss 6.72f $ wire, half the row's strap
+rvl1 vssm vssml1 0.32 $ wire
+cvl1 vssml1 vss 0.83f $ wire
+rvl2 vssml1 vssml2 0.32 $ wire
+cvl2 vssml2 vss 0.83f $ wire
+rvl3 vssml2 vssml3 0.32 $ wire
+cvl3 vssml3 vss 0.83f $ wire
+rvl4 vssml3 vssml4 0.32 $ wire
+cvl4 vssml4 vss 0.83f $ wire
+rvl5 vssml4 vssml5 0.32 $ wire
+cvl5 vssml5 vss 0.83f $ wire
+rvl6 vssml5 vssml6 0.32 $ wire
+cvl6 vssml6 vss 0.83f $ wire
+rvl7 vssml6 vssml7 0.32 $ wire
+cvl7 vssml7 vss 0.83f $ wire
+rvl8 vssml7 vssml8 0.32 $ wire
+cvl8 vssml8 vss 0.83f $ wire
+rvl9 vssml8 vssml9 0.32 $ wire
+cvl9 vssml9 vss 0.83f $ wire
+rvl10 vssml9 vssml10 0.32 $ wire
+cvl10 vssml10 vss 0.83f $ wire
+rvl11 vssml10 vssml11 0.32 $ wire
+cvl11 vssml11 vss 0.83f $ wire
+rvl12 vssml11 vssml12 0.32 $ wire
+cvl12 vssml12 vss 0.83f $ wire
+rvl13 vssml12 vssml13 0.32 $ wire
+cvl13 vssml13 vss 0.83f $ wire
+rvl14 vssml13 vssml14 0.32 $ wire
+cvl14 vssml14 vss 0.83f $ wire
+rvl15 vssml14 vssml15 0.32 $ wire
+cvl15 vssml15 vss 0.83f $ wire
+rvr1 vssm vssmr1 0.32 $ wire
+cvr1 vssmr1 vss 0.83f $ wire
+rvr2 vssmr1 vssmr2 0.32 $ wire
+cvr2 vssmr2 vss 0.83f $ wire
+rvr3 vssmr2 vssmr3 0.32 $ wire
+cvr3 vssmr3 vss 0.83f $ wire
+rvr4 vssmr3 vssmr4 0.32 $ wire
+cvr4 vssmr4 vss 0.83f $ wire
+rvr5 vssmr4 vssmr5 0.32 $ wire
+cvr5 vssmr5 vss 0.83f $ wire
+rvr6 vssmr5 vssmr6 0.32 $ wire
+cvr6 vssmr6 vss 0.83f $ wire
+rvr7 vssmr6 vssmr7 0.32 $ wire
+cvr7 vssmr7 vss 0.83f $ wire
+rvr8 vssmr7 vssmr8 0.32 $ wire
+cvr8 vssmr8 vss 0.83f $ wire
+rvr9 vssmr8 vssmr9 0.32 $ wire
+cvr9 vssmr9 vss 0.83f $ wire
+rvr10 vssmr9 vssmr10 0.32 $ wire
+cvr10 vssmr10 vss 0.83f $ wire
+rvr11 vssmr10 vssmr11 0.32 $ wire
+cvr11 vssmr11 vss 0.83f $ wire
+rvr12 vssmr11 vssmr12 0.32 $ wire
+cvr12 vssmr12 vss 0.83f $ wire
+rvr13 vssmr12 vssmr13 0.32 $ wire
+cvr13 vssmr13 vss 0.83f $ wire
+rvr14 vssmr13 vssmr14 0.32 $ wire
+cvr14 vssmr14 vss 0.83f $ wire
+rvr15 vssmr14 vssmr15 0.32 $ wire
+cvr15 vssmr15 vss 0.83f $ wire
+rs0_l vssm vssm0_0 0.3 $ wire
+rs0_1 vssm0_0 vssm0_1 0.59 $ wire
+rs0_2 vssm0_1 vssm0_2 0.59 $ wire
+rs0_3 vssm0_2 vssm0_3 0.59 $ wire
+rs0_4 vssm0_3 vssm0_4 0.59 $ wire
+rs0_5 vssm0_4 vssm0_5 0.59 $ wire
+rs0_6 vssm0_5 vssm0_6 0.59 $ wire
+rs0_7 vssm0_6 vssm0_7 0.59 $ wire
+rs0_8 vssm0_7 vssm0_8 0.59 $ wire
+rs0_9 vssm0_8 vssm0_9 0.59 $ wire
+rs0_10 vssm0_9 vssm0_10 0.59 $ wire
+rs0_11 vssm0_10 vssm0_11 0.59 $ wire
+rs0_12 vssm0_11 vssm0_12 0.59 $ wire
+rs0_13 vssm0_12 vssm0_13 0.59 $ wire
+rs0_14 vssm0_13 vssm0_14 0.59 $ wire
+rs0_15 vssm0_14 vssm0_15 0.59 $ wire
+rs0_r vssm0_15 vssm 0.3 $ wire
+cs0_0 vssm0_0 vss 1.2f $ wire
+cs0_1 vssm0_1 vss 1.2f $ wire
+cs0_2 vssm0_2 vss 1.2f $ wire
+cs0_3 vssm0_3 vss 1.2f $ wire
+cs0_4 vssm0_4 vss 1.2f $ wire
+cs0_5 vssm0_5 vss 1.2f $ wire
+cs0_6 vssm0_6 vss 1.2f $ wire
+cs0_7 vssm0_7 vss 1.2f $ wire
+cs0_8 vssm0_8 vss 1.2f $ wire
+cs0_9 vssm0_9 vss 1.2f $ wire
+cs0_10 vssm0_10 vss 1.2f $ wire
+cs0_11 vssm0_11 vss 1.2f $ wire
+rs15_l vssml15 vssm15_0 0.3 $ wire
+rs15_1 vssm15_0 vssm15_1 0.59 $ wire
+rs15_2 vssm15_1 vssm15_2 0.59 $ wire
+rs15_3 vssm15_2 vssm15_3 0.59 $ wire
+rs15_4 vssm15_3 vssm15_4 0.59 $ wire
+rs15_5 vssm15_4 vssm15_5 0.59 $ wire
+rs15_6 vssm15_5 vssm15_6 0.59 $ wire
+rs15_7 vssm15_6 vssm15_7 0.59 $ wire
+rs15_8 vssm15_7 vssm15_8 0.59 $ wire
+rs15_9 vssm15_8 vssm15_9 0.59 $ wire
+rs15_10 vssm15_9 vssm15_10 0.59 $ wire
+rs15_11 vssm15_10 vssm15_11 0.59 $ wire
+rs15_12 vssm15_11 vssm15_12 0.59 $ wire
+rs15_13 vssm15_12 vssm15_13 0.59 $ wire
+rs15_14 vssm15_13 vssm15_14 0.59 $ wire
+rs15_15 vssm15_14 vssm15_15 0.59 $ wire
+rs15_r vssm15_15 vssmr15 0.3 $ wire
+cs15_0 vssm15_0 vss 1.2f $ wire
+cs15_1 vssm15_1 vss 1.2f $ wire
+cs15_2 vssm15_2 vss 1.2f $ wire
+cs15_3 vssm15_3 vss 1.2f $ wire
+cs15_4 vssm15_4 vss 1.2f $ wire
+cs15_5 vssm15_5 vss 1.2f $ wire
+cs15_6 vssm15_6 vss 1.2f $ wire
+cs15_7 vssm15_7 vss 1.2f $ wire
+cs15_8 vssm15_8 vss 1.2f $ wire
+cs15_9 vssm15_9 vss 1.2f $ wire
+cs15_10 vssm15_10 vss 1.2f $ wire
+cs15_11 vssm15_11 vss 1.2f $ wire
+cs15_12 vssm15_12 vss 1.2f $ wire
+cs15_13 vssm15_13 vss 1.2f $ wire
+cs15_14 vssm15_14 vss 1.2f $ wire
+cs15_15 vssm15_15 vss 1.2f $ wire
+csl1 vssml1 vss 7.2f $ wire, half the row's strap
+csr1 vssmr1 vss 7.2f $ wire, half the row's strap
+csl2 vssml2 vss 7.2f $ wire, half the row's strap
+csr2 vssmr2 vss 7.2f $ wire, half the row's strap
+csl3 vssml3 vss 7.2f $ wire, half the row's strap
+csr3 vssmr3 vss 7.2f $ wire, half the row's strap
+csl4 vssml4 vss 9.6f $ wire, half the row's strap
+csr4 vssmr4 vss 9.6f $ wire, half the row's strap
+csl5 vssml5 vss 9.6f $ wire, half the row's strap
+csr5 vssmr5 vss 9.6f $ wire, half the row's strap
+csl6 vssml6 vss 9.6f $ wire, half the row's strap
+csr6 vssmr6 vss 9.6f $ wire, half the row's strap
+csl7 vssml7 vss 9.6f $ wire, half the row's strap
+csr7 vssmr7 vss 9.6f $ wire, half the row's strap
+csl8 vssml8 vss 9.6f $ wire, half the row's strap
+csr8 vssmr8 vss 9.6f $ wire, half the row's strap
+csl9 vssml9 vss 9.6f $ wire, half the row's strap
+csr9 vssmr9 vss 9.6f $ wire, half the row's strap
+csl10 vssml10 vss 9.6f $ wire, half the row's strap
+csr10 vssmr10 vss 9.6f $ wire, half the row's strap
+csl11 vssml11 vss 9.6f $ wire, half the row's strap
+csr11 vssmr11 vss 9.6f $ wire, half the row's strap
+csl12 vssml12 vss 9.6f $ wire, half the row's strap
+csr12 vssmr12 vss 9.6f $ wire, half the row's strap
+csl13 vssml13 vss 9.6f $ wire, half the row's strap
+csr13 vssmr13 vss 9.6f $ wire, half the row's strap
+csl14 vssml14 vss 9.6f $ wire, half the row's strap
+csr14 vssmr14 vss 9.6f $ wire, half the row's strap
 
 * WORD LINES
-* 4 ohm and 0.84 fF a cell pitch. Real rows are wired cell by cell. A folded row has its
+* Metal1 at 1.5 ohm a cell pitch, with 1.15 fF (write) and 0.82 fF (read) a cell as the drawn
+* core extracts. Real rows are wired cell by cell. A folded row has its
 * loads at the middle of its cells and its real cells at the far end.
-rwwl0_0 wwl0 wwl0_0 4 $ wire
-cwwl0_0 wwl0_0 vss 0.84f $ wire
-rwwl0_1 wwl0_0 wwl0_1 4 $ wire
-cwwl0_1 wwl0_1 vss 0.84f $ wire
-rwwl0_2 wwl0_1 wwl0_2 4 $ wire
-cwwl0_2 wwl0_2 vss 0.84f $ wire
-rwwl0_3 wwl0_2 wwl0_3 4 $ wire
-cwwl0_3 wwl0_3 vss 0.84f $ wire
-rwwl0_4 wwl0_3 wwl0_4 4 $ wire
-cwwl0_4 wwl0_4 vss 0.84f $ wire
-rwwl0_5 wwl0_4 wwl0_5 4 $ wire
-cwwl0_5 wwl0_5 vss 0.84f $ wire
-rwwl0_6 wwl0_5 wwl0_6 4 $ wire
-cwwl0_6 wwl0_6 vss 0.84f $ wire
-rwwl0_7 wwl0_6 wwl0_7 4 $ wire
-cwwl0_7 wwl0_7 vss 0.84f $ wire
-rwwl0_8 wwl0_7 wwl0_8 4 $ wire
-cwwl0_8 wwl0_8 vss 0.84f $ wire
-rwwl0_9 wwl0_8 wwl0_9 4 $ wire
-cwwl0_9 wwl0_9 vss 0.84f $ wire
-rwwl0_10 wwl0_9 wwl0_10 4 $ wire
-cwwl0_10 wwl0_10 vss 0.84f $ wire
-rwwl0_11 wwl0_10 wwl0_11 4 $ wire
-cwwl0_11 wwl0_11 vss 0.84f $ wire
-rwwl0_12 wwl0_11 wwl0_12 4 $ wire
-rwwl15_0 wwl15 wwl15_0 4 $ wire
-cwwl15_0 wwl15_0 vss 0.84f $ wire
-rwwl15_1 wwl15_0 wwl15_1 4 $ wire
-cwwl15_1 wwl15_1 vss 0.84f $ wire
-rwwl15_2 wwl15_1 wwl15_2 4 $ wire
-cwwl15_2 wwl15_2 vss 0.84f $ wire
-rwwl15_3 wwl15_2 wwl15_3 4 $ wire
-cwwl15_3 wwl15_3 vss 0.84f $ wire
-rwwl15_4 wwl15_3 wwl15_4 4 $ wire
-cwwl15_4 wwl15_4 vss 0.84f $ wire
-rwwl15_5 wwl15_4 wwl15_5 4 $ wire
-cwwl15_5 wwl15_5 vss 0.84f $ wire
-rwwl15_6 wwl15_5 wwl15_6 4 $ wire
-cwwl15_6 wwl15_6 vss 0.84f $ wire
-rwwl15_7 wwl15_6 wwl15_7 4 $ wire
-cwwl15_7 wwl15_7 vss 0.84f $ wire
-rwwl15_8 wwl15_7 wwl15_8 4 $ wire
-cwwl15_8 wwl15_8 vss 0.84f $ wire
-rwwl15_9 wwl15_8 wwl15_9 4 $ wire
-cwwl15_9 wwl15_9 vss 0.84f $ wire
-rwwl15_10 wwl15_9 wwl15_10 4 $ wire
-cwwl15_10 wwl15_10 vss 0.84f $ wire
-rwwl15_11 wwl15_10 wwl15_11 4 $ wire
-cwwl15_11 wwl15_11 vss 0.84f $ wire
-rwwl15_12 wwl15_11 wwl15_12 4 $ wire
-cwwl15_12 wwl15_12 vss 0.84f $ wire
-rwwl15_13 wwl15_12 wwl15_13 4 $ wire
-cwwl15_13 wwl15_13 vss 0.84f $ wire
-rwwl15_14 wwl15_13 wwl15_14 4 $ wire
-cwwl15_14 wwl15_14 vss 0.84f $ wire
-rwwl15_15 wwl15_14 wwl15_15 4 $ wire
-cwwl15_15 wwl15_15 vss 0.84f $ wire
-rwwl1_m wwl1 wwl1_m 24 $ wire, to the middle of columns 0 to 11
-cwwl1_m wwl1_m vss 10.08f $ wire, columns 0 to 11
-rwwl1_e wwl1_m wwl1_e 24 $ wire, on to column 12
-rwwl2_m wwl2 wwl2_m 24 $ wire, to the middle of columns 0 to 11
-cwwl2_m wwl2_m vss 10.08f $ wire, columns 0 to 11
-rwwl2_e wwl2_m wwl2_e 24 $ wire, on to column 12
-rwwl3_m wwl3 wwl3_m 24 $ wire, to the middle of columns 0 to 11
-cwwl3_m wwl3_m vss 10.08f $ wire, columns 0 to 11
-rwwl3_e wwl3_m wwl3_e 24 $ wire, on to column 12
-rwwl4_m wwl4 wwl4_m 30 $ wire, to the middle of columns 0 to 14
-cwwl4_m wwl4_m vss 11.76f $ wire, columns 0 to 13
-rwwl4_e wwl4_m wwl4_e 30 $ wire, on to column 15
-cwwl4_e wwl4_e vss 1.68f $ wire, columns 14 and 15
-rwwl5_m wwl5 wwl5_m 30 $ wire, to the middle of columns 0 to 14
-cwwl5_m wwl5_m vss 11.76f $ wire, columns 0 to 13
-rwwl5_e wwl5_m wwl5_e 30 $ wire, on to column 15
-cwwl5_e wwl5_e vss 1.68f $ wire, columns 14 and 15
-rwwl6_m wwl6 wwl6_m 30 $ wire, to the middle of columns 0 to 14
-cwwl6_m wwl6_m vss 11.76f $ wire, columns 0 to 13
-rwwl6_e wwl6_m wwl6_e 30 $ wire, on to column 15
-cwwl6_e wwl6_e vss 1.68f $ wire, columns 14 and 15
-rwwl7_m wwl7 wwl7_m 30 $ wire, to the middle of columns 0 to 14
-cwwl7_m wwl7_m vss 11.76f $ wire, columns 0 to 13
-rwwl7_e wwl7_m wwl7_e 30 $ wire, on to column 15
-cwwl7_e wwl7_e vss 1.68f $ wire, columns 14 and 15
-rwwl8_m wwl8 wwl8_m 30 $ wire, to the middle of columns 0 to 14
-cwwl8_m wwl8_m vss 11.76f $ wire, columns 0 to 13
-rwwl8_e wwl8_m wwl8_e 30 $ wire, on to column 15
-cwwl8_e wwl8_e vss 1.68f $ wire, columns 14 and 15
-rwwl9_m wwl9 wwl9_m 30 $ wire, to the middle of columns 0 to 14
-cwwl9_m wwl9_m vss 11.76f $ wire, columns 0 to 13
-rwwl9_e wwl9_m wwl9_e 30 $ wire, on to column 15
-cwwl9_e wwl9_e vss 1.68f $ wire, columns 14 and 15
-rwwl10_m wwl10 wwl10_m 30 $ wire, to the middle of columns 0 to 14
-cwwl10_m wwl10_m vss 11.76f $ wire, columns 0 to 13
-rwwl10_e wwl10_m wwl10_e 30 $ wire, on to column 15
-cwwl10_e wwl10_e vss 1.68f $ wire, columns 14 and 15
-rwwl11_m wwl11 wwl11_m 30 $ wire, to the middle of columns 0 to 14
-cwwl11_m wwl11_m vss 11.76f $ wire, columns 0 to 13
-rwwl11_e wwl11_m wwl11_e 30 $ wire, on to column 15
-cwwl11_e wwl11_e vss 1.68f $ wire, columns 14 and 15
-rwwl12_m wwl12 wwl12_m 30 $ wire, to the middle of columns 0 to 14
-cwwl12_m wwl12_m vss 11.76f $ wire, columns 0 to 13
-rwwl12_e wwl12_m wwl12_e 30 $ wire, on to column 15
-cwwl12_e wwl12_e vss 1.68f $ wire, columns 14 and 15
-rwwl13_m wwl13 wwl13_m 30 $ wire, to the middle of columns 0 to 14
-cwwl13_m wwl13_m vss 11.76f $ wire, columns 0 to 13
-rwwl13_e wwl13_m wwl13_e 30 $ wire, on to column 15
-cwwl13_e wwl13_e vss 1.68f $ wire, columns 14 and 15
-rwwl14_m wwl14 wwl14_m 30 $ wire, to the middle of columns 0 to 14
-cwwl14_m wwl14_m vss 11.76f $ wire, columns 0 to 13
-rwwl14_e wwl14_m wwl14_e 30 $ wire, on to column 15
-cwwl14_e wwl14_e vss 1.68f $ wire, columns 14 and 15
-rrwl0_0 rwl0 rwl0_0 4 $ wire
-crwl0_0 rwl0_0 vss 0.84f $ wire
-rrwl0_1 rwl0_0 rwl0_1 4 $ wire
-crwl0_1 rwl0_1 vss 0.84f $ wire
-rrwl0_2 rwl0_1 rwl0_2 4 $ wire
-crwl0_2 rwl0_2 vss 0.84f $ wire
-rrwl0_3 rwl0_2 rwl0_3 4 $ wire
-crwl0_3 rwl0_3 vss 0.84f $ wire
-rrwl0_4 rwl0_3 rwl0_4 4 $ wire
-crwl0_4 rwl0_4 vss 0.84f $ wire
-rrwl0_5 rwl0_4 rwl0_5 4 $ wire
-crwl0_5 rwl0_5 vss 0.84f $ wire
-rrwl0_6 rwl0_5 rwl0_6 4 $ wire
-crwl0_6 rwl0_6 vss 0.84f $ wire
-rrwl0_7 rwl0_6 rwl0_7 4 $ wire
-crwl0_7 rwl0_7 vss 0.84f $ wire
-rrwl0_8 rwl0_7 rwl0_8 4 $ wire
-crwl0_8 rwl0_8 vss 0.84f $ wire
-rrwl0_9 rwl0_8 rwl0_9 4 $ wire
-crwl0_9 rwl0_9 vss 0.84f $ wire
-rrwl0_10 rwl0_9 rwl0_10 4 $ wire
-crwl0_10 rwl0_10 vss 0.84f $ wire
-rrwl0_11 rwl0_10 rwl0_11 4 $ wire
-crwl0_11 rwl0_11 vss 0.84f $ wire
-rrwl0_12 rwl0_11 rwl0_12 4 $ wire
-rrwl15_0 rwl15 rwl15_0 4 $ wire
-crwl15_0 rwl15_0 vss 0.84f $ wire
-rrwl15_1 rwl15_0 rwl15_1 4 $ wire
-crwl15_1 rwl15_1 vss 0.84f $ wire
-rrwl15_2 rwl15_1 rwl15_2 4 $ wire
-crwl15_2 rwl15_2 vss 0.84f $ wire
-rrwl15_3 rwl15_2 rwl15_3 4 $ wire
-crwl15_3 rwl15_3 vss 0.84f $ wire
-rrwl15_4 rwl15_3 rwl15_4 4 $ wire
-crwl15_4 rwl15_4 vss 0.84f $ wire
-rrwl15_5 rwl15_4 rwl15_5 4 $ wire
-crwl15_5 rwl15_5 vss 0.84f $ wire
-rrwl15_6 rwl15_5 rwl15_6 4 $ wire
-crwl15_6 rwl15_6 vss 0.84f $ wire
-rrwl15_7 rwl15_6 rwl15_7 4 $ wire
-crwl15_7 rwl15_7 vss 0.84f $ wire
-rrwl15_8 rwl15_7 rwl15_8 4 $ wire
-crwl15_8 rwl15_8 vss 0.84f $ wire
-rrwl15_9 rwl15_8 rwl15_9 4 $ wire
-crwl15_9 rwl15_9 vss 0.84f $ wire
-rrwl15_10 rwl15_9 rwl15_10 4 $ wire
-crwl15_10 rwl15_10 vss 0.84f $ wire
-rrwl15_11 rwl15_10 rwl15_11 4 $ wire
-crwl15_11 rwl15_11 vss 0.84f $ wire
-rrwl15_12 rwl15_11 rwl15_12 4 $ wire
-crwl15_12 rwl15_12 vss 0.84f $ wire
-rrwl15_13 rwl15_12 rwl15_13 4 $ wire
-crwl15_13 rwl15_13 vss 0.84f $ wire
-rrwl15_14 rwl15_13 rwl15_14 4 $ wire
-crwl15_14 rwl15_14 vss 0.84f $ wire
-rrwl15_15 rwl15_14 rwl15_15 4 $ wire
-crwl15_15 rwl15_15 vss 0.84f $ wire
-rrwl1_m rwl1 rwl1_m 24 $ wire, to the middle of columns 0 to 11
-crwl1_m rwl1_m vss 10.08f $ wire, columns 0 to 11
-rrwl1_e rwl1_m rwl1_e 24 $ wire, on to column 12
-rrwl2_m rwl2 rwl2_m 24 $ wire, to the middle of columns 0 to 11
-crwl2_m rwl2_m vss 10.08f $ wire, columns 0 to 11
-rrwl2_e rwl2_m rwl2_e 24 $ wire, on to column 12
-rrwl3_m rwl3 rwl3_m 24 $ wire, to the middle of columns 0 to 11
-crwl3_m rwl3_m vss 10.08f $ wire, columns 0 to 11
-rrwl3_e rwl3_m rwl3_e 24 $ wire, on to column 12
-rrwl4_m rwl4 rwl4_m 30 $ wire, to the middle of columns 0 to 14
-crwl4_m rwl4_m vss 11.76f $ wire, columns 0 to 13
-rrwl4_e rwl4_m rwl4_e 30 $ wire, on to column 15
-crwl4_e rwl4_e vss 1.68f $ wire, columns 14 and 15
-rrwl5_m rwl5 rwl5_m 30 $ wire, to the middle of columns 0 to 14
-crwl5_m rwl5_m vss 11.76f $ wire, columns 0 to 13
-rrwl5_e rwl5_m rwl5_e 30 $ wire, on to column 15
-crwl5_e rwl5_e vss 1.68f $ wire, columns 14 and 15
-rrwl6_m rwl6 rwl6_m 30 $ wire, to the middle of columns 0 to 14
-crwl6_m rwl6_m vss 11.76f $ wire, columns 0 to 13
-rrwl6_e rwl6_m rwl6_e 30 $ wire, on to column 15
-crwl6_e rwl6_e vss 1.68f $ wire, columns 14 and 15
-rrwl7_m rwl7 rwl7_m 30 $ wire, to the middle of columns 0 to 14
-crwl7_m rwl7_m vss 11.76f $ wire, columns 0 to 13
-rrwl7_e rwl7_m rwl7_e 30 $ wire, on to column 15
-crwl7_e rwl7_e vss 1.68f $ wire, columns 14 and 15
-rrwl8_m rwl8 rwl8_m 30 $ wire, to the middle of columns 0 to 14
-crwl8_m rwl8_m vss 11.76f $ wire, columns 0 to 13
-rrwl8_e rwl8_m rwl8_e 30 $ wire, on to column 15
-crwl8_e rwl8_e vss 1.68f $ wire, columns 14 and 15
-rrwl9_m rwl9 rwl9_m 30 $ wire, to the middle of columns 0 to 14
-crwl9_m rwl9_m vss 11.76f $ wire, columns 0 to 13
-rrwl9_e rwl9_m rwl9_e 30 $ wire, on to column 15
-crwl9_e rwl9_e vss 1.68f $ wire, columns 14 and 15
-rrwl10_m rwl10 rwl10_m 30 $ wire, to the middle of columns 0 to 14
-crwl10_m rwl10_m vss 11.76f $ wire, columns 0 to 13
-rrwl10_e rwl10_m rwl10_e 30 $ wire, on to column 15
-crwl10_e rwl10_e vss 1.68f $ wire, columns 14 and 15
-rrwl11_m rwl11 rwl11_m 30 $ wire, to the middle of columns 0 to 14
-crwl11_m rwl11_m vss 11.76f $ wire, columns 0 to 13
-rrwl11_e rwl11_m rwl11_e 30 $ wire, on to column 15
-crwl11_e rwl11_e vss 1.68f $ wire, columns 14 and 15
-rrwl12_m rwl12 rwl12_m 30 $ wire, to the middle of columns 0 to 14
-crwl12_m rwl12_m vss 11.76f $ wire, columns 0 to 13
-rrwl12_e rwl12_m rwl12_e 30 $ wire, on to column 15
-crwl12_e rwl12_e vss 1.68f $ wire, columns 14 and 15
-rrwl13_m rwl13 rwl13_m 30 $ wire, to the middle of columns 0 to 14
-crwl13_m rwl13_m vss 11.76f $ wire, columns 0 to 13
-rrwl13_e rwl13_m rwl13_e 30 $ wire, on to column 15
-crwl13_e rwl13_e vss 1.68f $ wire, columns 14 and 15
-rrwl14_m rwl14 rwl14_m 30 $ wire, to the middle of columns 0 to 14
-crwl14_m rwl14_m vss 11.76f $ wire, columns 0 to 13
-rrwl14_e rwl14_m rwl14_e 30 $ wire, on to column 15
-crwl14_e rwl14_e vss 1.68f $ wire, columns 14 and 15
+rwwl0_0 wwl0 wwl0_0 1.5 $ wire
+cwwl0_0 wwl0_0 vss 1.15f $ wire
+rwwl0_1 wwl0_0 wwl0_1 1.5 $ wire
+cwwl0_1 wwl0_1 vss 1.15f $ wire
+rwwl0_2 wwl0_1 wwl0_2 1.5 $ wire
+cwwl0_2 wwl0_2 vss 1.15f $ wire
+rwwl0_3 wwl0_2 wwl0_3 1.5 $ wire
+cwwl0_3 wwl0_3 vss 1.15f $ wire
+rwwl0_4 wwl0_3 wwl0_4 1.5 $ wire
+cwwl0_4 wwl0_4 vss 1.15f $ wire
+rwwl0_5 wwl0_4 wwl0_5 1.5 $ wire
+cwwl0_5 wwl0_5 vss 1.15f $ wire
+rwwl0_6 wwl0_5 wwl0_6 1.5 $ wire
+cwwl0_6 wwl0_6 vss 1.15f $ wire
+rwwl0_7 wwl0_6 wwl0_7 1.5 $ wire
+cwwl0_7 wwl0_7 vss 1.15f $ wire
+rwwl0_8 wwl0_7 wwl0_8 1.5 $ wire
+cwwl0_8 wwl0_8 vss 1.15f $ wire
+rwwl0_9 wwl0_8 wwl0_9 1.5 $ wire
+cwwl0_9 wwl0_9 vss 1.15f $ wire
+rwwl0_10 wwl0_9 wwl0_10 1.5 $ wire
+cwwl0_10 wwl0_10 vss 1.15f $ wire
+rwwl0_11 wwl0_10 wwl0_11 1.5 $ wire
+cwwl0_11 wwl0_11 vss 1.15f $ wire
+rwwl0_12 wwl0_11 wwl0_12 1.5 $ wire
+rwwl15_0 wwl15 wwl15_0 1.5 $ wire
+cwwl15_0 wwl15_0 vss 1.15f $ wire
+rwwl15_1 wwl15_0 wwl15_1 1.5 $ wire
+cwwl15_1 wwl15_1 vss 1.15f $ wire
+rwwl15_2 wwl15_1 wwl15_2 1.5 $ wire
+cwwl15_2 wwl15_2 vss 1.15f $ wire
+rwwl15_3 wwl15_2 wwl15_3 1.5 $ wire
+cwwl15_3 wwl15_3 vss 1.15f $ wire
+rwwl15_4 wwl15_3 wwl15_4 1.5 $ wire
+cwwl15_4 wwl15_4 vss 1.15f $ wire
+rwwl15_5 wwl15_4 wwl15_5 1.5 $ wire
+cwwl15_5 wwl15_5 vss 1.15f $ wire
+rwwl15_6 wwl15_5 wwl15_6 1.5 $ wire
+cwwl15_6 wwl15_6 vss 1.15f $ wire
+rwwl15_7 wwl15_6 wwl15_7 1.5 $ wire
+cwwl15_7 wwl15_7 vss 1.15f $ wire
+rwwl15_8 wwl15_7 wwl15_8 1.5 $ wire
+cwwl15_8 wwl15_8 vss 1.15f $ wire
+rwwl15_9 wwl15_8 wwl15_9 1.5 $ wire
+cwwl15_9 wwl15_9 vss 1.15f $ wire
+rwwl15_10 wwl15_9 wwl15_10 1.5 $ wire
+cwwl15_10 wwl15_10 vss 1.15f $ wire
+rwwl15_11 wwl15_10 wwl15_11 1.5 $ wire
+cwwl15_11 wwl15_11 vss 1.15f $ wire
+rwwl15_12 wwl15_11 wwl15_12 1.5 $ wire
+cwwl15_12 wwl15_12 vss 1.15f $ wire
+rwwl15_13 wwl15_12 wwl15_13 1.5 $ wire
+cwwl15_13 wwl15_13 vss 1.15f $ wire
+rwwl15_14 wwl15_13 wwl15_14 1.5 $ wire
+cwwl15_14 wwl15_14 vss 1.15f $ wire
+rwwl15_15 wwl15_14 wwl15_15 1.5 $ wire
+cwwl15_15 wwl15_15 vss 1.15f $ wire
+rwwl1_m wwl1 wwl1_m 9 $ wire, to the middle of columns 0 to 11
+cwwl1_m wwl1_m vss 13.8f $ wire, columns 0 to 11
+rwwl1_e wwl1_m wwl1_e 9 $ wire, on to column 12
+rwwl2_m wwl2 wwl2_m 9 $ wire, to the middle of columns 0 to 11
+cwwl2_m wwl2_m vss 13.8f $ wire, columns 0 to 11
+rwwl2_e wwl2_m wwl2_e 9 $ wire, on to column 12
+rwwl3_m wwl3 wwl3_m 9 $ wire, to the middle of columns 0 to 11
+cwwl3_m wwl3_m vss 13.8f $ wire, columns 0 to 11
+rwwl3_e wwl3_m wwl3_e 9 $ wire, on to column 12
+rwwl4_m wwl4 wwl4_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl4_m wwl4_m vss 16.1f $ wire, columns 0 to 13
+rwwl4_e wwl4_m wwl4_e 11.25 $ wire, on to column 15
+cwwl4_e wwl4_e vss 2.3f $ wire, columns 14 and 15
+rwwl5_m wwl5 wwl5_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl5_m wwl5_m vss 16.1f $ wire, columns 0 to 13
+rwwl5_e wwl5_m wwl5_e 11.25 $ wire, on to column 15
+cwwl5_e wwl5_e vss 2.3f $ wire, columns 14 and 15
+rwwl6_m wwl6 wwl6_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl6_m wwl6_m vss 16.1f $ wire, columns 0 to 13
+rwwl6_e wwl6_m wwl6_e 11.25 $ wire, on to column 15
+cwwl6_e wwl6_e vss 2.3f $ wire, columns 14 and 15
+rwwl7_m wwl7 wwl7_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl7_m wwl7_m vss 16.1f $ wire, columns 0 to 13
+rwwl7_e wwl7_m wwl7_e 11.25 $ wire, on to column 15
+cwwl7_e wwl7_e vss 2.3f $ wire, columns 14 and 15
+rwwl8_m wwl8 wwl8_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl8_m wwl8_m vss 16.1f $ wire, columns 0 to 13
+rwwl8_e wwl8_m wwl8_e 11.25 $ wire, on to column 15
+cwwl8_e wwl8_e vss 2.3f $ wire, columns 14 and 15
+rwwl9_m wwl9 wwl9_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl9_m wwl9_m vss 16.1f $ wire, columns 0 to 13
+rwwl9_e wwl9_m wwl9_e 11.25 $ wire, on to column 15
+cwwl9_e wwl9_e vss 2.3f $ wire, columns 14 and 15
+rwwl10_m wwl10 wwl10_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl10_m wwl10_m vss 16.1f $ wire, columns 0 to 13
+rwwl10_e wwl10_m wwl10_e 11.25 $ wire, on to column 15
+cwwl10_e wwl10_e vss 2.3f $ wire, columns 14 and 15
+rwwl11_m wwl11 wwl11_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl11_m wwl11_m vss 16.1f $ wire, columns 0 to 13
+rwwl11_e wwl11_m wwl11_e 11.25 $ wire, on to column 15
+cwwl11_e wwl11_e vss 2.3f $ wire, columns 14 and 15
+rwwl12_m wwl12 wwl12_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl12_m wwl12_m vss 16.1f $ wire, columns 0 to 13
+rwwl12_e wwl12_m wwl12_e 11.25 $ wire, on to column 15
+cwwl12_e wwl12_e vss 2.3f $ wire, columns 14 and 15
+rwwl13_m wwl13 wwl13_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl13_m wwl13_m vss 16.1f $ wire, columns 0 to 13
+rwwl13_e wwl13_m wwl13_e 11.25 $ wire, on to column 15
+cwwl13_e wwl13_e vss 2.3f $ wire, columns 14 and 15
+rwwl14_m wwl14 wwl14_m 11.25 $ wire, to the middle of columns 0 to 14
+cwwl14_m wwl14_m vss 16.1f $ wire, columns 0 to 13
+rwwl14_e wwl14_m wwl14_e 11.25 $ wire, on to column 15
+cwwl14_e wwl14_e vss 2.3f $ wire, columns 14 and 15
+rrwl0_0 rwl0 rwl0_0 1.5 $ wire
+crwl0_0 rwl0_0 vss 0.82f $ wire
+rrwl0_1 rwl0_0 rwl0_1 1.5 $ wire
+crwl0_1 rwl0_1 vss 0.82f $ wire
+rrwl0_2 rwl0_1 rwl0_2 1.5 $ wire
+crwl0_2 rwl0_2 vss 0.82f $ wire
+rrwl0_3 rwl0_2 rwl0_3 1.5 $ wire
+crwl0_3 rwl0_3 vss 0.82f $ wire
+rrwl0_4 rwl0_3 rwl0_4 1.5 $ wire
+crwl0_4 rwl0_4 vss 0.82f $ wire
+rrwl0_5 rwl0_4 rwl0_5 1.5 $ wire
+crwl0_5 rwl0_5 vss 0.82f $ wire
+rrwl0_6 rwl0_5 rwl0_6 1.5 $ wire
+crwl0_6 rwl0_6 vss 0.82f $ wire
+rrwl0_7 rwl0_6 rwl0_7 1.5 $ wire
+crwl0_7 rwl0_7 vss 0.82f $ wire
+rrwl0_8 rwl0_7 rwl0_8 1.5 $ wire
+crwl0_8 rwl0_8 vss 0.82f $ wire
+rrwl0_9 rwl0_8 rwl0_9 1.5 $ wire
+crwl0_9 rwl0_9 vss 0.82f $ wire
+rrwl0_10 rwl0_9 rwl0_10 1.5 $ wire
+crwl0_10 rwl0_10 vss 0.82f $ wire
+rrwl0_11 rwl0_10 rwl0_11 1.5 $ wire
+crwl0_11 rwl0_11 vss 0.82f $ wire
+rrwl0_12 rwl0_11 rwl0_12 1.5 $ wire
+rrwl15_0 rwl15 rwl15_0 1.5 $ wire
+crwl15_0 rwl15_0 vss 0.82f $ wire
+rrwl15_1 rwl15_0 rwl15_1 1.5 $ wire
+crwl15_1 rwl15_1 vss 0.82f $ wire
+rrwl15_2 rwl15_1 rwl15_2 1.5 $ wire
+crwl15_2 rwl15_2 vss 0.82f $ wire
+rrwl15_3 rwl15_2 rwl15_3 1.5 $ wire
+crwl15_3 rwl15_3 vss 0.82f $ wire
+rrwl15_4 rwl15_3 rwl15_4 1.5 $ wire
+crwl15_4 rwl15_4 vss 0.82f $ wire
+rrwl15_5 rwl15_4 rwl15_5 1.5 $ wire
+crwl15_5 rwl15_5 vss 0.82f $ wire
+rrwl15_6 rwl15_5 rwl15_6 1.5 $ wire
+crwl15_6 rwl15_6 vss 0.82f $ wire
+rrwl15_7 rwl15_6 rwl15_7 1.5 $ wire
+crwl15_7 rwl15_7 vss 0.82f $ wire
+rrwl15_8 rwl15_7 rwl15_8 1.5 $ wire
+crwl15_8 rwl15_8 vss 0.82f $ wire
+rrwl15_9 rwl15_8 rwl15_9 1.5 $ wire
+crwl15_9 rwl15_9 vss 0.82f $ wire
+rrwl15_10 rwl15_9 rwl15_10 1.5 $ wire
+crwl15_10 rwl15_10 vss 0.82f $ wire
+rrwl15_11 rwl15_10 rwl15_11 1.5 $ wire
+crwl15_11 rwl15_11 vss 0.82f $ wire
+rrwl15_12 rwl15_11 rwl15_12 1.5 $ wire
+crwl15_12 rwl15_12 vss 0.82f $ wire
+rrwl15_13 rwl15_12 rwl15_13 1.5 $ wire
+crwl15_13 rwl15_13 vss 0.82f $ wire
+rrwl15_14 rwl15_13 rwl15_14 1.5 $ wire
+crwl15_14 rwl15_14 vss 0.82f $ wire
+rrwl15_15 rwl15_14 rwl15_15 1.5 $ wire
+crwl15_15 rwl15_15 vss 0.82f $ wire
+rrwl1_m rwl1 rwl1_m 9 $ wire, to the middle of columns 0 to 11
+crwl1_m rwl1_m vss 9.84f $ wire, columns 0 to 11
+rrwl1_e rwl1_m rwl1_e 9 $ wire, on to column 12
+rrwl2_m rwl2 rwl2_m 9 $ wire, to the middle of columns 0 to 11
+crwl2_m rwl2_m vss 9.84f $ wire, columns 0 to 11
+rrwl2_e rwl2_m rwl2_e 9 $ wire, on to column 12
+rrwl3_m rwl3 rwl3_m 9 $ wire, to the middle of columns 0 to 11
+crwl3_m rwl3_m vss 9.84f $ wire, columns 0 to 11
+rrwl3_e rwl3_m rwl3_e 9 $ wire, on to column 12
+rrwl4_m rwl4 rwl4_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl4_m rwl4_m vss 11.48f $ wire, columns 0 to 13
+rrwl4_e rwl4_m rwl4_e 11.25 $ wire, on to column 15
+crwl4_e rwl4_e vss 1.64f $ wire, columns 14 and 15
+rrwl5_m rwl5 rwl5_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl5_m rwl5_m vss 11.48f $ wire, columns 0 to 13
+rrwl5_e rwl5_m rwl5_e 11.25 $ wire, on to column 15
+crwl5_e rwl5_e vss 1.64f $ wire, columns 14 and 15
+rrwl6_m rwl6 rwl6_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl6_m rwl6_m vss 11.48f $ wire, columns 0 to 13
+rrwl6_e rwl6_m rwl6_e 11.25 $ wire, on to column 15
+crwl6_e rwl6_e vss 1.64f $ wire, columns 14 and 15
+rrwl7_m rwl7 rwl7_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl7_m rwl7_m vss 11.48f $ wire, columns 0 to 13
+rrwl7_e rwl7_m rwl7_e 11.25 $ wire, on to column 15
+crwl7_e rwl7_e vss 1.64f $ wire, columns 14 and 15
+rrwl8_m rwl8 rwl8_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl8_m rwl8_m vss 11.48f $ wire, columns 0 to 13
+rrwl8_e rwl8_m rwl8_e 11.25 $ wire, on to column 15
+crwl8_e rwl8_e vss 1.64f $ wire, columns 14 and 15
+rrwl9_m rwl9 rwl9_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl9_m rwl9_m vss 11.48f $ wire, columns 0 to 13
+rrwl9_e rwl9_m rwl9_e 11.25 $ wire, on to column 15
+crwl9_e rwl9_e vss 1.64f $ wire, columns 14 and 15
+rrwl10_m rwl10 rwl10_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl10_m rwl10_m vss 11.48f $ wire, columns 0 to 13
+rrwl10_e rwl10_m rwl10_e 11.25 $ wire, on to column 15
+crwl10_e rwl10_e vss 1.64f $ wire, columns 14 and 15
+rrwl11_m rwl11 rwl11_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl11_m rwl11_m vss 11.48f $ wire, columns 0 to 13
+rrwl11_e rwl11_m rwl11_e 11.25 $ wire, on to column 15
+crwl11_e rwl11_e vss 1.64f $ wire, columns 14 and 15
+rrwl12_m rwl12 rwl12_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl12_m rwl12_m vss 11.48f $ wire, columns 0 to 13
+rrwl12_e rwl12_m rwl12_e 11.25 $ wire, on to column 15
+crwl12_e rwl12_e vss 1.64f $ wire, columns 14 and 15
+rrwl13_m rwl13 rwl13_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl13_m rwl13_m vss 11.48f $ wire, columns 0 to 13
+rrwl13_e rwl13_m rwl13_e 11.25 $ wire, on to column 15
+crwl13_e rwl13_e vss 1.64f $ wire, columns 14 and 15
+rrwl14_m rwl14 rwl14_m 11.25 $ wire, to the middle of columns 0 to 14
+crwl14_m rwl14_m vss 11.48f $ wire, columns 0 to 13
+rrwl14_e rwl14_m rwl14_e 11.25 $ wire, on to column 15
+crwl14_e rwl14_e vss 1.64f $ wire, columns 14 and 15
 
 * BITLINE WIRE
-* 2.6 um a row at 0.2 fF/um, less the lines inside the core. Wire resistance is left out,
-* because a 42 um metal line adds well under a picosecond.
-cwbl0 wbl0 vss 8.32f
-cwblb0 wblb0 vss 8.32f
-crbl0 rbl0 vss 8.32f
-cwbl1 wbl1 vss 8.32f
-cwblb1 wblb1 vss 8.32f
-crbl1 rbl1 vss 8.32f
-cwbl2 wbl2 vss 8.32f
-cwblb2 wblb2 vss 8.32f
-crbl2 rbl2 vss 8.32f
-cwbl3 wbl3 vss 8.32f
-cwblb3 wblb3 vss 8.32f
-crbl3 rbl3 vss 8.32f
-cwbl4 wbl4 vss 8.32f
-cwblb4 wblb4 vss 8.32f
-crbl4 rbl4 vss 8.32f
-cwbl5 wbl5 vss 8.32f
-cwblb5 wblb5 vss 8.32f
-crbl5 rbl5 vss 8.32f
-cwbl6 wbl6 vss 8.32f
-cwblb6 wblb6 vss 8.32f
-crbl6 rbl6 vss 8.32f
-cwbl7 wbl7 vss 8.32f
-cwblb7 wblb7 vss 8.32f
-crbl7 rbl7 vss 8.32f
-cwbl8 wbl8 vss 8.32f
-cwblb8 wblb8 vss 8.32f
-crbl8 rbl8 vss 8.32f
-cwbl9 wbl9 vss 8.32f
-cwblb9 wblb9 vss 8.32f
-crbl9 rbl9 vss 8.32f
-cwbl10 wbl10 vss 8.32f
-cwblb10 wblb10 vss 8.32f
-crbl10 rbl10 vss 8.32f
-cwbl11 wbl11 vss 8.32f
-cwblb11 wblb11 vss 8.32f
-crbl11 rbl11 vss 8.32f
-cwbl12 wbl12 vss 6.24f
-cwblb12 wblb12 vss 6.24f
-crbl12 rbl12 vss 6.24f
-cwbl13 wbl13 vss 6.24f
-cwblb13 wblb13 vss 6.24f
-crbl13 rbl13 vss 6.24f
-cwbl14 wbl14 vss 6.24f
-cwblb14 wblb14 vss 6.24f
-crbl14 rbl14 vss 6.24f
-cwbl15 wbl15 vss 6.24f
-cwblb15 wblb15 vss 6.24f
-crbl15 rbl15 vss 6.24f
-crrbl rrbl vss 8.32f
+* 1.08 fF (wbl), 1.04 fF (wblb) and 0.97 fF (rbl) a row as the drawn core extracts, less the
+* rows inside the core. Wire resistance is left out, because a 66 um metal2 line adds well
+* under a picosecond.
+cwbl0 wbl0 vss 17.3f
+cwblb0 wblb0 vss 16.6f
+crbl0 rbl0 vss 15.5f
+cwbl1 wbl1 vss 17.3f
+cwblb1 wblb1 vss 16.6f
+crbl1 rbl1 vss 15.5f
+cwbl2 wbl2 vss 17.3f
+cwblb2 wblb2 vss 16.6f
+crbl2 rbl2 vss 15.5f
+cwbl3 wbl3 vss 17.3f
+cwblb3 wblb3 vss 16.6f
+crbl3 rbl3 vss 15.5f
+cwbl4 wbl4 vss 17.3f
+cwblb4 wblb4 vss 16.6f
+crbl4 rbl4 vss 15.5f
+cwbl5 wbl5 vss 17.3f
+cwblb5 wblb5 vss 16.6f
+crbl5 rbl5 vss 15.5f
+cwbl6 wbl6 vss 17.3f
+cwblb6 wblb6 vss 16.6f
+crbl6 rbl6 vss 15.5f
+cwbl7 wbl7 vss 17.3f
+cwblb7 wblb7 vss 16.6f
+crbl7 rbl7 vss 15.5f
+cwbl8 wbl8 vss 17.3f
+cwblb8 wblb8 vss 16.6f
+crbl8 rbl8 vss 15.5f
+cwbl9 wbl9 vss 17.3f
+cwblb9 wblb9 vss 16.6f
+crbl9 rbl9 vss 15.5f
+cwbl10 wbl10 vss 17.3f
+cwblb10 wblb10 vss 16.6f
+crbl10 rbl10 vss 15.5f
+cwbl11 wbl11 vss 17.3f
+cwblb11 wblb11 vss 16.6f
+crbl11 rbl11 vss 15.5f
+cwbl12 wbl12 vss 13.0f
+cwblb12 wblb12 vss 12.5f
+crbl12 rbl12 vss 11.6f
+cwbl13 wbl13 vss 13.0f
+cwblb13 wblb13 vss 12.5f
+crbl13 rbl13 vss 11.6f
+cwbl14 wbl14 vss 13.0f
+cwblb14 wblb14 vss 12.5f
+crbl14 rbl14 vss 11.6f
+cwbl15 wbl15 vss 13.0f
+cwblb15 wblb15 vss 12.5f
+crbl15 rbl15 vss 11.6f
+crrbl rrbl vss 15.5f
 .ends array

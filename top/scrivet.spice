@@ -1,7 +1,7 @@
 .subckt scrivet clk wen ren waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 assist trim_clk rst_n trim_req trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_busy trim_fail vref_ladder vref_vssm vdd vdd_ctrl vdd_wl vdd_wd vdd_rs vdd_cell vdd_trim vss
 
 * CONTROL
-xctrl clk wen ren waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 assist own rrbl
+xctrl clk wen ren waddr3 waddr2 waddr1 waddr0 raddr3 raddr2 raddr1 raddr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 assist railbc own rrbl
 + wa3 wa2 wa1 wa0 ra3 ra2 ra1 ra0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 wwl_en rwl_en wd_en wpch rpch strobe winc vssm vdd_ctrl vss ctrl
 
 * WORD LINES
@@ -54,189 +54,189 @@ xcmp vssm vref_vssm trim_clk cmp vdd vss comparator
 xtrim clk trim_clk rst_n trim_req cmp trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_busy trim_fail own search vdd_trim vss trim
 
 * COLUMN CONTROL WIRES
-* ctrl sits beside column 0. Each line runs past the 16 columns, 4 ohm and 0.84 fF a column pitch.
-rwd_en0 wd_en wd_en0 4 $ wire
-cwd_en0 wd_en0 vss 0.84f $ wire
-rwd_en1 wd_en0 wd_en1 4 $ wire
-cwd_en1 wd_en1 vss 0.84f $ wire
-rwd_en2 wd_en1 wd_en2 4 $ wire
-cwd_en2 wd_en2 vss 0.84f $ wire
-rwd_en3 wd_en2 wd_en3 4 $ wire
-cwd_en3 wd_en3 vss 0.84f $ wire
-rwd_en4 wd_en3 wd_en4 4 $ wire
-cwd_en4 wd_en4 vss 0.84f $ wire
-rwd_en5 wd_en4 wd_en5 4 $ wire
-cwd_en5 wd_en5 vss 0.84f $ wire
-rwd_en6 wd_en5 wd_en6 4 $ wire
-cwd_en6 wd_en6 vss 0.84f $ wire
-rwd_en7 wd_en6 wd_en7 4 $ wire
-cwd_en7 wd_en7 vss 0.84f $ wire
-rwd_en8 wd_en7 wd_en8 4 $ wire
-cwd_en8 wd_en8 vss 0.84f $ wire
-rwd_en9 wd_en8 wd_en9 4 $ wire
-cwd_en9 wd_en9 vss 0.84f $ wire
-rwd_en10 wd_en9 wd_en10 4 $ wire
-cwd_en10 wd_en10 vss 0.84f $ wire
-rwd_en11 wd_en10 wd_en11 4 $ wire
-cwd_en11 wd_en11 vss 0.84f $ wire
-rwd_en12 wd_en11 wd_en12 4 $ wire
-cwd_en12 wd_en12 vss 0.84f $ wire
-rwd_en13 wd_en12 wd_en13 4 $ wire
-cwd_en13 wd_en13 vss 0.84f $ wire
-rwd_en14 wd_en13 wd_en14 4 $ wire
-cwd_en14 wd_en14 vss 0.84f $ wire
-rwd_en15 wd_en14 wd_en15 4 $ wire
-cwd_en15 wd_en15 vss 0.84f $ wire
-rwpch0 wpch wpch0 4 $ wire
-cwpch0 wpch0 vss 0.84f $ wire
-rwpch1 wpch0 wpch1 4 $ wire
-cwpch1 wpch1 vss 0.84f $ wire
-rwpch2 wpch1 wpch2 4 $ wire
-cwpch2 wpch2 vss 0.84f $ wire
-rwpch3 wpch2 wpch3 4 $ wire
-cwpch3 wpch3 vss 0.84f $ wire
-rwpch4 wpch3 wpch4 4 $ wire
-cwpch4 wpch4 vss 0.84f $ wire
-rwpch5 wpch4 wpch5 4 $ wire
-cwpch5 wpch5 vss 0.84f $ wire
-rwpch6 wpch5 wpch6 4 $ wire
-cwpch6 wpch6 vss 0.84f $ wire
-rwpch7 wpch6 wpch7 4 $ wire
-cwpch7 wpch7 vss 0.84f $ wire
-rwpch8 wpch7 wpch8 4 $ wire
-cwpch8 wpch8 vss 0.84f $ wire
-rwpch9 wpch8 wpch9 4 $ wire
-cwpch9 wpch9 vss 0.84f $ wire
-rwpch10 wpch9 wpch10 4 $ wire
-cwpch10 wpch10 vss 0.84f $ wire
-rwpch11 wpch10 wpch11 4 $ wire
-cwpch11 wpch11 vss 0.84f $ wire
-rwpch12 wpch11 wpch12 4 $ wire
-cwpch12 wpch12 vss 0.84f $ wire
-rwpch13 wpch12 wpch13 4 $ wire
-cwpch13 wpch13 vss 0.84f $ wire
-rwpch14 wpch13 wpch14 4 $ wire
-cwpch14 wpch14 vss 0.84f $ wire
-rwpch15 wpch14 wpch15 4 $ wire
-cwpch15 wpch15 vss 0.84f $ wire
-rrpch0 rpch rpch0 4 $ wire
-crpch0 rpch0 vss 0.84f $ wire
-rrpch1 rpch0 rpch1 4 $ wire
-crpch1 rpch1 vss 0.84f $ wire
-rrpch2 rpch1 rpch2 4 $ wire
-crpch2 rpch2 vss 0.84f $ wire
-rrpch3 rpch2 rpch3 4 $ wire
-crpch3 rpch3 vss 0.84f $ wire
-rrpch4 rpch3 rpch4 4 $ wire
-crpch4 rpch4 vss 0.84f $ wire
-rrpch5 rpch4 rpch5 4 $ wire
-crpch5 rpch5 vss 0.84f $ wire
-rrpch6 rpch5 rpch6 4 $ wire
-crpch6 rpch6 vss 0.84f $ wire
-rrpch7 rpch6 rpch7 4 $ wire
-crpch7 rpch7 vss 0.84f $ wire
-rrpch8 rpch7 rpch8 4 $ wire
-crpch8 rpch8 vss 0.84f $ wire
-rrpch9 rpch8 rpch9 4 $ wire
-crpch9 rpch9 vss 0.84f $ wire
-rrpch10 rpch9 rpch10 4 $ wire
-crpch10 rpch10 vss 0.84f $ wire
-rrpch11 rpch10 rpch11 4 $ wire
-crpch11 rpch11 vss 0.84f $ wire
-rrpch12 rpch11 rpch12 4 $ wire
-crpch12 rpch12 vss 0.84f $ wire
-rrpch13 rpch12 rpch13 4 $ wire
-crpch13 rpch13 vss 0.84f $ wire
-rrpch14 rpch13 rpch14 4 $ wire
-crpch14 rpch14 vss 0.84f $ wire
-rrpch15 rpch14 rpch15 4 $ wire
-crpch15 rpch15 vss 0.84f $ wire
-rstrobe0 strobe strobe0 4 $ wire
-cstrobe0 strobe0 vss 0.84f $ wire
-rstrobe1 strobe0 strobe1 4 $ wire
-cstrobe1 strobe1 vss 0.84f $ wire
-rstrobe2 strobe1 strobe2 4 $ wire
-cstrobe2 strobe2 vss 0.84f $ wire
-rstrobe3 strobe2 strobe3 4 $ wire
-cstrobe3 strobe3 vss 0.84f $ wire
-rstrobe4 strobe3 strobe4 4 $ wire
-cstrobe4 strobe4 vss 0.84f $ wire
-rstrobe5 strobe4 strobe5 4 $ wire
-cstrobe5 strobe5 vss 0.84f $ wire
-rstrobe6 strobe5 strobe6 4 $ wire
-cstrobe6 strobe6 vss 0.84f $ wire
-rstrobe7 strobe6 strobe7 4 $ wire
-cstrobe7 strobe7 vss 0.84f $ wire
-rstrobe8 strobe7 strobe8 4 $ wire
-cstrobe8 strobe8 vss 0.84f $ wire
-rstrobe9 strobe8 strobe9 4 $ wire
-cstrobe9 strobe9 vss 0.84f $ wire
-rstrobe10 strobe9 strobe10 4 $ wire
-cstrobe10 strobe10 vss 0.84f $ wire
-rstrobe11 strobe10 strobe11 4 $ wire
-cstrobe11 strobe11 vss 0.84f $ wire
-rstrobe12 strobe11 strobe12 4 $ wire
-cstrobe12 strobe12 vss 0.84f $ wire
-rstrobe13 strobe12 strobe13 4 $ wire
-cstrobe13 strobe13 vss 0.84f $ wire
-rstrobe14 strobe13 strobe14 4 $ wire
-cstrobe14 strobe14 vss 0.84f $ wire
-rstrobe15 strobe14 strobe15 4 $ wire
-cstrobe15 strobe15 vss 0.84f $ wire
+* ctrl sits beside column 0. Each line runs past the 16 columns, 2.7 ohm and 0.57 fF a column pitch.
+rwd_en0 wd_en wd_en0 2.7 $ wire
+cwd_en0 wd_en0 vss 0.57f $ wire
+rwd_en1 wd_en0 wd_en1 2.7 $ wire
+cwd_en1 wd_en1 vss 0.57f $ wire
+rwd_en2 wd_en1 wd_en2 2.7 $ wire
+cwd_en2 wd_en2 vss 0.57f $ wire
+rwd_en3 wd_en2 wd_en3 2.7 $ wire
+cwd_en3 wd_en3 vss 0.57f $ wire
+rwd_en4 wd_en3 wd_en4 2.7 $ wire
+cwd_en4 wd_en4 vss 0.57f $ wire
+rwd_en5 wd_en4 wd_en5 2.7 $ wire
+cwd_en5 wd_en5 vss 0.57f $ wire
+rwd_en6 wd_en5 wd_en6 2.7 $ wire
+cwd_en6 wd_en6 vss 0.57f $ wire
+rwd_en7 wd_en6 wd_en7 2.7 $ wire
+cwd_en7 wd_en7 vss 0.57f $ wire
+rwd_en8 wd_en7 wd_en8 2.7 $ wire
+cwd_en8 wd_en8 vss 0.57f $ wire
+rwd_en9 wd_en8 wd_en9 2.7 $ wire
+cwd_en9 wd_en9 vss 0.57f $ wire
+rwd_en10 wd_en9 wd_en10 2.7 $ wire
+cwd_en10 wd_en10 vss 0.57f $ wire
+rwd_en11 wd_en10 wd_en11 2.7 $ wire
+cwd_en11 wd_en11 vss 0.57f $ wire
+rwd_en12 wd_en11 wd_en12 2.7 $ wire
+cwd_en12 wd_en12 vss 0.57f $ wire
+rwd_en13 wd_en12 wd_en13 2.7 $ wire
+cwd_en13 wd_en13 vss 0.57f $ wire
+rwd_en14 wd_en13 wd_en14 2.7 $ wire
+cwd_en14 wd_en14 vss 0.57f $ wire
+rwd_en15 wd_en14 wd_en15 2.7 $ wire
+cwd_en15 wd_en15 vss 0.57f $ wire
+rwpch0 wpch wpch0 2.7 $ wire
+cwpch0 wpch0 vss 0.57f $ wire
+rwpch1 wpch0 wpch1 2.7 $ wire
+cwpch1 wpch1 vss 0.57f $ wire
+rwpch2 wpch1 wpch2 2.7 $ wire
+cwpch2 wpch2 vss 0.57f $ wire
+rwpch3 wpch2 wpch3 2.7 $ wire
+cwpch3 wpch3 vss 0.57f $ wire
+rwpch4 wpch3 wpch4 2.7 $ wire
+cwpch4 wpch4 vss 0.57f $ wire
+rwpch5 wpch4 wpch5 2.7 $ wire
+cwpch5 wpch5 vss 0.57f $ wire
+rwpch6 wpch5 wpch6 2.7 $ wire
+cwpch6 wpch6 vss 0.57f $ wire
+rwpch7 wpch6 wpch7 2.7 $ wire
+cwpch7 wpch7 vss 0.57f $ wire
+rwpch8 wpch7 wpch8 2.7 $ wire
+cwpch8 wpch8 vss 0.57f $ wire
+rwpch9 wpch8 wpch9 2.7 $ wire
+cwpch9 wpch9 vss 0.57f $ wire
+rwpch10 wpch9 wpch10 2.7 $ wire
+cwpch10 wpch10 vss 0.57f $ wire
+rwpch11 wpch10 wpch11 2.7 $ wire
+cwpch11 wpch11 vss 0.57f $ wire
+rwpch12 wpch11 wpch12 2.7 $ wire
+cwpch12 wpch12 vss 0.57f $ wire
+rwpch13 wpch12 wpch13 2.7 $ wire
+cwpch13 wpch13 vss 0.57f $ wire
+rwpch14 wpch13 wpch14 2.7 $ wire
+cwpch14 wpch14 vss 0.57f $ wire
+rwpch15 wpch14 wpch15 2.7 $ wire
+cwpch15 wpch15 vss 0.57f $ wire
+rrpch0 rpch rpch0 2.7 $ wire
+crpch0 rpch0 vss 0.57f $ wire
+rrpch1 rpch0 rpch1 2.7 $ wire
+crpch1 rpch1 vss 0.57f $ wire
+rrpch2 rpch1 rpch2 2.7 $ wire
+crpch2 rpch2 vss 0.57f $ wire
+rrpch3 rpch2 rpch3 2.7 $ wire
+crpch3 rpch3 vss 0.57f $ wire
+rrpch4 rpch3 rpch4 2.7 $ wire
+crpch4 rpch4 vss 0.57f $ wire
+rrpch5 rpch4 rpch5 2.7 $ wire
+crpch5 rpch5 vss 0.57f $ wire
+rrpch6 rpch5 rpch6 2.7 $ wire
+crpch6 rpch6 vss 0.57f $ wire
+rrpch7 rpch6 rpch7 2.7 $ wire
+crpch7 rpch7 vss 0.57f $ wire
+rrpch8 rpch7 rpch8 2.7 $ wire
+crpch8 rpch8 vss 0.57f $ wire
+rrpch9 rpch8 rpch9 2.7 $ wire
+crpch9 rpch9 vss 0.57f $ wire
+rrpch10 rpch9 rpch10 2.7 $ wire
+crpch10 rpch10 vss 0.57f $ wire
+rrpch11 rpch10 rpch11 2.7 $ wire
+crpch11 rpch11 vss 0.57f $ wire
+rrpch12 rpch11 rpch12 2.7 $ wire
+crpch12 rpch12 vss 0.57f $ wire
+rrpch13 rpch12 rpch13 2.7 $ wire
+crpch13 rpch13 vss 0.57f $ wire
+rrpch14 rpch13 rpch14 2.7 $ wire
+crpch14 rpch14 vss 0.57f $ wire
+rrpch15 rpch14 rpch15 2.7 $ wire
+crpch15 rpch15 vss 0.57f $ wire
+rstrobe0 strobe strobe0 2.7 $ wire
+cstrobe0 strobe0 vss 0.57f $ wire
+rstrobe1 strobe0 strobe1 2.7 $ wire
+cstrobe1 strobe1 vss 0.57f $ wire
+rstrobe2 strobe1 strobe2 2.7 $ wire
+cstrobe2 strobe2 vss 0.57f $ wire
+rstrobe3 strobe2 strobe3 2.7 $ wire
+cstrobe3 strobe3 vss 0.57f $ wire
+rstrobe4 strobe3 strobe4 2.7 $ wire
+cstrobe4 strobe4 vss 0.57f $ wire
+rstrobe5 strobe4 strobe5 2.7 $ wire
+cstrobe5 strobe5 vss 0.57f $ wire
+rstrobe6 strobe5 strobe6 2.7 $ wire
+cstrobe6 strobe6 vss 0.57f $ wire
+rstrobe7 strobe6 strobe7 2.7 $ wire
+cstrobe7 strobe7 vss 0.57f $ wire
+rstrobe8 strobe7 strobe8 2.7 $ wire
+cstrobe8 strobe8 vss 0.57f $ wire
+rstrobe9 strobe8 strobe9 2.7 $ wire
+cstrobe9 strobe9 vss 0.57f $ wire
+rstrobe10 strobe9 strobe10 2.7 $ wire
+cstrobe10 strobe10 vss 0.57f $ wire
+rstrobe11 strobe10 strobe11 2.7 $ wire
+cstrobe11 strobe11 vss 0.57f $ wire
+rstrobe12 strobe11 strobe12 2.7 $ wire
+cstrobe12 strobe12 vss 0.57f $ wire
+rstrobe13 strobe12 strobe13 2.7 $ wire
+cstrobe13 strobe13 vss 0.57f $ wire
+rstrobe14 strobe13 strobe14 2.7 $ wire
+cstrobe14 strobe14 vss 0.57f $ wire
+rstrobe15 strobe14 strobe15 2.7 $ wire
+cstrobe15 strobe15 vss 0.57f $ wire
 
 * DATA LINES
-* Latch k to column k, 4.2 um a column from ctrl, as a pi section
-rd0 d0 dp0 4 $ wire, 4.2 um
-cdn0 d0 vss 0.42f $ wire
-cdf0 dp0 vss 0.42f $ wire
-rd1 d1 dp1 8 $ wire, 8.4 um
-cdn1 d1 vss 0.84f $ wire
-cdf1 dp1 vss 0.84f $ wire
-rd2 d2 dp2 12 $ wire, 12.6 um
-cdn2 d2 vss 1.26f $ wire
-cdf2 dp2 vss 1.26f $ wire
-rd3 d3 dp3 16 $ wire, 16.8 um
-cdn3 d3 vss 1.68f $ wire
-cdf3 dp3 vss 1.68f $ wire
-rd4 d4 dp4 20 $ wire, 21.0 um
-cdn4 d4 vss 2.10f $ wire
-cdf4 dp4 vss 2.10f $ wire
-rd5 d5 dp5 24 $ wire, 25.2 um
-cdn5 d5 vss 2.52f $ wire
-cdf5 dp5 vss 2.52f $ wire
-rd6 d6 dp6 28 $ wire, 29.4 um
-cdn6 d6 vss 2.94f $ wire
-cdf6 dp6 vss 2.94f $ wire
-rd7 d7 dp7 32 $ wire, 33.6 um
-cdn7 d7 vss 3.36f $ wire
-cdf7 dp7 vss 3.36f $ wire
-rd8 d8 dp8 36 $ wire, 37.8 um
-cdn8 d8 vss 3.78f $ wire
-cdf8 dp8 vss 3.78f $ wire
-rd9 d9 dp9 40 $ wire, 42.0 um
-cdn9 d9 vss 4.20f $ wire
-cdf9 dp9 vss 4.20f $ wire
-rd10 d10 dp10 44 $ wire, 46.2 um
-cdn10 d10 vss 4.62f $ wire
-cdf10 dp10 vss 4.62f $ wire
-rd11 d11 dp11 48 $ wire, 50.4 um
-cdn11 d11 vss 5.04f $ wire
-cdf11 dp11 vss 5.04f $ wire
-rd12 d12 dp12 52 $ wire, 54.6 um
-cdn12 d12 vss 5.46f $ wire
-cdf12 dp12 vss 5.46f $ wire
-rd13 d13 dp13 56 $ wire, 58.8 um
-cdn13 d13 vss 5.88f $ wire
-cdf13 dp13 vss 5.88f $ wire
-rd14 d14 dp14 60 $ wire, 63.0 um
-cdn14 d14 vss 6.30f $ wire
-cdf14 dp14 vss 6.30f $ wire
-rd15 d15 dp15 64 $ wire, 67.2 um
-cdn15 d15 vss 6.72f $ wire
-cdf15 dp15 vss 6.72f $ wire
+* Latch k to column k, 2.84 um a column from ctrl, as a pi section
+rd0 d0 dp0 2.7 $ wire, 2.8 um
+cdn0 d0 vss 0.14f $ wire
+cdf0 dp0 vss 0.14f $ wire
+rd1 d1 dp1 5.4 $ wire, 5.7 um
+cdn1 d1 vss 0.28f $ wire
+cdf1 dp1 vss 0.28f $ wire
+rd2 d2 dp2 8.1 $ wire, 8.5 um
+cdn2 d2 vss 0.43f $ wire
+cdf2 dp2 vss 0.43f $ wire
+rd3 d3 dp3 10.8 $ wire, 11.4 um
+cdn3 d3 vss 0.57f $ wire
+cdf3 dp3 vss 0.57f $ wire
+rd4 d4 dp4 13.5 $ wire, 14.2 um
+cdn4 d4 vss 0.71f $ wire
+cdf4 dp4 vss 0.71f $ wire
+rd5 d5 dp5 16.2 $ wire, 17.0 um
+cdn5 d5 vss 0.85f $ wire
+cdf5 dp5 vss 0.85f $ wire
+rd6 d6 dp6 18.9 $ wire, 19.9 um
+cdn6 d6 vss 0.99f $ wire
+cdf6 dp6 vss 0.99f $ wire
+rd7 d7 dp7 21.6 $ wire, 22.7 um
+cdn7 d7 vss 1.14f $ wire
+cdf7 dp7 vss 1.14f $ wire
+rd8 d8 dp8 24.3 $ wire, 25.6 um
+cdn8 d8 vss 1.28f $ wire
+cdf8 dp8 vss 1.28f $ wire
+rd9 d9 dp9 27 $ wire, 28.4 um
+cdn9 d9 vss 1.42f $ wire
+cdf9 dp9 vss 1.42f $ wire
+rd10 d10 dp10 29.7 $ wire, 31.2 um
+cdn10 d10 vss 1.56f $ wire
+cdf10 dp10 vss 1.56f $ wire
+rd11 d11 dp11 32.4 $ wire, 34.1 um
+cdn11 d11 vss 1.70f $ wire
+cdf11 dp11 vss 1.70f $ wire
+rd12 d12 dp12 35.1 $ wire, 36.9 um
+cdn12 d12 vss 1.85f $ wire
+cdf12 dp12 vss 1.85f $ wire
+rd13 d13 dp13 37.8 $ wire, 39.8 um
+cdn13 d13 vss 1.99f $ wire
+cdf13 dp13 vss 1.99f $ wire
+rd14 d14 dp14 40.5 $ wire, 42.6 um
+cdn14 d14 vss 2.13f $ wire
+cdf14 dp14 vss 2.13f $ wire
+rd15 d15 dp15 43.2 $ wire, 45.4 um
+cdn15 d15 vss 2.27f $ wire
+cdf15 dp15 vss 2.27f $ wire
 
 * ADDRESS AND ENABLE LINES
-* 20 um from the latches to the predecoders, 42 um along the row drivers for the enables,
+* 20 um from the latches to the predecoders, 66 um along the row drivers for the enables,
 * 40 um to the array switch. Each a pi section.
 rwa0 wa0 wap0 20 $ wire, 20 um
 cwa0n wa0 vss 2.0f $ wire
@@ -262,13 +262,16 @@ cra2f rap2 vss 2.0f $ wire
 rra3 ra3 rap3 20 $ wire, 20 um
 cra3n ra3 vss 2.0f $ wire
 cra3f rap3 vss 2.0f $ wire
-rwwl_en wwl_en wwl_enp 40 $ wire, 42 um
-cwwl_enn wwl_en vss 4.2f $ wire
-cwwl_enf wwl_enp vss 4.2f $ wire
-rrwl_en rwl_en rwl_enp 40 $ wire, 42 um
-crwl_enn rwl_en vss 4.2f $ wire
-crwl_enf rwl_enp vss 4.2f $ wire
+rwwl_en wwl_en wwl_enp 63 $ wire, 66 um
+cwwl_enn wwl_en vss 6.6f $ wire
+cwwl_enf wwl_enp vss 6.6f $ wire
+rrwl_en rwl_en rwl_enp 63 $ wire, 66 um
+crwl_enn rwl_en vss 6.6f $ wire
+crwl_enf rwl_enp vss 6.6f $ wire
 rwinc winc win 40 $ wire, 40 um
 cwincn winc vss 4.0f $ wire
 cwincf win vss 4.0f $ wire
+rrailb railb railbc 40 $ wire, 40 um
+crailbn railb vss 4.0f $ wire
+crailbf railbc vss 4.0f $ wire
 .ends
