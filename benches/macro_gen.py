@@ -181,8 +181,10 @@ def write_deck(path):
     add("")
     add("* The trim phase has events only at trim clock edges, so the step is capped at 5 ns")
     add("* and the pattern's edges are resolved by the truncation error control.")
-    # Device bypass halved the time a point in a 400 ns trial of this deck.
-    add(".option klu bypass=1")
+    # Device bypass halved the time a point in a 400 ns trial of this deck. KLU refactors each
+    # point on its last pivots, which the extracted kit inverters beside the trim level's
+    # bridges made too poor once the step grew, so every pivot is checked (pivrel=1).
+    add(".option klu bypass=1 pivrel=1")
     add(".tran 20p {tstop} 0 5n")
     add(".control")
     add("set num_threads=1")
