@@ -102,7 +102,7 @@ bwin win_src 0 v='vdd*v(go)*v(winp)'
 rwin win_src win 100
 bwwl wwl_src 0 v='vdd*(static + v(go)*v(wwlp))'
 rwwl wwl_src wwl15 200
-cwwl15 wwl15 vss 13.44f
+cwwl15 wwl15 vss 18.4f
 
 * BITLINE DRIVE
 * Even columns take 0 and odd columns 1 in the first write and the inverse in the next, so
@@ -120,7 +120,7 @@ bwbl14 wbl14_src 0 v='v(wbl_even)+static*vdd*(1-v(frac))'
 bwblb15 wblb15_src 0 v='v(wblb_odd)+static*vdd*(1-v(frac))'
 
 * BITLINES
-* 150 ohm stands for the write driver's pull-down, 16 fF for the wire and 15 pass gates.
+* 150 ohm stands for the write driver's pull-down, 25 fF for the wire and 15 pass gates.
 rwbl0 wbl_even wbl0 150
 rwblb0 wblb_even wblb0 150
 rwbl1 wbl_odd wbl1 150
@@ -153,45 +153,45 @@ rwbl14 wbl14_src wbl14 150
 rwblb14 wblb_even wblb14 150
 rwbl15 wbl_odd wbl15 150
 rwblb15 wblb15_src wblb15 150
-cwbl0 wbl0 vss 16f
-cwblb0 wblb0 vss 16f
-cwbl1 wbl1 vss 16f
-cwblb1 wblb1 vss 16f
-cwbl2 wbl2 vss 16f
-cwblb2 wblb2 vss 16f
-cwbl3 wbl3 vss 16f
-cwblb3 wblb3 vss 16f
-cwbl4 wbl4 vss 16f
-cwblb4 wblb4 vss 16f
-cwbl5 wbl5 vss 16f
-cwblb5 wblb5 vss 16f
-cwbl6 wbl6 vss 16f
-cwblb6 wblb6 vss 16f
-cwbl7 wbl7 vss 16f
-cwblb7 wblb7 vss 16f
-cwbl8 wbl8 vss 16f
-cwblb8 wblb8 vss 16f
-cwbl9 wbl9 vss 16f
-cwblb9 wblb9 vss 16f
-cwbl10 wbl10 vss 16f
-cwblb10 wblb10 vss 16f
-cwbl11 wbl11 vss 16f
-cwblb11 wblb11 vss 16f
-cwbl12 wbl12 vss 16f
-cwblb12 wblb12 vss 16f
-cwbl13 wbl13 vss 16f
-cwblb13 wblb13 vss 16f
-cwbl14 wbl14 vss 16f
-cwblb14 wblb14 vss 16f
-cwbl15 wbl15 vss 16f
-cwblb15 wblb15 vss 16f
+cwbl0 wbl0 vss 25f
+cwblb0 wblb0 vss 25f
+cwbl1 wbl1 vss 25f
+cwblb1 wblb1 vss 25f
+cwbl2 wbl2 vss 25f
+cwblb2 wblb2 vss 25f
+cwbl3 wbl3 vss 25f
+cwblb3 wblb3 vss 25f
+cwbl4 wbl4 vss 25f
+cwblb4 wblb4 vss 25f
+cwbl5 wbl5 vss 25f
+cwblb5 wblb5 vss 25f
+cwbl6 wbl6 vss 25f
+cwblb6 wblb6 vss 25f
+cwbl7 wbl7 vss 25f
+cwblb7 wblb7 vss 25f
+cwbl8 wbl8 vss 25f
+cwblb8 wblb8 vss 25f
+cwbl9 wbl9 vss 25f
+cwblb9 wblb9 vss 25f
+cwbl10 wbl10 vss 25f
+cwblb10 wblb10 vss 25f
+cwbl11 wbl11 vss 25f
+cwblb11 wblb11 vss 25f
+cwbl12 wbl12 vss 25f
+cwblb12 wblb12 vss 25f
+cwbl13 wbl13 vss 25f
+cwblb13 wblb13 vss 25f
+cwbl14 wbl14 vss 25f
+cwblb14 wblb14 vss 25f
+cwbl15 wbl15 vss 25f
+cwblb15 wblb15 vss 25f
 
 * READ ROW
 * Row 0 is read in every write cycle and its word line stays high in the margin run.
 * 5 kohm to VDD stands for the precharge and keeper of each read bitline.
 brwl rwl_src 0 v='vdd*(static + v(go)*v(rwlp))'
 rrwl rwl_src rwl0 200
-crwl0 rwl0 vss 13.44f
+crwl0 rwl0 vss 13.1f
 rrbl0 rbl0 vdd 5k
 rrbl1 rbl1 vdd 5k
 rrbl2 rbl2 vdd 5k
@@ -234,134 +234,134 @@ xvssm vref_ladder code5 code4 code3 code2 code1 code0 win trim vreg vssm railb v
 xcmp vssm vref_vssm trim_clk cmp vdd vss comparator
 
 * RAIL STRAPS
-* Each vertical strap runs from the switch at row 0 to row 15, 0.2 ohm and 0.52 fF of metal2 wire
-* a row pitch. Rows 0 to 14 add 13.4 fF of row strap each, split between the two ends.
-rsl1 rail vl1 0.2 $ wire
-csl1 vl1 vss 0.52f $ wire
-rsl2 vl1 vl2 0.2 $ wire
-csl2 vl2 vss 0.52f $ wire
-rsl3 vl2 vl3 0.2 $ wire
-csl3 vl3 vss 0.52f $ wire
-rsl4 vl3 vl4 0.2 $ wire
-csl4 vl4 vss 0.52f $ wire
-rsl5 vl4 vl5 0.2 $ wire
-csl5 vl5 vss 0.52f $ wire
-rsl6 vl5 vl6 0.2 $ wire
-csl6 vl6 vss 0.52f $ wire
-rsl7 vl6 vl7 0.2 $ wire
-csl7 vl7 vss 0.52f $ wire
-rsl8 vl7 vl8 0.2 $ wire
-csl8 vl8 vss 0.52f $ wire
-rsl9 vl8 vl9 0.2 $ wire
-csl9 vl9 vss 0.52f $ wire
-rsl10 vl9 vl10 0.2 $ wire
-csl10 vl10 vss 0.52f $ wire
-rsl11 vl10 vl11 0.2 $ wire
-csl11 vl11 vss 0.52f $ wire
-rsl12 vl11 vl12 0.2 $ wire
-csl12 vl12 vss 0.52f $ wire
-rsl13 vl12 vl13 0.2 $ wire
-csl13 vl13 vss 0.52f $ wire
-rsl14 vl13 vl14 0.2 $ wire
-csl14 vl14 vss 0.52f $ wire
-rsl15 vl14 vl15 0.2 $ wire
-csl15 vl15 vss 0.52f $ wire
-crowl0 rail vss 6.7f $ wire
-crowl1 vl1 vss 6.7f $ wire
-crowl2 vl2 vss 6.7f $ wire
-crowl3 vl3 vss 6.7f $ wire
-crowl4 vl4 vss 6.7f $ wire
-crowl5 vl5 vss 6.7f $ wire
-crowl6 vl6 vss 6.7f $ wire
-crowl7 vl7 vss 6.7f $ wire
-crowl8 vl8 vss 6.7f $ wire
-crowl9 vl9 vss 6.7f $ wire
-crowl10 vl10 vss 6.7f $ wire
-crowl11 vl11 vss 6.7f $ wire
-crowl12 vl12 vss 6.7f $ wire
-crowl13 vl13 vss 6.7f $ wire
-crowl14 vl14 vss 6.7f $ wire
-rsr1 rail vr1 0.2 $ wire
-csr1 vr1 vss 0.52f $ wire
-rsr2 vr1 vr2 0.2 $ wire
-csr2 vr2 vss 0.52f $ wire
-rsr3 vr2 vr3 0.2 $ wire
-csr3 vr3 vss 0.52f $ wire
-rsr4 vr3 vr4 0.2 $ wire
-csr4 vr4 vss 0.52f $ wire
-rsr5 vr4 vr5 0.2 $ wire
-csr5 vr5 vss 0.52f $ wire
-rsr6 vr5 vr6 0.2 $ wire
-csr6 vr6 vss 0.52f $ wire
-rsr7 vr6 vr7 0.2 $ wire
-csr7 vr7 vss 0.52f $ wire
-rsr8 vr7 vr8 0.2 $ wire
-csr8 vr8 vss 0.52f $ wire
-rsr9 vr8 vr9 0.2 $ wire
-csr9 vr9 vss 0.52f $ wire
-rsr10 vr9 vr10 0.2 $ wire
-csr10 vr10 vss 0.52f $ wire
-rsr11 vr10 vr11 0.2 $ wire
-csr11 vr11 vss 0.52f $ wire
-rsr12 vr11 vr12 0.2 $ wire
-csr12 vr12 vss 0.52f $ wire
-rsr13 vr12 vr13 0.2 $ wire
-csr13 vr13 vss 0.52f $ wire
-rsr14 vr13 vr14 0.2 $ wire
-csr14 vr14 vss 0.52f $ wire
-rsr15 vr14 vr15 0.2 $ wire
-csr15 vr15 vss 0.52f $ wire
-crowr0 rail vss 6.7f $ wire
-crowr1 vr1 vss 6.7f $ wire
-crowr2 vr2 vss 6.7f $ wire
-crowr3 vr3 vss 6.7f $ wire
-crowr4 vr4 vss 6.7f $ wire
-crowr5 vr5 vss 6.7f $ wire
-crowr6 vr6 vss 6.7f $ wire
-crowr7 vr7 vss 6.7f $ wire
-crowr8 vr8 vss 6.7f $ wire
-crowr9 vr9 vss 6.7f $ wire
-crowr10 vr10 vss 6.7f $ wire
-crowr11 vr11 vss 6.7f $ wire
-crowr12 vr12 vss 6.7f $ wire
-crowr13 vr13 vss 6.7f $ wire
-crowr14 vr14 vss 6.7f $ wire
+* Each vertical strap runs from the switch at row 0 to row 15, 0.32 ohm and 0.83 fF of metal2
+* wire a row pitch. Rows 0 to 14 add 19.2 fF of row strap each, split between the two ends.
+rsl1 rail vl1 0.32 $ wire
+csl1 vl1 vss 0.83f $ wire
+rsl2 vl1 vl2 0.32 $ wire
+csl2 vl2 vss 0.83f $ wire
+rsl3 vl2 vl3 0.32 $ wire
+csl3 vl3 vss 0.83f $ wire
+rsl4 vl3 vl4 0.32 $ wire
+csl4 vl4 vss 0.83f $ wire
+rsl5 vl4 vl5 0.32 $ wire
+csl5 vl5 vss 0.83f $ wire
+rsl6 vl5 vl6 0.32 $ wire
+csl6 vl6 vss 0.83f $ wire
+rsl7 vl6 vl7 0.32 $ wire
+csl7 vl7 vss 0.83f $ wire
+rsl8 vl7 vl8 0.32 $ wire
+csl8 vl8 vss 0.83f $ wire
+rsl9 vl8 vl9 0.32 $ wire
+csl9 vl9 vss 0.83f $ wire
+rsl10 vl9 vl10 0.32 $ wire
+csl10 vl10 vss 0.83f $ wire
+rsl11 vl10 vl11 0.32 $ wire
+csl11 vl11 vss 0.83f $ wire
+rsl12 vl11 vl12 0.32 $ wire
+csl12 vl12 vss 0.83f $ wire
+rsl13 vl12 vl13 0.32 $ wire
+csl13 vl13 vss 0.83f $ wire
+rsl14 vl13 vl14 0.32 $ wire
+csl14 vl14 vss 0.83f $ wire
+rsl15 vl14 vl15 0.32 $ wire
+csl15 vl15 vss 0.83f $ wire
+crowl0 rail vss 9.6f $ wire
+crowl1 vl1 vss 9.6f $ wire
+crowl2 vl2 vss 9.6f $ wire
+crowl3 vl3 vss 9.6f $ wire
+crowl4 vl4 vss 9.6f $ wire
+crowl5 vl5 vss 9.6f $ wire
+crowl6 vl6 vss 9.6f $ wire
+crowl7 vl7 vss 9.6f $ wire
+crowl8 vl8 vss 9.6f $ wire
+crowl9 vl9 vss 9.6f $ wire
+crowl10 vl10 vss 9.6f $ wire
+crowl11 vl11 vss 9.6f $ wire
+crowl12 vl12 vss 9.6f $ wire
+crowl13 vl13 vss 9.6f $ wire
+crowl14 vl14 vss 9.6f $ wire
+rsr1 rail vr1 0.32 $ wire
+csr1 vr1 vss 0.83f $ wire
+rsr2 vr1 vr2 0.32 $ wire
+csr2 vr2 vss 0.83f $ wire
+rsr3 vr2 vr3 0.32 $ wire
+csr3 vr3 vss 0.83f $ wire
+rsr4 vr3 vr4 0.32 $ wire
+csr4 vr4 vss 0.83f $ wire
+rsr5 vr4 vr5 0.32 $ wire
+csr5 vr5 vss 0.83f $ wire
+rsr6 vr5 vr6 0.32 $ wire
+csr6 vr6 vss 0.83f $ wire
+rsr7 vr6 vr7 0.32 $ wire
+csr7 vr7 vss 0.83f $ wire
+rsr8 vr7 vr8 0.32 $ wire
+csr8 vr8 vss 0.83f $ wire
+rsr9 vr8 vr9 0.32 $ wire
+csr9 vr9 vss 0.83f $ wire
+rsr10 vr9 vr10 0.32 $ wire
+csr10 vr10 vss 0.83f $ wire
+rsr11 vr10 vr11 0.32 $ wire
+csr11 vr11 vss 0.83f $ wire
+rsr12 vr11 vr12 0.32 $ wire
+csr12 vr12 vss 0.83f $ wire
+rsr13 vr12 vr13 0.32 $ wire
+csr13 vr13 vss 0.83f $ wire
+rsr14 vr13 vr14 0.32 $ wire
+csr14 vr14 vss 0.83f $ wire
+rsr15 vr14 vr15 0.32 $ wire
+csr15 vr15 vss 0.83f $ wire
+crowr0 rail vss 9.6f $ wire
+crowr1 vr1 vss 9.6f $ wire
+crowr2 vr2 vss 9.6f $ wire
+crowr3 vr3 vss 9.6f $ wire
+crowr4 vr4 vss 9.6f $ wire
+crowr5 vr5 vss 9.6f $ wire
+crowr6 vr6 vss 9.6f $ wire
+crowr7 vr7 vss 9.6f $ wire
+crowr8 vr8 vss 9.6f $ wire
+crowr9 vr9 vss 9.6f $ wire
+crowr10 vr10 vss 9.6f $ wire
+crowr11 vr11 vss 9.6f $ wire
+crowr12 vr12 vss 9.6f $ wire
+crowr13 vr13 vss 9.6f $ wire
+crowr14 vr14 vss 9.6f $ wire
 
 * ROW 15 STRAP
-* 16 segments of metal1 wire, 1.0 ohm and 0.84 fF a cell pitch, joined to both vertical straps
-rw0 vl15 s0 0.5 $ wire
-rw1 s0 s1 1.0 $ wire
-rw2 s1 s2 1.0 $ wire
-rw3 s2 s3 1.0 $ wire
-rw4 s3 s4 1.0 $ wire
-rw5 s4 s5 1.0 $ wire
-rw6 s5 s6 1.0 $ wire
-rw7 s6 s7 1.0 $ wire
-rw8 s7 s8 1.0 $ wire
-rw9 s8 s9 1.0 $ wire
-rw10 s9 s10 1.0 $ wire
-rw11 s10 s11 1.0 $ wire
-rw12 s11 s12 1.0 $ wire
-rw13 s12 s13 1.0 $ wire
-rw14 s13 s14 1.0 $ wire
-rw15 s14 s15 1.0 $ wire
-rw16 s15 vr15 0.5 $ wire
-cw0 s0 vss 0.84f $ wire
-cw1 s1 vss 0.84f $ wire
-cw2 s2 vss 0.84f $ wire
-cw3 s3 vss 0.84f $ wire
-cw4 s4 vss 0.84f $ wire
-cw5 s5 vss 0.84f $ wire
-cw6 s6 vss 0.84f $ wire
-cw7 s7 vss 0.84f $ wire
-cw8 s8 vss 0.84f $ wire
-cw9 s9 vss 0.84f $ wire
-cw10 s10 vss 0.84f $ wire
-cw11 s11 vss 0.84f $ wire
-cw12 s12 vss 0.84f $ wire
-cw13 s13 vss 0.84f $ wire
-cw14 s14 vss 0.84f $ wire
-cw15 s15 vss 0.84f $ wire
+* 16 segments of metal1 wire, 0.59 ohm and 1.2 fF a cell pitch as drawn, joined to both vertical straps
+rw0 vl15 s0 0.3 $ wire
+rw1 s0 s1 0.59 $ wire
+rw2 s1 s2 0.59 $ wire
+rw3 s2 s3 0.59 $ wire
+rw4 s3 s4 0.59 $ wire
+rw5 s4 s5 0.59 $ wire
+rw6 s5 s6 0.59 $ wire
+rw7 s6 s7 0.59 $ wire
+rw8 s7 s8 0.59 $ wire
+rw9 s8 s9 0.59 $ wire
+rw10 s9 s10 0.59 $ wire
+rw11 s10 s11 0.59 $ wire
+rw12 s11 s12 0.59 $ wire
+rw13 s12 s13 0.59 $ wire
+rw14 s13 s14 0.59 $ wire
+rw15 s14 s15 0.59 $ wire
+rw16 s15 vr15 0.3 $ wire
+cw0 s0 vss 1.2f $ wire
+cw1 s1 vss 1.2f $ wire
+cw2 s2 vss 1.2f $ wire
+cw3 s3 vss 1.2f $ wire
+cw4 s4 vss 1.2f $ wire
+cw5 s5 vss 1.2f $ wire
+cw6 s6 vss 1.2f $ wire
+cw7 s7 vss 1.2f $ wire
+cw8 s8 vss 1.2f $ wire
+cw9 s9 vss 1.2f $ wire
+cw10 s10 vss 1.2f $ wire
+cw11 s11 vss 1.2f $ wire
+cw12 s12 vss 1.2f $ wire
+cw13 s13 vss 1.2f $ wire
+cw14 s14 vss 1.2f $ wire
+cw15 s15 vss 1.2f $ wire
 
 * WRITTEN ROW 15
 xw0 wbl0 wblb0 wwl15 rbl0 rwl15 vdd s0 vss bitcell

@@ -115,8 +115,8 @@ The first cut met its function but not its VSSM error or power, and a second rev
    * - RV-1
      - fatal
      - The write-time VSSM was set open loop by a feed-forward current from one small level diode, whose threshold spread moves it 14 to 18% a sigma. At 2.5 sigma the feed-forward exceeded the row current, and VREG ratcheted up to +107 mV at ff_hot after five writes. The source device carried 13 to 16 uA in a write and 1.93 mA in a search, so trim and write did not share an operating point.
-     - The row current now comes from a low-Vt follower (100/0.15, drain at VDD, source on VREG), the device that the search trims under the replica load. Its gate is the tap, carried by a buffer with a gain of 5/4 onto a 2 pF hold. The feed-forward, mirror, integrators and 30 pF reservoir are gone. Idle VREG still sits 150 to 207 mV above its write level (listed as open).
-     - vssm_error over 40 samples at each of ss_cold, sf_cold, fs_hot and ff_hot (margins bench); vssm_first_write, vssm_continuous_write and vssm_idle_write (step bench); the macro bench's mid-write VSSM, which is still short of its level in the macro's shorter write window (listed as open)
+     - The row current now comes from a low-Vt follower (100/0.15, drain at VDD, source on VREG), the device that the search trims under the replica load. Its gate is the tap, carried by a buffer with a gain of 5/4 onto a 2 pF hold. The feed-forward, mirror, integrators and 30 pF reservoir are gone. The word-line enable waits for the regulator's railb, the footer gate, so the switch joins the rail to VREG two stages before the written word line rises, and the write drivers lead the word line. Idle VREG still sits 172 to 210 mV above its write level after three attempts (listed as open), and the rail_peak row bounds the rail's rise as the switch closes.
+     - vssm_error over 40 samples at each of ss_cold, sf_cold, fs_hot and ff_hot (margins bench); vssm_first_write, vssm_continuous_write, vssm_idle_write and rail_peak (step bench, word line 0.5 ns after railb); macro_mid_write_vssm, the macro's mid-write rail in every write against the reference (+16 to +22 mV at five corners, nominal)
    * - RV-2
      - serious
      - After a search VREG peaked 66 to 105 mV above its level for up to 2.5 us, and no bench wrote in that time.
@@ -126,17 +126,17 @@ The first cut met its function but not its VSSM error or power, and a second rev
      - serious
      - Power was 1.38 mW at tt against 1.2 mW, with 0.57 mW not accounted for.
      - 0 V meters on seven supply branches of the macro, printed as power_<branch>_mw. Pull-down and pass gate at 0.84/0.3 (row current about 40% lower), the write window ended by a replica cell written in column 15, and no replica load outside a search.
-     - power row (1.18 mW at tt) and the power_* figures of the macro bench, with their tests in tests/test_macro.py; the 0.8 mW aim is not reached, and the shorter window leaves the mid-write rail low (open)
+     - power row and the power_* figures of the macro bench, with their tests in tests/test_macro.py. With ctrl's kit cells extracted (RV-4) power is 1.41 mW, and a 100 um switch with a 20 uA buffer tail brings it to 1.33 mW at tt; the row is unmet with two attempts and listed
    * - RV-4
      - serious
      - The kit's standard cells were simulated from SPICE with no junctions or wiring, so self-timed intervals were optimistic.
-     - Every kit cell is listed with parasitics = "c", except inv_1 and inv_2 of the trim level, whose extracted layout stalled the macro's transient. The cells inside ctrl are still taken from the kit's SPICE, because ctrl is a listed block and hides them (see the failure notes).
-     - open, in signoff/pending (two attempts recorded)
+     - Every kit cell is listed with parasitics = "c". ctrl is included by the macro bench rather than listed, so its cells are extracted too. The trim level's extracted inverters stalled the transient under KLU, whose refactoring kept stale pivots, and the macro bench now sets pivrel=1.
+     - the macro bench at five corners with every kit cell extracted; the trim bench at five corners (trim_startup, trim_window_low)
    * - RV-5
      - serious
      - Long control, data and address nets carried no wire, and VSSM was one node with no resistance.
      - Plain R and C wire on the control, data and address lines and on every real word line. VSSM is a strap of 16 segments on each real row, joined at both ends to vertical straps that meet the switch at row 0, where the comparator senses.
-     - vssm_row15_drop_mv of the macro bench (4.2 to 6.0 mV); margins and step benches on the same rail model
+     - vssm_row15_drop_mv of the macro bench; margins, step and loop benches on the same rail model. The array's wires, straps and bitlines take the drawn cell's pitch and the extracted core's loads (1.08 fF of write bitline, 1.15 fF of write word line and 1.2 fF of strap a cell)
    * - RV-6
      - minor
      - Wire loads were drawn as kit MIM capacitors.
@@ -156,12 +156,12 @@ The first cut met its function but not its VSSM error or power, and a second rev
      - serious
      - The offset figure averaged the rising and falling thresholds although the search approaches from below, hysteresis was unbounded, and sigma rested on 10 samples.
      - Input pair 16/1.5 and reset devices 0.84/0.3 (rising threshold sigma 1.8 to 1.9 mV over 40 samples, against 4.1 mV at ff_hot before). Own rows on the rising threshold and on hysteresis, each over 40 samples.
-     - comparator_rising_threshold and comparator_hysteresis (comparator bench, 40 samples at four corners); hysteresis still misses at ff_hot and is listed
+     - comparator_rising_threshold and comparator_hysteresis (comparator bench at trtol 1, 40 samples at ss_cold and ff_hot in CI, and at sf_cold and fs_hot by signoff sim). The earlier miss at ff_hot was the bench's step control, and a 50 ps step cap over the same 40 samples reads +0.5 mV in every one
    * - RV-10
      - serious
      - The tap settled in 25 to 42 ns against 10 ns planned.
      - The tap buffer of RV-1, with a 160 uA tail boost during a search only.
-     - tap_settle (step bench at ss_cold), still unmet and listed
+     - tap_settle (step bench at ss_cold), unmet after three attempts (best 27.2 ns with a ladder of half the resistance, not kept for power) and listed
    * - RV-11
      - serious
      - Phase margin was taken only in DC states, where the write loop never engages.

@@ -18,8 +18,12 @@ Word lines, write driver and control
 - A clkbuf_4 on CLK cost 0.1 ns on every path. CLK now drives the NAND3 gates directly.
 - The write window was 1.2 ns at tt with a two-cell delay chain. Four cells give 1.43 ns.
 
-- With the write window ended by a replica cell written in column 15, the window is 0.69 ns at ff_hot to 1.47 ns at ss_cold (0.89 ns at tt, against 1.43 ns from the delay chain), and power at tt fell from 1.38 to 1.18 mW. The macro then read 160 to 256 mV at mid-write over the five corners, 189 to 233 mV even at ss_cold with its 1.44 ns window, while the margins and step benches, which hold a 1.5 ns window, read within 11 mV of 250 mV. The macro's waves show why. The array switch closes 0.4 ns (tt) to 0.6 ns (ss_cold) after the written word line crosses VDD/2, the written cells charge the rail on their own until then, and mid-write falls on that ramp. The word-line enable must wait for the switch gate, and this is still open.
-- Two kit inverters of the trim level, simulated from their extracted layout, held the macro's transient to about 37 Newton iterations a time point with no node moving, and the bench ran past its 30 minutes at three corners. They are back on the kit's SPICE. The other kit cells were listed with their extracted layout too, but ctrl, a listed block, holds them and so hides their layout, and they are still simulated from the kit's SPICE.
+- With the write window ended by a replica cell written in column 15, the window is 0.69 ns at ff_hot to 1.47 ns at ss_cold (0.89 ns at tt, against 1.43 ns from the delay chain), and power at tt fell from 1.38 to 1.18 mW. The macro then read 160 to 256 mV at mid-write over the five corners, 189 to 233 mV even at ss_cold with its 1.44 ns window, while the margins and step benches, which hold a 1.5 ns window, read within 11 mV of 250 mV. The macro's waves show why. The array switch closes 0.4 ns (tt) to 0.6 ns (ss_cold) after the written word line crosses VDD/2, the written cells charge the rail on their own until then, and mid-write falls on that ramp. The word-line enable now waits for the regulator's railb (next entries).
+- Two kit inverters of the trim level, simulated from their extracted layout, held the macro's transient to about 37 Newton iterations a time point with no node moving, and the bench ran past its 30 minutes at three corners. ngspice's KLU solver refactors each time point on the pivots of its last full factorisation, at pivrel 1e-3, and the inverters' wiring capacitance next to the bridges made those pivots too poor once the step grew. On a 4 ns cut at tt this cost 2575 iterations and 29 rejected steps, against 45 and none with pivrel=1 or with the Sparse solver. The inverters are extracted again, and the macro bench sets pivrel=1.
+- While ctrl was a listed block, it hid the extracted layout of its kit cells, and the macro's netlist defined inv_1 twice. ngspice kept the first definition (ctrl's kit SPICE) and ignored the extracted one without failing. ctrl is now included by the bench, so each kit cell is defined once and extracted. Its power at tt rose from 0.36 to 0.46 mW, and the macro's from 1.28 to 1.41 mW.
+- With the word-line enable waiting for railb, taken from the switch gate, the switch closed 0.6 ns before the written word line, and the macro read 264 to 284 mV at mid-write at tt with the regulator of the time (0.27 to 0.34 V for rows 1 to 3). In that gap the follower, with its gate held, charged the unloaded rail from about 265 mV towards its idle level, and the row's current had brought it back to 258 mV only 0.6 ns into the window. The write drivers, which had followed the word-line enable, also left both bitlines high as the word line rose, so every written cell pushed charge into the rail. The drivers now start with the window, ahead of the word line.
+- railb was first taken from the switch gate, which left the word line 0.6 ns behind the switch, and then beside the switch buffer's middle stage (+20.5 mV at mid-write at tt). It is now the footer gate itself, two stages ahead of the switch gate, and the word line trails the switch by about 0.3 ns (+17.8 mV at tt, +26.6 mV at ff_hot). With the array switch halved to 100 um and a 20 uA buffer tail, the mid-write rail reads +15.9 to +22.1 mV at the five corners and power at tt falls from 1.41 to 1.33 mW. The rest of the error is the rail settling after the flips' charge, 0.5 ns into a window of about 1 ns, and the trim's quantisation (the settled level is 257 mV at tt).
+- Rows 1 to 3 of the macro hold only the core's four cells, and their folded cells carried gate load but no rail current, so a write to them drew a quarter of a row's current and the follower's source rose (320 to 338 mV at mid-write at tt). Their folded cells now draw a written row's current through an on pull-down and a pass gate to the low bitline, and the same writes read 263 to 271 mV.
 - A macro run's post script imports the bench generator from the working tree when the run ends. Core node names changed during two runs, and their post scripts failed on names the decks did not hold.
 
 VSSM regulator
@@ -40,6 +44,10 @@ Regulator after the first-cut review
 - A regular-Vt PMOS mirror at L 1 in the tap buffer needed 1.33 V of gate drive at ss_cold, so the buffer saturated with its output at 0.965 V and the search ran out at code 63. The mirror devices are low-Vt.
 - The follower needs 0.74 V of gate for 250 mV at ff_hot and 0.97 V at ss_cold, 32 codes apart at unity buffer gain, which left the code range too narrow. The buffer has a gain of 5/4 about tap 0, and the 250 mV code lies between 15 and 44 at the five nominal corners. One of 40 mismatch samples at ff_hot stopped at code 13, below the planned 14.
 - A 40 uA buffer tail gave a first-write error of -5.9 mV at ff_hot and a follower gate that settled in 46 ns at ss_cold. A 160 uA boost of the tail, switched on only during a search, brought the first write to -2.8 mV. The gate still settles in 24 to 34 ns, because the tap itself settles with a time constant near 7 ns from the ladder and the tap tree.
+- The divider of the tap buffer now returns to tap 10 rather than tap 0, which lowers the follower gate by 20 mV at every code and puts the 250 mV code at 17 (ff_hot) to 46 (ss_cold), and 16 to 47 over 40 samples at four corners.
+- With the written word line raised 0.5 ns after railb on the step bench, the joined rail peaked 110 to 180 mV above its trimmed level, against 18 to 69 mV when the word line came first. The follower sources about its write current into a rail that has no row current yet, VREG's idle charge (172 to 210 mV above its write level on about 0.6 pF) is shared onto the rail, and the switch gate's rise kicks VREG by 86 mV before the channel forms (ff_hot). The step bench now times the word line from railb, and the rail_peak row bounds the peak from the hold margin.
+- Three ways of holding idle VREG near its write level were tried, all nominal. A PMOS header in the follower's drain, off outside the window, with a 1/0.15 replica holding VREG, brought idle VREG to -47 mV (ff_hot) and +7 mV (ss_cold) of its write level, but the drain's 1.3 V swing kicked the held gate by +21 mV, and a MIM from the gate to the header's gate could not cancel the kick at both corners (-7.2 and +2.5 mV). A fixed 5 pF reservoir on VREG lowered the peak to 63 mV but held the charge taken before the word line, so mid-write read +9 to +11 mV. A 2 pF reservoir switched with the array switch, with the sink halved, gave a 112 mV peak and +0.9 to +5.1 mV writes, while VREG itself stayed 240 mV above its write level. None was kept, since keeping the follower at its write level needs about its write current (a 1 mA sink gave +52 mV idle and 1.17 mA quiescent).
+- The tap overshoots 8 to 14 mV at each code edge and settles with about 7 ns, from the stale charge on the newly selected tree nodes. A ladder of half the resistance (res_high_po_2p85, 16.4 uA) gave 27.2 ns at ss_cold and cost 9.8 uW, and tree gates of 3/0.15 and 3/0.35 gave 34.0 ns. Neither was kept. A one-level tap bus with a decoded select would be the next step.
 - A planted fault that removed the buffer's divider capacitors left the phase margin at 81 degrees, and one that swapped the pair's inputs removed the crossover, so the loop row read "not measured" instead of failing. Neither is kept. The kept fault removes the 2 pF hold, which the first-write row catches (-27.3 mV at ff_hot).
 
 Trim
@@ -56,7 +64,8 @@ Trim
 - Still open: with the source device carrying the whole replica load in a search, VREG peaks 66 to 105 mV above its idle level when the search ends, and is back within 0.1 mV well before 2.5 us. A write issued at once after TRIM_BUSY falls would meet the peak. Under continuous writes the rail still creeps where the feed-forward exceeds the row current (ff_hot, and mismatch samples at tt up to +49 mV after five writes), and sags where it falls short (ss_cold, -11.6 mV at the eighth write). The tap settles within 1 mV only 25 to 42 ns after a code step, against 10 ns in the plan.
 
 - A 4/1 latch in the comparator halved the offset at ff_hot but regenerated so slowly at ss_cold that the last decision carried into the next, with rising thresholds up to +9 mV and 10.5 mV of hysteresis. The latch is back at 2/0.5. The input pair at 16/1.5 and the reset devices at 0.84/0.3 alone take the rising threshold to 1.8 to 1.9 mV sigma over 40 samples.
-- Five of 40 ff_hot samples fall 1 to 2.5 mV above their rising trip point on the falling staircase (negative hysteresis). The cause is not found, and a rerun of one sample with two more saved nodes gave -1.0 mV instead of -2.5 mV.
+- Five of 40 ff_hot samples read negative hysteresis on the comparator bench (-2.5 mV at worst). At ngspice's default truncation-error tolerance the SR latch jumped to its other state for one time point on the StrongARM's edge, out dipped to 0.11 V and recovered within 1 ns, and the first-crossing measures read that dip as a decision. The same deck gave other thresholds with more nodes saved or without the HSPICE compatibility mode, and with a 50 ps step cap every sample read +0.5 mV. The bench now runs at trtol 1 and reads 0 to +0.5 mV at ff_hot over 40 samples.
+- Gear integration at the default tolerances was tried first on the comparator bench and made the glitches more frequent. Hysteresis at ff_hot reached -16 mV and the rising threshold -11.5 mV over 40 samples, so it was dropped.
 
 Core layout
 -----------
