@@ -29,26 +29,31 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-Every figure below is from ngspice on the committed netlists, in the clean-clone CI run of `.ci/run` (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`). The macro bench simulates core4x4 from its extracted layout (capacitance only) and every other block from its schematic. The other benches hold schematics only, and the core bench holds the extracted core alone. No figure comes from the model yet.
+Every figure below is from ngspice on the committed netlists, in the clean-clone CI run of `.ci/run` at commit 807986a (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`). The macro bench simulates core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other benches hold schematics and kit cells only, and the core bench holds the extracted core alone. No figure comes from the model yet.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
 | Pattern bits failed, write and read in one cycle | 0 | 0 | 0 | 0 | 0 | 0 | macro |
-| Read access, CLK to the last DOUT crossing (ns) | 1.07 | 1.72 | 1.45 | 1.38 | 0.81 | 4.0 | macro |
-| Must-stay-high RBL above the sense trip (mV) | | | | | 581 | 300 at ff_hot | macro |
-| Power, checkerboard write with read (mW) | 1.18 | | | | | 1.2 at tt | macro |
-| Write window, replica-ended (ns) | 0.88 to 0.90 | 1.44 to 1.47 | 1.21 to 1.23 | 1.13 to 1.15 | 0.69 to 0.70 | ends 1 ns before the falling edge | macro |
-| Mid-write VSSM at the switch (mV) | 190 to 226 | 189 to 233 | 180 to 232 | 160 to 188 | 212 to 256 | 250 after trim (open) | macro |
-| VSSM drop along row 15 at mid-write (mV) | 5.1 | 3.8 | 4.2 | 3.9 | 6.0 | | macro |
-| First write after TRIM_BUSY falls, less the trimmed level (mV) | -1.0 | +1.3 | +0.3 | +1.6 | -2.8 | 7 | vssm_step |
-| Sixteenth write in a row, less the trimmed level (mV) | -0.6 | +2.0 | +0.7 | +2.3 | -2.4 | 7 | vssm_step |
+| Read access, CLK to the last DOUT crossing (ns) | 1.23 | 1.99 | 1.67 | 1.60 | 0.93 | 4.0 | macro |
+| Must-stay-high RBL above the sense trip (mV) | | | | | 609 | 300 at ff_hot | macro |
+| Power, checkerboard write with read (mW) | 1.33 (open) | | | | | 1.2 at tt | macro |
+| Write window, replica-ended (ns) | 0.96 to 0.97 | 1.57 to 1.60 | 1.36 to 1.38 | 1.20 to 1.22 | 0.72 to 0.74 | ends 1 ns before the falling edge | macro |
+| Mid-write VSSM at the switch (mV) | 260 to 271 | 261 to 267 | 257 to 266 | 260 to 272 | 258 to 271 | | macro |
+| Mid-write VSSM less the reference, largest (mV) | +20.7 | +17.1 | +15.9 | +22.1 | +21.3 | 25 | macro |
+| VSSM drop along row 15 at mid-write (mV) | 3.4 | 3.1 | 3.6 | 2.3 | 3.5 | | macro |
+| First write after TRIM_BUSY falls, less the trimmed level (mV) | +0.8 | +0.8 | +0.6 | +3.1 | +0.1 | 7 | vssm_step |
+| Sixteenth write in a row, less the trimmed level (mV) | +1.5 | +1.5 | +1.3 | +3.9 | +0.9 | 7 | vssm_step |
+| Rail peak from the switch closing to the end of the first write (mV) | 92 | 36 | 64 | 57 | 114 | 300 | vssm_step |
+| Idle VREG above its write level (mV) | 197 | 177 | 181 | 218 | 219 | (open) | vssm_step |
 | Search code less the static code | 0 | 0 | 0 | 0 | 0 | 0 | vssm_step |
-| Follower gate settling after a code step (ns) | | 34.2 (open) | | | | 10 at ss_cold | vssm_step |
-| Tap buffer phase margin, least of idle, search and write (deg) | 88.2 | 86.0 | 87.0 | 87.5 | 87.1 | 45 | fvf_loop |
-| Power-up trim done after reset release (us) | 3.75 | 4.95 | 3.75 | 3.85 | 2.05 | 7.0 | trim |
-| Trimmed code, TRIM_FAIL | 32, 0 | 44, 0 | 32, 0 | 33, 0 | 15, 0 | no TRIM_FAIL | trim |
+| Follower gate settling after a code step (ns) | | 34.7 (open) | | | | 10 at ss_cold | vssm_step |
+| Tap buffer phase margin, least of idle, search and write (deg) | 87.4 | 86.3 | 84.6 | 86.8 | 85.8 | 45 | fvf_loop |
+| Power-up trim done after reset release (us) | 3.95 | 5.15 | 4.05 | 4.15 | 2.35 | 7.0 | trim |
+| Trimmed code, TRIM_FAIL | 34, 0 | 46, 0 | 35, 0 | 36, 0 | 18, 0 | no TRIM_FAIL | trim |
 | Array leakage (uA) | | | | | 0.013 | 2 (stretch) | leakage |
 | Extracted core, checkerboard and inverse bits failed | 0 | 0 | 0 | 0 | 0 | 0 | core_rw |
+
+The mid-write rail of the macro reads 16 to 22 mV above the reference at nominal devices. The switch joins the rail to VREG about 0.3 ns before the written word line rises, while VREG idles about 200 mV above its write level, and mid-write falls 0.5 ns into a window of about 1 ns, as the rail settles after the flips' charge. The idle level is listed as open after three attempts.
 
 ### Mismatch
 
@@ -56,31 +61,33 @@ Each figure is over 40 fixed-seed samples of the margins, comparator and fvf_loo
 
 | Figure (mV, or deg) | ss_cold | sf_cold | fs_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Write margin, least / mean / sigma | 670 / 704 / 11.2 | 763 / 796 / 11.6 | 626 / 659 / 10.7 | 958 / 992 / 10.9 | least 200 |
-| Hold margin, least / mean / sigma | 491 / 506 / 7.5 | 551 / 572 / 7.0 | 497 / 507 / 7.2 | 679 / 696 / 6.5 | least 120 |
-| VSSM error, least to greatest / mean / sigma | -4.0 to +10.2 / +6.0 / 3.0 | -4.1 to +10.7 / +5.4 / 3.6 | -4.4 to +10.1 / +4.7 / 4.3 | -9.4 to +6.7 / -1.2 / 4.6 | within 25 |
-| Comparator rising threshold, least to greatest / mean / sigma | -4.5 to +4.0 / -0.3 / 1.8 | -4.5 to +4.0 / -0.3 / 1.8 * | -5.0 to +4.5 / -0.3 / 1.9 * | -5.0 to +5.0 / -0.7 / 1.9 | within 7 |
-| Comparator hysteresis, least to greatest | +0.5 to +1.0 | 0 to +1.0 * | 0 to +1.0 * | -2.5 to +0.5 (open) | -0.5 to 2 |
-| Tap buffer phase margin, least / mean | 85.4 / 85.9 | | | | least 45 |
+| Write margin, least / mean / sigma | 671 / 703 / 11.3 | 762 / 795 / 11.7 | 626 / 659 / 10.9 | 958 / 993 / 11.0 | least 200 |
+| Hold margin, least / mean / sigma | 491 / 506 / 7.8 | 552 / 572 / 6.6 | 495 / 506 / 6.9 | 684 / 696 / 5.9 | least 120 |
+| VSSM error, least to greatest / mean / sigma | -4.6 to +11.3 / +5.1 / 4.5 | -3.6 to +10.8 / +4.5 / 3.2 | -5.1 to +12.9 / +6.4 / 3.7 | -5.6 to +11.4 / +3.4 / 4.2 | within 25 |
+| Comparator rising threshold, least to greatest / mean / sigma | -4.5 to +4.0 / -0.2 / 1.8 | -4.5 to +4.0 / -0.3 / 1.8 * | -4.5 to +5.0 / -0.2 / 1.9 * | -5.0 to +5.0 / -0.6 / 2.0 | within 7 |
+| Comparator hysteresis, least to greatest | +0.5 to +1.0 | 0 to +1.0 * | 0 to +0.5 * | 0 to +0.5 | -0.5 to 2 |
+| Tap buffer phase margin, least / mean | 85.7 / 86.3 | | | | least 45 |
 
-The comparator's rows run at ss_cold and ff_hot in CI. The figures marked * come from `signoff sim signoff/scrivet.toml comparator --corner sf_cold --samples 40` and the same at fs_hot, on the committed comparator.
+The comparator's rows run at ss_cold and ff_hot in CI. The figures marked * come from `signoff sim signoff/scrivet.toml comparator --corner sf_cold --samples 40` and the same at fs_hot, on the committed comparator and bench.
 
-The VSSM error is taken on the margins bench, whose write window is 1.5 ns. The macro's own mid-write rail reads lower (table above), because its array switch closes 0.4 to 0.6 ns after the written word line rises, so the error row does not yet stand for the macro. That item is open, with the tap settling and the comparator's hysteresis at ff_hot, in signoff/pending.
+The VSSM error row is taken on the margins bench, at mid-write of a 1.5 ns window with the switch leading the word line. The macro's own mid-write rail, at nominal devices, reads higher (table above), so the row's mismatch spread added to the macro's offset would come close to 25 mV.
 
 ### Power by block
 
-The macro bench meters each supply branch with a 0 V source. At tt (CI run, schematic with the extracted core):
+The macro bench meters each supply branch with a 0 V source. At tt (CI run, schematic with the extracted core and kit cells):
 
 | Branch | mW |
 |---|---|
-| VSSM regulator and comparator | 0.364 |
-| ctrl (latches, write window, strobe) | 0.363 |
-| Write drivers and write bitlines | 0.233 |
-| Read senses and read bitlines | 0.117 |
-| Word-line drivers | 0.092 |
-| Array | 0.015 |
-| Trim level bridges | 0.001 |
-| Total | 1.184 |
+| VSSM regulator and comparator | 0.396 |
+| ctrl (latches, write window, strobe, replicas) | 0.465 |
+| Write drivers and write bitlines | 0.220 |
+| Read senses and read bitlines | 0.134 |
+| Word-line drivers | 0.099 |
+| Array | 0.017 |
+| Trim level bridges | 0.002 |
+| Total | 1.334 |
+
+The power row is unmet. ctrl's share rose from 0.36 to 0.46 mW once its kit cells were simulated from their extracted layout, and about two thirds of it is the 27 input latches and the column-control lines that ctrl drives.
 
 ### Drawn core
 
