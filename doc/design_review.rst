@@ -115,7 +115,7 @@ The first cut met its function but not its VSSM error or power, and a second rev
    * - RV-1
      - fatal
      - The write-time VSSM was set open loop by a feed-forward current from one small level diode, whose threshold spread moves it 14 to 18% a sigma. At 2.5 sigma the feed-forward exceeded the row current, and VREG ratcheted up to +107 mV at ff_hot after five writes. The source device carried 13 to 16 uA in a write and 1.93 mA in a search, so trim and write did not share an operating point.
-     - The row current now comes from a low-Vt follower (100/0.15, drain at VDD, source on VREG), the device that the search trims under the replica load. Its gate is the tap, carried by a buffer with a gain of 5/4 onto a 2 pF hold. The feed-forward, mirror, integrators and 30 pF reservoir are gone. The word-line enable waits for the regulator's railb, the footer gate, so the switch joins the rail to VREG two stages before the written word line rises, and the write drivers lead the word line. Idle VREG still sits 172 to 210 mV above its write level after three attempts (listed as open), and the rail_peak row bounds the rail's rise as the switch closes.
+     - The row current now comes from a low-Vt follower (100/0.15, drain at VDD, source on VREG), the device that the search trims under the replica load. Its gate is the tap, carried by a buffer with a gain of 5/4 onto a 2 pF hold. The feed-forward, mirror, integrators and 30 pF reservoir are gone. The word-line enable waits for the regulator's railb, the footer gate, so the switch joins the rail to VREG two stages before the written word line rises, and the write drivers lead the word line. Idle VREG still sits 177 to 219 mV above its write level after three attempts (listed as open), and the rail_peak row bounds the rail's rise as the switch closes.
      - vssm_error over 40 samples at each of ss_cold, sf_cold, fs_hot and ff_hot (margins bench); vssm_first_write, vssm_continuous_write, vssm_idle_write and rail_peak (step bench, word line 0.5 ns after railb); macro_mid_write_vssm, the macro's mid-write rail in every write against the reference (+16 to +22 mV at five corners, nominal)
    * - RV-2
      - serious
