@@ -1,4 +1,5 @@
 margins after trim: code search, mid-write VSSM, write and hold margins
+.include $ROOT/benches/array_rail.spice
 
 * TIMING
 * The code steps one trim clock after each rising edge and the comparator decides at the
@@ -234,134 +235,8 @@ xvssm vref_ladder code5 code4 code3 code2 code1 code0 win trim vreg vssm railb v
 xcmp vssm vref_vssm trim_clk cmp vdd vss comparator
 
 * RAIL STRAPS
-* Each vertical strap runs from the switch at row 0 to row 15, 0.32 ohm and 0.83 fF of metal2
-* wire a row pitch. Rows 0 to 14 add 19.2 fF of row strap each, split between the two ends.
-rsl1 rail vl1 0.32 $ wire
-csl1 vl1 vss 0.83f $ wire
-rsl2 vl1 vl2 0.32 $ wire
-csl2 vl2 vss 0.83f $ wire
-rsl3 vl2 vl3 0.32 $ wire
-csl3 vl3 vss 0.83f $ wire
-rsl4 vl3 vl4 0.32 $ wire
-csl4 vl4 vss 0.83f $ wire
-rsl5 vl4 vl5 0.32 $ wire
-csl5 vl5 vss 0.83f $ wire
-rsl6 vl5 vl6 0.32 $ wire
-csl6 vl6 vss 0.83f $ wire
-rsl7 vl6 vl7 0.32 $ wire
-csl7 vl7 vss 0.83f $ wire
-rsl8 vl7 vl8 0.32 $ wire
-csl8 vl8 vss 0.83f $ wire
-rsl9 vl8 vl9 0.32 $ wire
-csl9 vl9 vss 0.83f $ wire
-rsl10 vl9 vl10 0.32 $ wire
-csl10 vl10 vss 0.83f $ wire
-rsl11 vl10 vl11 0.32 $ wire
-csl11 vl11 vss 0.83f $ wire
-rsl12 vl11 vl12 0.32 $ wire
-csl12 vl12 vss 0.83f $ wire
-rsl13 vl12 vl13 0.32 $ wire
-csl13 vl13 vss 0.83f $ wire
-rsl14 vl13 vl14 0.32 $ wire
-csl14 vl14 vss 0.83f $ wire
-rsl15 vl14 vl15 0.32 $ wire
-csl15 vl15 vss 0.83f $ wire
-crowl0 rail vss 9.6f $ wire
-crowl1 vl1 vss 9.6f $ wire
-crowl2 vl2 vss 9.6f $ wire
-crowl3 vl3 vss 9.6f $ wire
-crowl4 vl4 vss 9.6f $ wire
-crowl5 vl5 vss 9.6f $ wire
-crowl6 vl6 vss 9.6f $ wire
-crowl7 vl7 vss 9.6f $ wire
-crowl8 vl8 vss 9.6f $ wire
-crowl9 vl9 vss 9.6f $ wire
-crowl10 vl10 vss 9.6f $ wire
-crowl11 vl11 vss 9.6f $ wire
-crowl12 vl12 vss 9.6f $ wire
-crowl13 vl13 vss 9.6f $ wire
-crowl14 vl14 vss 9.6f $ wire
-rsr1 rail vr1 0.32 $ wire
-csr1 vr1 vss 0.83f $ wire
-rsr2 vr1 vr2 0.32 $ wire
-csr2 vr2 vss 0.83f $ wire
-rsr3 vr2 vr3 0.32 $ wire
-csr3 vr3 vss 0.83f $ wire
-rsr4 vr3 vr4 0.32 $ wire
-csr4 vr4 vss 0.83f $ wire
-rsr5 vr4 vr5 0.32 $ wire
-csr5 vr5 vss 0.83f $ wire
-rsr6 vr5 vr6 0.32 $ wire
-csr6 vr6 vss 0.83f $ wire
-rsr7 vr6 vr7 0.32 $ wire
-csr7 vr7 vss 0.83f $ wire
-rsr8 vr7 vr8 0.32 $ wire
-csr8 vr8 vss 0.83f $ wire
-rsr9 vr8 vr9 0.32 $ wire
-csr9 vr9 vss 0.83f $ wire
-rsr10 vr9 vr10 0.32 $ wire
-csr10 vr10 vss 0.83f $ wire
-rsr11 vr10 vr11 0.32 $ wire
-csr11 vr11 vss 0.83f $ wire
-rsr12 vr11 vr12 0.32 $ wire
-csr12 vr12 vss 0.83f $ wire
-rsr13 vr12 vr13 0.32 $ wire
-csr13 vr13 vss 0.83f $ wire
-rsr14 vr13 vr14 0.32 $ wire
-csr14 vr14 vss 0.83f $ wire
-rsr15 vr14 vr15 0.32 $ wire
-csr15 vr15 vss 0.83f $ wire
-crowr0 rail vss 9.6f $ wire
-crowr1 vr1 vss 9.6f $ wire
-crowr2 vr2 vss 9.6f $ wire
-crowr3 vr3 vss 9.6f $ wire
-crowr4 vr4 vss 9.6f $ wire
-crowr5 vr5 vss 9.6f $ wire
-crowr6 vr6 vss 9.6f $ wire
-crowr7 vr7 vss 9.6f $ wire
-crowr8 vr8 vss 9.6f $ wire
-crowr9 vr9 vss 9.6f $ wire
-crowr10 vr10 vss 9.6f $ wire
-crowr11 vr11 vss 9.6f $ wire
-crowr12 vr12 vss 9.6f $ wire
-crowr13 vr13 vss 9.6f $ wire
-crowr14 vr14 vss 9.6f $ wire
-
-* ROW 15 STRAP
-* 16 segments of metal1 wire, 0.59 ohm and 1.2 fF a cell pitch as drawn, joined to both vertical straps
-rw0 vl15 s0 0.3 $ wire
-rw1 s0 s1 0.59 $ wire
-rw2 s1 s2 0.59 $ wire
-rw3 s2 s3 0.59 $ wire
-rw4 s3 s4 0.59 $ wire
-rw5 s4 s5 0.59 $ wire
-rw6 s5 s6 0.59 $ wire
-rw7 s6 s7 0.59 $ wire
-rw8 s7 s8 0.59 $ wire
-rw9 s8 s9 0.59 $ wire
-rw10 s9 s10 0.59 $ wire
-rw11 s10 s11 0.59 $ wire
-rw12 s11 s12 0.59 $ wire
-rw13 s12 s13 0.59 $ wire
-rw14 s13 s14 0.59 $ wire
-rw15 s14 s15 0.59 $ wire
-rw16 s15 vr15 0.3 $ wire
-cw0 s0 vss 1.2f $ wire
-cw1 s1 vss 1.2f $ wire
-cw2 s2 vss 1.2f $ wire
-cw3 s3 vss 1.2f $ wire
-cw4 s4 vss 1.2f $ wire
-cw5 s5 vss 1.2f $ wire
-cw6 s6 vss 1.2f $ wire
-cw7 s7 vss 1.2f $ wire
-cw8 s8 vss 1.2f $ wire
-cw9 s9 vss 1.2f $ wire
-cw10 s10 vss 1.2f $ wire
-cw11 s11 vss 1.2f $ wire
-cw12 s12 vss 1.2f $ wire
-cw13 s13 vss 1.2f $ wire
-cw14 s14 vss 1.2f $ wire
-cw15 s15 vss 1.2f $ wire
+* Rows 0 to 14 add 19.2 fF of row strap each.
+xrail rail vl7 vr7 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vss array_rail row=9.6f
 
 * WRITTEN ROW 15
 xw0 wbl0 wblb0 wwl15 rbl0 rwl15 vdd s0 vss bitcell
