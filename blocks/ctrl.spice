@@ -6,36 +6,41 @@ Xclkinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
 * INPUT LATCH GATE
 * The latches reopen only when CLK is low and the word-line replica has fallen, so a late
 * write word line never sees the next address or data.
-Xlgate clk repfar vss vss vdd vdd lgate sky130_fd_sc_hd__nor2_4 $ 27 latch gates and 60 um of wire
+Xlgate clk repfar vss vss vdd vdd lgate sky130_fd_sc_hd__nor2_4 $ 27 latch gates, the lgateb inverter and 60 um of wire
+* lgateb rises within one small stage of the falling lgate. Until it does, a low input could
+* still pull a latch node up, so this skew is the latches' hold time.
+Xlgateb lgate vss vss vdd vdd lgateb sky130_fd_sc_hd__inv_4 $ 27 latch gates and 60 um of wire
+clgate lgate vss 6f $ wire, 60 um
+clgateb lgateb vss 6f $ wire, 60 um
 
 * INPUT LATCHES
-Xllwen wen lgate vss vss vdd vdd lwen sky130_fd_sc_hd__dlxtp_1
-Xllown own lgate vss vss vdd vdd lown sky130_fd_sc_hd__dlxtp_1
-Xllren ren lgate vss vss vdd vdd lren sky130_fd_sc_hd__dlxtp_1
-Xlwa3 waddr3 lgate vss vss vdd vdd wa3 sky130_fd_sc_hd__dlxtp_1
-Xlwa2 waddr2 lgate vss vss vdd vdd wa2 sky130_fd_sc_hd__dlxtp_1
-Xlwa1 waddr1 lgate vss vss vdd vdd wa1 sky130_fd_sc_hd__dlxtp_1
-Xlwa0 waddr0 lgate vss vss vdd vdd wa0 sky130_fd_sc_hd__dlxtp_1
-Xlra3 raddr3 lgate vss vss vdd vdd ra3 sky130_fd_sc_hd__dlxtp_1
-Xlra2 raddr2 lgate vss vss vdd vdd ra2 sky130_fd_sc_hd__dlxtp_1
-Xlra1 raddr1 lgate vss vss vdd vdd ra1 sky130_fd_sc_hd__dlxtp_1
-Xlra0 raddr0 lgate vss vss vdd vdd ra0 sky130_fd_sc_hd__dlxtp_1
-Xld15 din15 lgate vss vss vdd vdd d15 sky130_fd_sc_hd__dlxtp_1
-Xld14 din14 lgate vss vss vdd vdd d14 sky130_fd_sc_hd__dlxtp_1
-Xld13 din13 lgate vss vss vdd vdd d13 sky130_fd_sc_hd__dlxtp_1
-Xld12 din12 lgate vss vss vdd vdd d12 sky130_fd_sc_hd__dlxtp_1
-Xld11 din11 lgate vss vss vdd vdd d11 sky130_fd_sc_hd__dlxtp_1
-Xld10 din10 lgate vss vss vdd vdd d10 sky130_fd_sc_hd__dlxtp_1
-Xld9 din9 lgate vss vss vdd vdd d9 sky130_fd_sc_hd__dlxtp_1
-Xld8 din8 lgate vss vss vdd vdd d8 sky130_fd_sc_hd__dlxtp_1
-Xld7 din7 lgate vss vss vdd vdd d7 sky130_fd_sc_hd__dlxtp_1
-Xld6 din6 lgate vss vss vdd vdd d6 sky130_fd_sc_hd__dlxtp_1
-Xld5 din5 lgate vss vss vdd vdd d5 sky130_fd_sc_hd__dlxtp_1
-Xld4 din4 lgate vss vss vdd vdd d4 sky130_fd_sc_hd__dlxtp_1
-Xld3 din3 lgate vss vss vdd vdd d3 sky130_fd_sc_hd__dlxtp_1
-Xld2 din2 lgate vss vss vdd vdd d2 sky130_fd_sc_hd__dlxtp_1
-Xld1 din1 lgate vss vss vdd vdd d1 sky130_fd_sc_hd__dlxtp_1
-Xld0 din0 lgate vss vss vdd vdd d0 sky130_fd_sc_hd__dlxtp_1
+Xllwen wen lgate lgateb lwen vdd vss input_latch
+Xllown own lgate lgateb lown vdd vss input_latch
+Xllren ren lgate lgateb lren vdd vss input_latch
+Xlwa3 waddr3 lgate lgateb wa3 vdd vss input_latch
+Xlwa2 waddr2 lgate lgateb wa2 vdd vss input_latch
+Xlwa1 waddr1 lgate lgateb wa1 vdd vss input_latch
+Xlwa0 waddr0 lgate lgateb wa0 vdd vss input_latch
+Xlra3 raddr3 lgate lgateb ra3 vdd vss input_latch
+Xlra2 raddr2 lgate lgateb ra2 vdd vss input_latch
+Xlra1 raddr1 lgate lgateb ra1 vdd vss input_latch
+Xlra0 raddr0 lgate lgateb ra0 vdd vss input_latch
+Xld15 din15 lgate lgateb d15 vdd vss input_latch
+Xld14 din14 lgate lgateb d14 vdd vss input_latch
+Xld13 din13 lgate lgateb d13 vdd vss input_latch
+Xld12 din12 lgate lgateb d12 vdd vss input_latch
+Xld11 din11 lgate lgateb d11 vdd vss input_latch
+Xld10 din10 lgate lgateb d10 vdd vss input_latch
+Xld9 din9 lgate lgateb d9 vdd vss input_latch
+Xld8 din8 lgate lgateb d8 vdd vss input_latch
+Xld7 din7 lgate lgateb d7 vdd vss input_latch
+Xld6 din6 lgate lgateb d6 vdd vss input_latch
+Xld5 din5 lgate lgateb d5 vdd vss input_latch
+Xld4 din4 lgate lgateb d4 vdd vss input_latch
+Xld3 din3 lgate lgateb d3 vdd vss input_latch
+Xld2 din2 lgate lgateb d2 vdd vss input_latch
+Xld1 din1 lgate lgateb d1 vdd vss input_latch
+Xld0 din0 lgate lgateb d0 vdd vss input_latch
 
 * WRITE QUALIFIER
 Xwenb lwen vss vss vdd vdd lwenb sky130_fd_sc_hd__inv_1
@@ -95,18 +100,18 @@ Xwdone repq vss vss vdd vdd wset sky130_fd_sc_hd__dlygate4sd1_1 $ slack for cell
 * delayed copy of the stop, so the bitlines are released before the drivers pull and
 * restored only after they let go.
 Xwdpre wcoreb vss vss vdd vdd wdpre sky130_fd_sc_hd__inv_2
-Xwden wdpre vss vss vdd vdd wd_en sky130_fd_sc_hd__buf_8 $ 32 driver NAND gates and 45 um of wire
+Xwden wdpre vss vss vdd vdd wd_en sky130_fd_sc_hd__buf_4 $ 64 small driver gates and 45 um of wire
 Xstopd stop vss vss vdd vdd stopd sky130_fd_sc_hd__dlygate4sd3_1
 Xstopdb stopd vss vss vdd vdd stopdb sky130_fd_sc_hd__inv_1
 Xwpchn clk wr stopdb vss vss vdd vdd wpchb sky130_fd_sc_hd__nand3_2
-Xwpch wpchb vss vss vdd vdd wpch sky130_fd_sc_hd__inv_8 $ 32 precharge gates and 64 um of wire
+Xwpch wpchb vss vss vdd vdd wpch sky130_fd_sc_hd__inv_4 $ 32 small precharge gates and 64 um of wire, not timing critical
 
 * ASSIST WINDOW
 Xwin wcoreb assistb vss vss vdd vdd win sky130_fd_sc_hd__nor2_4 $ array switch gate of the rail regulator and 40 um of wire
 
 * READ WINDOW
 Xrcore clk lren rstopn vss vss vdd vdd rcoreb sky130_fd_sc_hd__nand3_2
-Xrwlen rcoreb vss vss vdd vdd rwl_en sky130_fd_sc_hd__inv_8 $ 16 row NAND3 gates and 40 um of wire
+Xrwlen rcoreb vss vss vdd vdd rwl_en sky130_fd_sc_hd__inv_4 $ 16 row NAND3 gates and 40 um of wire, 2 ns of access slack at ss_cold
 Xrstop clkb rstopn vss vss vdd vdd rstop sky130_fd_sc_hd__nor2_1
 Xrstopn rsense rstop vss vss vdd vdd rstopn sky130_fd_sc_hd__nor2_1
 
@@ -120,12 +125,12 @@ Xprsense rsense rrbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * STROBE PULSE
 Xsdly rstop vss vss vdd vdd sdone sky130_fd_sc_hd__dlygate4sd3_1 $ sets the strobe width
 Xspre rstopn sdone vss vss vdd vdd spre sky130_fd_sc_hd__nor2_2
-Xstrobe spre vss vss vdd vdd strobe sky130_fd_sc_hd__buf_8 $ 16 DOUT latch clocks and 64 um of wire
+Xstrobe spre vss vss vdd vdd strobe sky130_fd_sc_hd__buf_4 $ 16 DOUT latch clocks and 64 um of wire
 
 * READ PRECHARGE RELEASE
 Xrdone sdone vss vss vdd vdd rdone sky130_fd_sc_hd__buf_2 $ keeps the precharge off until the strobe has fallen
 Xrdoneb rdone vss vss vdd vdd rdoneb sky130_fd_sc_hd__inv_1
 Xrpchn clk lren rdoneb vss vss vdd vdd rpchb sky130_fd_sc_hd__nand3_2
-Xrpch rpchb vss vss vdd vdd rpch sky130_fd_sc_hd__inv_8 $ 16 precharge gates, replica and 64 um of wire
+Xrpch rpchb vss vss vdd vdd rpch sky130_fd_sc_hd__inv_4 $ 16 small precharge gates, replica and 64 um of wire, not timing critical
 
 .ends ctrl

@@ -1,7 +1,7 @@
 .subckt read_sense rbl pch strobe dout vdd vss
 
 * PRECHARGE AND KEEPER
-xpre rbl pch vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores RBL well before the next edge
+xpre rbl pch vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores RBL within 1.5 ns at ss_cold, well before the next edge
 xkeep rbl so vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, long channel so a read stack overpowers it at ss_cold
 
 * SKEWED INVERTER

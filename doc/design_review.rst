@@ -126,7 +126,7 @@ The first cut met its function but not its VSSM error or power, and a second rev
      - serious
      - Power was 1.38 mW at tt against 1.2 mW, with 0.57 mW not accounted for.
      - 0 V meters on seven supply branches of the macro, printed as power_<branch>_mw. Pull-down and pass gate at 0.84/0.3 (row current about 40% lower), the write window ended by a replica cell written in column 15, and no replica load outside a search.
-     - power row and the power_* figures of the macro bench, with their tests in tests/test_macro.py. With ctrl's kit cells extracted (RV-4) power is 1.41 mW, and a 100 um switch with a 20 uA buffer tail brings it to 1.33 mW at tt; the row is unmet with two attempts and listed
+     - power row and the power_* figures of the macro bench, with their tests in tests/test_macro.py. With ctrl's kit cells extracted (RV-4) power is 1.41 mW, and a 100 um switch with a 20 uA buffer tail brings it to 1.33 mW at tt. ctrl's input latches, now clocked inverters sharing one gate pair, and smaller precharge, enable and driver devices bring it to 1.18 mW (met)
    * - RV-4
      - serious
      - The kit's standard cells were simulated from SPICE with no junctions or wiring, so self-timed intervals were optimistic.

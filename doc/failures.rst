@@ -25,6 +25,9 @@ Word lines, write driver and control
 - railb was first taken from the switch gate, which left the word line 0.6 ns behind the switch, and then beside the switch buffer's middle stage (+20.5 mV at mid-write at tt). It is now the footer gate itself, two stages ahead of the switch gate, and the word line trails the switch by about 0.3 ns (+17.8 mV at tt, +26.6 mV at ff_hot). With the array switch halved to 100 um and a 20 uA buffer tail, the mid-write rail reads +15.9 to +22.1 mV at the five corners and power at tt falls from 1.41 to 1.33 mW. The rest of the error is the rail settling after the flips' charge, 0.5 ns into a window of about 1 ns, and the trim's quantisation (the settled level is 257 mV at tt).
 - Rows 1 to 3 of the macro hold only the core's four cells, and their folded cells carried gate load but no rail current, so a write to them drew a quarter of a row's current and the follower's source rose (320 to 338 mV at mid-write at tt). Their folded cells now draw a written row's current through an on pull-down and a pass gate to the low bitline, and the same writes read 263 to 271 mV.
 - A macro run's post script imports the bench generator from the working tree when the run ends. Core node names changed during two runs, and their post scripts failed on names the decks did not hold.
+- Power at tt was 1.33 mW after two attempts on the regulator. In a one-latch transient at tt (100 MHz, input toggling every cycle, 6 fF of load, a scratch deck not kept here) the kit's dlxtp_1, extracted, drew 3.5 uA, mostly in its own two clock inverters and its four-stage data path. ctrl's 27 inputs now go through a clocked-inverter latch with a clocked keeper (blocks/input_latch.spice), 1.15 uA in the same single-latch run, and all of them share one gate pair (lgate and its inverse). On the macro bench at tt ctrl fell from 0.465 to 0.370 mW and the macro from 1.334 to 1.245 mW.
+- The write and read precharge devices were 1.0 um and the drivers of the precharge, strobe and read word-line enable lines were 8x cells. Each precharge has more than 5 ns to restore its line, so the devices are now 0.5 um (1.5 ns at ss_cold) and those drivers 4x cells (1.205 mW). The write drivers lead the word line by 0.58 ns at tt and 0.94 ns at ss_cold, because the word line waits for railb, so their enable gates were halved to 0.42 um, the pull-down gate inverters' pull-ups halved to 0.84 um and wd_en driven by a buf_4. Power at tt is 1.184 mW, with read access 1.28 ns at tt and 2.09 ns at ss_cold.
+- Ending the write window on the replica's flip through a buf_2, without the dlygate4sd1 slack, took power to 1.172 mW, since the row's cells flip 0.05 to 0.26 ns after the word line rises and the row current runs until it falls. Mid-write then came 0.12 ns earlier on the settling rail and read +25.8 mV at tt against 25 mV, so the slack stays. A 10 uA buffer tail instead of 20 uA would save 18 uW, but the sixteenth write at fs_hot read +6.9 mV against 7 mV in the step bench, so the tail stays at 20 uA.
 
 VSSM regulator
 --------------

@@ -34,13 +34,13 @@ Every figure below is from ngspice on the committed netlists, in the clean-clone
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
 | Pattern bits failed, write and read in one cycle | 0 | 0 | 0 | 0 | 0 | 0 | macro |
-| Read access, CLK to the last DOUT crossing (ns) | 1.23 | 1.99 | 1.67 | 1.60 | 0.93 | 4.0 | macro |
-| Must-stay-high RBL above the sense trip (mV) | | | | | 609 | 300 at ff_hot | macro |
-| Power, checkerboard write with read (mW) | 1.33 (open) | | | | | 1.2 at tt | macro |
-| Write window, replica-ended (ns) | 0.96 to 0.97 | 1.57 to 1.60 | 1.36 to 1.38 | 1.20 to 1.22 | 0.72 to 0.74 | ends 1 ns before the falling edge | macro |
-| Mid-write VSSM at the switch (mV) | 260 to 271 | 261 to 267 | 257 to 266 | 260 to 272 | 258 to 271 | | macro |
-| Mid-write VSSM less the reference, largest (mV) | +20.7 | +17.1 | +15.9 | +22.1 | +21.3 | 25 | macro |
-| VSSM drop along row 15 at mid-write (mV) | 3.4 | 3.1 | 3.6 | 2.3 | 3.5 | | macro |
+| Read access, CLK to the last DOUT crossing (ns) | 1.28 | 2.09 | 1.77 | 1.64 | 0.97 | 4.0 | macro |
+| Must-stay-high RBL above the sense trip (mV) | | | | | 598 | 300 at ff_hot | macro |
+| Power, checkerboard write with read (mW) | 1.18 | | | | | 1.2 at tt | macro |
+| Write window, replica-ended (ns) | 0.96 to 0.98 | 1.57 to 1.60 | 1.37 to 1.39 | 1.20 to 1.22 | 0.72 to 0.74 | ends 1 ns before the falling edge | macro |
+| Mid-write VSSM at the switch (mV) | 260 to 271 | 254 to 260 | 257 to 266 | 260 to 273 | 258 to 271 | | macro |
+| Mid-write VSSM less the reference, largest (mV) | +20.6 | +10.2 | +15.8 | +22.5 | +21.3 | 25 | macro |
+| VSSM drop along row 15 at mid-write (mV) | 3.4 | 3.0 | 3.6 | 2.3 | 3.5 | | macro |
 | First write after TRIM_BUSY falls, less the trimmed level (mV) | +0.8 | +0.8 | +0.6 | +3.1 | +0.1 | 7 | vssm_step |
 | Sixteenth write in a row, less the trimmed level (mV) | +1.5 | +1.5 | +1.3 | +3.9 | +0.9 | 7 | vssm_step |
 | Rail peak from the switch closing to the end of the first write (mV) | 92 | 36 | 64 | 57 | 114 | 300 | vssm_step |
@@ -53,7 +53,7 @@ Every figure below is from ngspice on the committed netlists, in the clean-clone
 | Array leakage (uA) | | | | | 0.013 | 2 (stretch) | leakage |
 | Extracted core, checkerboard and inverse bits failed | 0 | 0 | 0 | 0 | 0 | 0 | core_rw |
 
-The mid-write rail of the macro reads 16 to 22 mV above the reference at nominal devices. The switch joins the rail to VREG about 0.3 ns before the written word line rises, while VREG idles about 200 mV above its write level, and mid-write falls 0.5 ns into a window of about 1 ns, as the rail settles after the flips' charge. The idle level is listed as open after three attempts.
+The mid-write rail of the macro reads 10 to 23 mV above the reference at nominal devices. The switch joins the rail to VREG about 0.3 ns before the written word line rises, while VREG idles about 200 mV above its write level, and mid-write falls 0.5 ns into a window of about 1 ns, as the rail settles after the flips' charge. The idle level is listed as open after three attempts.
 
 ### Mismatch
 
@@ -79,15 +79,15 @@ The macro bench meters each supply branch with a 0 V source. At tt (CI run, sche
 | Branch | mW |
 |---|---|
 | VSSM regulator and comparator | 0.396 |
-| ctrl (latches, write window, strobe, replicas) | 0.465 |
-| Write drivers and write bitlines | 0.220 |
-| Read senses and read bitlines | 0.134 |
-| Word-line drivers | 0.099 |
+| ctrl (latches, write window, strobe, replicas) | 0.320 |
+| Write drivers and write bitlines | 0.211 |
+| Read senses and read bitlines | 0.140 |
+| Word-line drivers | 0.098 |
 | Array | 0.017 |
 | Trim level bridges | 0.002 |
-| Total | 1.334 |
+| Total | 1.184 |
 
-The power row is unmet. ctrl's share rose from 0.36 to 0.46 mW once its kit cells were simulated from their extracted layout, and about two thirds of it is the 27 input latches and the column-control lines that ctrl drives.
+The power row is met with 16 uW to spare. The regulator idles at 40.7 uA (73 uW, step bench at tt), and the rest of its share goes to the writes: the written row's current, which runs from the word line's rise to its fall while the cells flip in its first 0.05 to 0.26 ns, the switch gate and the rail's charge. A shorter window would cut the row current, but mid-write would then fall earlier on the settling rail (Design failures, Word lines, write driver and control).
 
 ### Drawn core
 
