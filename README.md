@@ -29,7 +29,7 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-Every figure below is from ngspice on the committed netlists, in the clean-clone CI run of `.ci/run` at commit 807986a (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`). The macro bench simulates core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other benches hold schematics and kit cells only, and the core bench holds the extracted core alone. No figure comes from the model yet.
+Every figure below is from ngspice on the committed netlists, in the clean-clone CI run of `.ci/run` at commit d4591a1 (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`). The macro bench simulates core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The benches other than the macro and the core gave the same figures as in the run at 807986a. No figure comes from the model yet.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
