@@ -2,8 +2,8 @@
 
 * VERTICAL STRAPS
 * Each vertical strap runs from the switch at row 0 to row 15, 0.32 ohm and 0.83 fF of metal2
-* wire a row pitch. Each of rows 0 to 14 hangs row on them, split between the two ends. That is
-* the row's strap alone where the bench draws its cells elsewhere, and the strap with its cells
+* wire a row pitch. Each of rows 0 to 14 hangs row at each end, half its load. The load is the
+* row's strap alone where the bench draws its cells elsewhere, and the strap with its cells
 * otherwise.
 rsl1 rail vl1 0.32 $ wire
 csl1 vl1 gnd 0.83f $ wire
