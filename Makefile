@@ -7,7 +7,7 @@ SIGNOFF_CONFIG = signoff/scrivet.toml
 
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all build gmid typ corners mc trim core test check clean
+.PHONY: all build gmid typ corners mc trim trim_rtl core test check clean
 
 all: build
 
@@ -43,6 +43,9 @@ mc: build
 
 trim: build
 	signoff sim $(SIGNOFF_CONFIG) trim --corner $(CORNER) $(AT) --out build/signoff/trim
+
+trim_rtl:
+	python3 benches/trim_rtl.py
 
 # CORE LAYOUT
 build/layout/core4x4.gds: layout/core4x4.py

@@ -95,3 +95,8 @@ Benches
 - The comparator's output settling from its operating point crossed mid-rail at 0.28 ns and read as a decision at -35.8 mV in 3 of 40 ff_hot samples. The rising threshold is sought from the second clock period.
 - With a crossover far out, the unwrapped loop phase passed +180 degrees and the loop bench printed margins above 360 degrees. The phase is taken into (-360, 0] first.
 - In a ``let`` inside ``.control``, ``>`` is read as an output redirect. Benches use ``gt`` and ``lt``.
+
+Trim logic
+----------
+
+- The trim logic lost a TRIM_REQ that arrived during a search or its settle clocks, because its state machine took a request edge only in IDLE. The Verilator testbench found 261 such requests with no search after them. A flag now keeps a request seen while stepping or settling, and when the settle ends the search returns to WAIT_OWN with the array still owned, so TRIM_BUSY stays high into the new search.

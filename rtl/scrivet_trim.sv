@@ -47,16 +47,23 @@ module scrivet_trim (
     // SEARCH
     state_t     state;
     logic       want;    // search pending, running or settling
+    logic       again;   // request taken during a search, runs once it settles
     logic [1:0] settle;  // trim clocks left before the array is handed back
 
     always_ff @(posedge trim_clk or negedge trim_rst_n) begin
         if (!trim_rst_n) begin
             state  <= WAIT_OWN;
             want   <= 1'b1;
+            again  <= 1'b0;
             code   <= '0;
             fail   <= 1'b0;
             settle <= 2'd0;
         end else begin
+            // A request during WAIT_OWN is served by the search about to start, so only
+            // one taken while stepping or settling is kept for another search.
+            if (req_rise && (state == STEP || state == SETTLE))
+                again <= 1'b1;
+
             case (state)
                 IDLE:
                     if (req_rise) begin
@@ -83,8 +90,14 @@ module scrivet_trim (
                     end
                 SETTLE:
                     if (settle == 2'd0) begin
-                        state <= IDLE;
-                        want  <= 1'b0;
+                        // The array stays owned into the next search, so BUSY never drops between them.
+                        if (again || req_rise) begin
+                            state <= WAIT_OWN;
+                            again <= 1'b0;
+                        end else begin
+                            state <= IDLE;
+                            want  <= 1'b0;
+                        end
                     end else begin
                         settle <= settle - 2'd1;
                     end
