@@ -7,7 +7,7 @@ SIGNOFF_CONFIG = signoff/scrivet.toml
 
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all build gmid typ corners mc trim trim_rtl core test check clean
+.PHONY: all build gmid typ corners mc trim trim_rtl flow core test check clean
 
 all: build
 
@@ -46,6 +46,9 @@ trim: build
 
 trim_rtl:
 	python3 benches/trim_rtl.py
+
+flow:
+	python3 flow/trim_flow.py
 
 # CORE LAYOUT
 build/layout/core4x4.gds: layout/core4x4.py
