@@ -7,7 +7,7 @@ SIGNOFF_CONFIG = signoff/scrivet.toml
 
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all build gmid typ corners mc trim trim_rtl flow core test check clean
+.PHONY: all build gmid typ corners mc trim trim_rtl flow model datasheet core test check clean
 
 all: build
 
@@ -49,6 +49,19 @@ trim_rtl:
 
 flow:
 	python3 flow/trim_flow.py
+
+# MODEL AND DATASHEET
+# The model is fitted at each corner's own supply and at 1.60 and 1.98 V at tt. The datasheet
+# reads the last sign-off runs of both configurations, and RUN names them in its text.
+model: build
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt,ss_cold,sf_cold,fs_hot,ff_hot -j $(JOBS) --out build/signoff/model
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --at vdd=1.60,1.98 -j $(JOBS) --out build/signoff/model-supply
+	python3 model/fit.py build/signoff/model/spec/model/*/model.json build/signoff/model-supply/spec/model/*/model.json \
+		--out model/params.json --plots doc
+
+datasheet:
+	test -n "$(RUN)" || (echo "RUN must name the sign-off run, for example RUN='the CI run at abc1234'"; exit 1)
+	python3 doc/gen/datasheet.py --label "$(RUN)"
 
 # CORE LAYOUT
 build/layout/core4x4.gds: layout/core4x4.py

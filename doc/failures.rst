@@ -101,3 +101,9 @@ Trim logic
 
 - The trim logic lost a TRIM_REQ that arrived during a search or its settle clocks, because its state machine took a request edge only in IDLE. The Verilator testbench found 261 such requests with no search after them. A flag now keeps a request seen while stepping or settling, and when the settle ends the search returns to WAIT_OWN with the array still owned, so TRIM_BUSY stays high into the new search.
 - Detailed routing of the trim logic took 301 s of a 330 s flow (21 router iterations) with a 2 um core margin. The router was held on three met3 spacing markers between pins on the right die edge (code[0], code[3], cmp) and the via stack of a VDD met4 stripe that the power grid placed on the core's right edge, 2.3 um inside the die edge. A 4 um core margin keeps the stripes clear of the pins, and routing has since ended clean in 4 iterations (about 16 s).
+
+Model
+-----
+
+- A ladder fault could not move the model row. The mean write margin rises only 0.20 to 0.27 mV per mV of VSSM, so a ladder segment 100 times too long put the code law 140 mV off at the trimmed code and moved model_agreement by only 3%. The planted circuit fault is in the bitcell's write pass gate instead, which makes the margin step between the codes that the model joins.
+- The model bench first started each write cell from .ic values, with its low node at 0 V rather than at its selected level. With a wide pass gate at ff_hot the release became a race, and cells flipped at some rail levels for no physical reason. The cells now start from .nodeset, so every run starts from the cell's own operating point, and the bench stops on a cell that holds no value.
