@@ -35,8 +35,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - DR-5
      - serious
      - TRIM_BUSY rises at any point of a CLK cycle, so writes issued before the writer sees it are lost, and a write cut short leaves mixed bits.
-     - BUSY rises on the request. The search takes the array only after BUSY has been synchronised into the CLK domain and held for four cycles, and the write enable is latched with that ownership at the rising edge.
-     - scrivet_trim.sv (own, held counter); logic bench pending
+     - BUSY rises within three trim clocks of the request, since the request is synchronised into the trim domain first. The search takes the array only after BUSY has been synchronised into the CLK domain and held for four cycles, so BUSY leads the first ignored write by at least six CLK cycles, and the write enable is latched with that ownership at the rising edge.
+     - scrivet_trim.sv (own, held counter); trim_rtl's Verilator testbench checks that own rises only after four CLK cycles of synchronised BUSY and that no write latched with own low overlaps a search, with requests at about 109 times through a search, its settle clocks and idle (logic_bench)
    * - DR-6
      - serious
      - A DOUT latch transparent while CLK is high passes the precharge value in cycles with REN low and glitches in every read.
@@ -61,12 +61,12 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - serious
      - The model row compared a straight line through the transistors' own margins with the same transistors, and codes near the ends fell outside 0 to 63.
      - The model bench draws its own mismatch samples, fits at two codes and predicts through its own code-to-VSSM law, at codes plus and minus min(12, code, 63 - code).
-     - model_agreement row (the model bench is not built yet and is listed as open)
+     - model_agreement row of the model bench at five corners, and the planted fault bitcell_pass_gate_width, which it catches at ff_hot. A ladder segment 100 times too long moved the row by only 3%, because the mean write margin rises 0.20 to 0.27 mV per mV of VSSM, so the planted fault is a pass-gate width slip (Design failures, Model)
    * - DR-11
      - minor
      - Planted faults aimed at the mismatch rows would cost 17 to 40 minutes of CI.
      - Faults are aimed at the short benches only.
-     - the layout fault (LVS, about 1 s) in signoff/core.toml and the regulator fault (step bench) in signoff/scrivet.toml; the model and logic faults are not built yet and are listed as open
+     - the layout fault (LVS, about 1 s) in signoff/core.toml; in signoff/scrivet.toml the regulator fault (step bench), the model fault (model bench, about 10 s a corner) and the logic fault (trim_rtl, about 10 s)
    * - DR-12
      - serious
      - The vssm_error row did not run at ff_hot, where the row current is largest.
@@ -91,7 +91,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - serious
      - A write made just after TRIM_BUSY falls can be dropped, because the CLK-domain ownership falls one cycle later than the pin.
      - TRIM_BUSY is the OR of the pending search and the CLK-domain ownership itself, so a low pin means writes are taken. Writes must stop before TRIM_REQ and resume once the pin is low.
-     - scrivet_trim.sv; logic bench pending
+     - scrivet_trim.sv; trim_rtl's Verilator testbench checks on every trace that BUSY low implies own low (logic_bench)
    * - R2-5
      - serious
      - A search with ASSIST low would short VREG to ground through the switch and the footer, end at code 63 and set TRIM_FAIL.

@@ -22,6 +22,16 @@ def rail_span(fitted):
     return np.linspace(first, last, 200)
 
 
+def finish(figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def draw(params, folder):
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -38,13 +48,7 @@ def draw(params, folder):
         axes.plot(1e3 * vssm, write, color=STYLE[corner], label=corner)
         axes.plot(1e3 * vssm, hold, color=STYLE[corner], linestyle="--")
     axes.axvline(1e3 * params["reference"], color="0.6", linewidth=0.8)
-    axes.set_xlabel("VSSM (mV)")
-    axes.set_ylabel("log10 failures per bit")
-    axes.set_title("Write (solid) and hold (dashed) failure, model", fontsize=9)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(folder / "model_failure.png")
-    plt.close(figure)
+    finish(figure, axes, "VSSM (mV)", "log10 failures per bit", "Write (solid) and hold (dashed) failure, model", folder / "model_failure.png")
 
     # WRITE MARGIN
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -60,13 +64,7 @@ def draw(params, folder):
         axes.plot(1e3 * fitted["vssm_trim"], 1e3 * line.mean(fitted["vssm_trim"]), "o", color=STYLE[corner],
                   markersize=3)
     axes.axvline(1e3 * params["reference"], color="0.6", linewidth=0.8)
-    axes.set_xlabel("VSSM (mV)")
-    axes.set_ylabel("write margin, lower value (mV)")
-    axes.set_title("Mean and 3 sigma, model; dots at the trimmed code", fontsize=9)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(folder / "model_write_margin.png")
-    plt.close(figure)
+    finish(figure, axes, "VSSM (mV)", "write margin, lower value (mV)", "Mean and 3 sigma, model; dots at the trimmed code", folder / "model_write_margin.png")
 
     # VSSM AGAINST CODE
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -76,10 +74,4 @@ def draw(params, folder):
         axes.plot(codes, 1e3 * rail(codes), color=STYLE[corner], label=corner)
         axes.plot(fitted["trim_code"], 1e3 * fitted["vssm_trim"], "o", color=STYLE[corner], markersize=3)
     axes.axhline(1e3 * params["reference"], color="0.6", linewidth=0.8)
-    axes.set_xlabel("code")
-    axes.set_ylabel("VSSM under the replica load (mV)")
-    axes.set_title("Code law, model; dots at the trimmed code", fontsize=9)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(folder / "model_vssm_code.png")
-    plt.close(figure)
+    finish(figure, axes, "code", "VSSM under the replica load (mV)", "Code law, model; dots at the trimmed code", folder / "model_vssm_code.png")

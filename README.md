@@ -2,7 +2,7 @@
 
 Scrivet is a 16-word by 16-bit two-port SRAM hard macro in SKY130 (sky130A, 1.8 V devices). In each 100 MHz cycle it writes one row through the 6T write port of an 8T cell and reads another through a two-transistor read stack, down to 1.60 V. During a write, the cell ground rail VSSM of the whole array is raised to a trimmed 250 mV, which weakens the cells against the write driver. The technique follows "A Stable 2-Port SRAM Cell Design Against Simultaneously Read/Write-Disturbed Accesses" (IEEE Journal of Solid-State Circuits, vol. 43, no. 9, 2008), Section II.
 
-Every block is hand-written SPICE on the kit's devices, and the whole macro writes and reads its pattern after its power-up trim, with the 4 by 4 core drawn (layout/core4x4.py) and simulated from its extracted layout. The model, the logic bench and flow and the datasheet are not built yet. signoff/pending lists each of them, with every row that is not met yet.
+Every block is hand-written SPICE on the kit's devices, and the whole macro writes and reads its pattern after its power-up trim, with the 4 by 4 core drawn (layout/core4x4.py) and simulated from its extracted layout. A Python model maps VSSM, supply and corner to the failure probability per bit, and the trim search has its own testbench, reset test and run through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md. signoff/pending lists every row that is not met yet.
 
 ```
             WADDR  WEN  DIN[15:0]   RADDR  REN        CLK   ASSIST
@@ -107,9 +107,13 @@ The project needs `signoff`, the sign-off command installed on this machine. Its
 | `make mc SEEDS=40` | The margins bench over fixed seeds, then the comparator's thresholds and the tap buffer's phase margin over the same seeds |
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 in build/gmid |
 | `make core` | Draws the core (build/layout/core4x4.gds) and runs `signoff run signoff/core.toml` |
+| `make model` | The model bench at the five corners and at 1.60 and 1.98 V at tt, then the fit (model/params.json) and its plots in doc/ |
+| `make datasheet RUN='...'` | Writes doc/datasheet.md and its access plot from the last `signoff run` of both configurations, naming that run as RUN |
+| `make trim_rtl` | The trim search's Verilator testbench and Icarus reset test |
+| `make flow` | The trim search through the stock OpenROAD flow on sky130hd (build/flow) |
 | `make check` | The tests, then `signoff run` on signoff/scrivet.toml and signoff/core.toml, then the open items |
 
-CI runs `.ci/run`, which installs make, g++, numpy, scipy, pytest and gdstk and then calls `make check`.
+CI runs `.ci/run`, which installs make, g++, numpy, scipy, pytest and gdstk and then calls `make check`. ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic, netgen and KLayout are the machine's own tools. make model and make datasheet also need matplotlib.
 
 ## Files
 
@@ -117,7 +121,10 @@ CI runs `.ci/run`, which installs make, g++, numpy, scipy, pytest and gdstk and 
 - layout/: the core's gdstk script and its plot
 - top/: array, full array, trim logic bridge and macro levels
 - rtl/: the trim search and its d_cosim wrapper
+- tb/: the trim search's Verilator testbench and Icarus reset test
+- flow/: the stock flow's configuration, constraints and run script for the trim search
+- model/: the failure model, its fit (model/fit.py writes model/params.json) and plots
 - benches/: testbenches and the scripts that compute their figures
 - tests/: tests of the measurement code, with inputs in tests/cases/
 - signoff/: the locked limits, the configuration and the open items
-- doc/: the design review table and the design failures
+- doc/: the datasheet (written by doc/gen/datasheet.py), the design review table, the design failures and the plots
