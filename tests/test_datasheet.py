@@ -127,3 +127,15 @@ def test_model_table_rejects_a_probability_above_one(tmp_path):
     model_log(tmp_path, "tt", hold_fail_log10=3)
     with pytest.raises(DatasheetError):
         datasheet.model_table(tmp_path, ["tt"])
+
+
+def test_source_names_the_netlist():
+    macro = {"name": "read_access", "figure": "macro.access_ns"}
+    core = {"name": "core_write_read", "figure": "core_rw.bits_failed"}
+    schematic = {"tt": [(None, 1.28, "ns", "schematic")]}
+    layout = {"tt": [(None, 0.0, "bits", "layout")]}
+    assert datasheet.source_text(macro, schematic) == "schematic, extracted core and kit cells"
+    assert datasheet.source_text(core, layout) == "extracted layout"
+    assert datasheet.source_text({"name": "model_agreement", "figure": "model.x"}, {}) == "model against schematic"
+    with pytest.raises(DatasheetError):
+        datasheet.source_text({"name": "other", "figure": "other.x"}, {"tt": [(None, 1.0, "", "configured")]})

@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNER_ORDER = ("tt", "ss_cold", "sf_cold", "fs_hot", "ff_hot")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
-NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
+NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "own command"}
+COMMAND_SOURCES = {"model_agreement": "model against schematic", "logic_bench": "RTL in Verilator",
+                   "logic_reset": "RTL in Icarus", "logic_routing": "stock flow, sky130hd",
+                   "logic_setup_slack": "stock flow, sky130hd", "logic_hold_slack": "stock flow, sky130hd"}
 POWER_BRANCHES = {
     "regulator": "VSSM regulator and comparator",
     "ctrl": "ctrl (latches, write window, strobe, replicas)",
@@ -179,14 +182,19 @@ def limit_text(row):
 
 
 def source_text(row, entries):
+    if row["name"] in COMMAND_SOURCES:
+        return COMMAND_SOURCES[row["name"]]
     netlists = sorted({NETLISTS[netlist] for corner in entries.values() for *_, netlist in corner})
-    text = " and ".join(netlists)
-    if row["name"].startswith("model"):
-        text = f"model against {text}"
-    return text
+    if row["figure"].startswith("macro.") and netlists == ["schematic"]:
+        return "schematic, extracted core and kit cells"
+    if "own command" in netlists:
+        raise DatasheetError(f"row {row['name']} comes from a command with no stated source")
+    return " and ".join(netlists)
 
 
-def status_text(name, statuses, pending):
+def status_text(name, statuses, pending, stretch=False):
+    if stretch and name not in statuses:
+        return "stretch, gates nothing"
     status = statuses.get(name)
     if status is None:
         raise DatasheetError(f"row {name} has no status in the run report")
@@ -205,11 +213,11 @@ def row_table(rows, corners, values, statuses, pending):
         entries = values.get(name)
         if not entries:
             lines.append(f"| {row['about']} |" + " |" * len(order) + f" {limit_text(row)} | not run | "
-                         f"{status_text(name, statuses, pending)} |")
+                         f"{status_text(name, statuses, pending, row.get('stretch', False))} |")
             continue
         cells = [corner_figure(row, entries[corner]) if corner in entries else "" for corner in order]
         lines.append(f"| {row['about']} ({row.get('unit', '')}) | " + " | ".join(cells)
-                     + f" | {limit_text(row)} | {source_text(row, entries)} | {status_text(name, statuses, pending)} |")
+                     + f" | {limit_text(row)} | {source_text(row, entries)} | {status_text(name, statuses, pending, row.get('stretch', False))} |")
     return "\n".join(lines), order
 
 
@@ -264,11 +272,12 @@ def access_plot(values, corners, path):
     access = values.get("read_access")
     if not access:
         raise DatasheetError("no read_access values in the run")
-    figure, axes = plt.subplots(figsize=(4.2, 3.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(4.2, 3.8), dpi=100)
     for corner, entries in access.items():
         nominal = [value for sample, value, _, _ in entries if sample is None]
         axes.plot(supply[corner], nominal[0], "o")
-        axes.annotate(corner, (supply[corner], nominal[0]), textcoords="offset points", xytext=(4, 4), fontsize=7)
+        axes.annotate(f"{corner} {nominal[0]:.2f}", (supply[corner], nominal[0]), textcoords="offset points",
+                      xytext=(6, -2), fontsize=6)
     axes.axhline(4.0, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("CLK to last DOUT (ns)")
@@ -379,7 +388,7 @@ The trim logic, placed and routed on sky130hd, adds {flow['power_uw']:.1f} uW by
 
 ## Failure probability
 
-The model fits the mean and sigma of write margin and hold margin against VSSM at each corner, from ten fixed-seed samples a set at two codes, and reads VSSM from its own code law. The VSSM error adds the comparator's offset over its 40 samples and an estimate of its sampling noise from a .noise run, since ngspice has no periodic noise analysis. A write fails where its margin falls below zero, and an unselected cell flips where its hold margin does. The table gives, at the trimmed code, the mean write margin on transistors, how far the model's prediction lies from it, and each failure's distance in sigma with the log10 of its probability per bit. Every margin lies {least_sigma:.0f} sigma or more above zero, far beyond what ten samples can show, so the probabilities say only that the Gaussian tails leave no failure at any count of bits. The mismatch rows above bound the least of 40 samples.
+The model fits the mean and sigma of write margin and hold margin against VSSM at each corner, from ten fixed-seed samples a set at two codes, and reads VSSM from its own code law. The VSSM error adds the comparator's offset over its 40 samples and an estimate of its sampling noise from a .noise run, since ngspice has no periodic noise analysis. A write fails where its margin falls below zero, and an unselected cell flips where its hold margin does. The table gives, at the trimmed code, the mean write margin on transistors, how far the model's prediction lies from it, and each failure's distance in sigma with the log10 of its probability per bit. Every margin lies {least_sigma:.0f} sigma or more above zero, far beyond what ten samples can show, so the probabilities say only that the Gaussian tails leave no failure at any count of bits. The mismatch rows above bound the least of 40 samples. The plots come from make model (model/params.json), which fits the same bench at the five corners and at 1.60 and 1.98 V at tt.
 
 {model}
 

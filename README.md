@@ -29,7 +29,7 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-Every figure below is from ngspice on the committed netlists, in the clean-clone CI run of `.ci/run` at commit d4591a1 (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`). The macro bench simulates core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The benches other than the macro and the core gave the same figures as in the run at 807986a. No figure comes from the model yet.
+Every figure below is from the clean-clone CI run of `.ci/run` at commit d98df6d (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench simulates core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. Every analog figure is the same as in the run at d4591a1. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
@@ -52,6 +52,9 @@ Every figure below is from ngspice on the committed netlists, in the clean-clone
 | Trimmed code, TRIM_FAIL | 34, 0 | 46, 0 | 35, 0 | 36, 0 | 18, 0 | no TRIM_FAIL | trim |
 | Array leakage (uA) | | | | | 0.013 | 2 (stretch) | leakage |
 | Extracted core, checkerboard and inverse bits failed | 0 | 0 | 0 | 0 | 0 | 0 | core_rw |
+| Model mean write margin at the trimmed code, less the transistors' (%) | -0.07 | +0.16 | +0.05 | +0.10 | -0.02 | within 10 | model |
+| Trim logic testbench failures, unknown outputs after reset | 0, 0 | | | | | 0, 0 | trim_rtl |
+| Trim logic routing violations, worst setup and hold slack (ns) | 0, 4.28, 0.12 | | | | | 0, at least 0, at least 0 | trim_flow |
 
 The mid-write rail of the macro reads 10 to 23 mV above the reference at nominal devices. The switch joins the rail to VREG about 0.3 ns before the written word line rises, while VREG idles about 200 mV above its write level, and mid-write falls 0.5 ns into a window of about 1 ns, as the rail settles after the flips' charge. The idle level is listed as open after three attempts.
 
@@ -63,7 +66,7 @@ Each figure is over 40 fixed-seed samples of the margins, comparator and fvf_loo
 |---|---|---|---|---|---|
 | Write margin, least / mean / sigma | 671 / 703 / 11.3 | 762 / 795 / 11.7 | 626 / 659 / 10.9 | 958 / 993 / 11.0 | least 200 |
 | Hold margin, least / mean / sigma | 491 / 506 / 7.8 | 552 / 572 / 6.6 | 495 / 506 / 6.9 | 684 / 696 / 5.9 | least 120 |
-| VSSM error, least to greatest / mean / sigma | -4.6 to +11.3 / +5.1 / 4.5 | -3.6 to +10.8 / +4.5 / 3.2 | -5.1 to +12.9 / +6.4 / 3.7 | -5.6 to +11.4 / +3.4 / 4.2 | within 25 |
+| VSSM error, least to greatest / mean / sigma | -4.6 to +11.4 / +5.1 / 4.5 | -3.6 to +10.8 / +4.5 / 3.2 | -5.1 to +12.9 / +6.4 / 3.7 | -5.6 to +11.4 / +3.4 / 4.2 | within 25 |
 | Comparator rising threshold, least to greatest / mean / sigma | -4.5 to +4.0 / -0.2 / 1.8 | -4.5 to +4.0 / -0.3 / 1.8 * | -4.5 to +5.0 / -0.2 / 1.9 * | -5.0 to +5.0 / -0.6 / 2.0 | within 7 |
 | Comparator hysteresis, least to greatest | +0.5 to +1.0 | 0 to +1.0 * | 0 to +0.5 * | 0 to +0.5 | -0.5 to 2 |
 | Tap buffer phase margin, least / mean | 85.7 / 86.3 | | | | least 45 |
@@ -88,6 +91,12 @@ The macro bench meters each supply branch with a 0 V source. At tt (CI run, sche
 | Total | 1.184 |
 
 The power row is met with 16 uW to spare. The regulator idles at 40.7 uA (73 uW, step bench at tt), and the rest of its share goes to the writes: the written row's current, which runs from the word line's rise to its fall while the cells flip in its first 0.05 to 0.26 ns, the switch gate and the rail's charge. A shorter window would cut the row current, but mid-write would then fall earlier on the settling rail (Design failures, Word lines, write driver and control).
+
+### Model and trim logic
+
+The model (model/) fits the mean and sigma of write and hold margin as lines in VSSM from ten fixed-seed samples a set at the trimmed code less and plus 12, reads VSSM from a cubic code law fitted to the regulator's operating points, and adds the comparator's offset and a .noise estimate of its sampling noise (0.11 to 0.15 mV rms). At the trimmed code its mean write margin lies within 0.16% of the same cells simulated there, with a fit standard error of at most 0.05%. Every margin lies 47 sigma or more above zero in the CI run, so the Gaussian tails leave no failure per bit at any count. The fit of `make model`, with its supply term from runs at 1.60 and 1.98 V, is model/params.json, and its plots are in doc/.
+
+The trim search passes its Verilator testbench (11070 checks against a reference model, with requests during writes, during a search and at both ends of the code range) and its Icarus reset test (400 reset and release sequences). Through the stock flow on sky130hd at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate it takes 1501 um2 of cells, routes with no violation and meets setup by 4.28 ns and hold by 0.12 ns. Its power by the flow's own report is 119 uW at the fast corner, with both clocks running and the inputs at the tool's default activity. The macro bench runs the search as a d_cosim model, so that power is not in the table above.
 
 ### Drawn core
 
