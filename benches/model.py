@@ -353,14 +353,10 @@ def evaluate(corner, supply, codes, vssm, flips, lobes, levels, code, k, noise):
 
     hold_line = margin.fit(levels["low"], lobes["low"], levels["high"], lobes["high"], supply)
     error_mean, error_sigma = vssm_error.error(corner, noise)
-    write_counts = [failure.sigma_count(lines[value], predicted_rail, error_mean, error_sigma) for value in "01"]
-    hold_count = failure.sigma_count(hold_line, predicted_rail, error_mean, error_sigma)
     figures["vssm_noise_mv"] = 1e3 * noise
     figures["vssm_error_sigma_mv"] = 1e3 * error_sigma
-    figures["write_fail_sigma"] = float(min(write_counts))
-    figures["write_fail_log10"] = float(failure.log10_sum(*[failure.log10_tail(n) for n in write_counts]))
-    figures["hold_fail_sigma"] = float(hold_count)
-    figures["hold_fail_log10"] = float(failure.log10_tail(hold_count))
+    figures.update(failure.at_rail([lines[value] for value in "01"], hold_line, predicted_rail,
+                                   error_mean, error_sigma))
     fit = {"law": rail_law.to_dict(), "write": {value: lines[value].to_dict() for value in "01"},
            "hold": hold_line.to_dict()}
     return figures, fit

@@ -24,3 +24,16 @@ def log10_tail(count):
 def log10_sum(*values):
     """log10 of a sum of probabilities given as log10."""
     return np.logaddexp.reduce([np.asarray(value, float) * LN10 for value in values], axis=0) / LN10
+
+
+def at_rail(write_lines, hold_line, vssm, error_mean, error_sigma, supply=None):
+    """Sigma counts and log10 probabilities per bit at one rail level: a write fails if either
+    value fails, and an unselected cell flips if its hold margin falls below zero."""
+    writes = [float(sigma_count(line, vssm, error_mean, error_sigma, supply)) for line in write_lines]
+    hold = float(sigma_count(hold_line, vssm, error_mean, error_sigma, supply))
+    return {
+        "write_fail_sigma": min(writes),
+        "write_fail_log10": float(log10_sum(*[log10_tail(count) for count in writes])),
+        "hold_fail_sigma": hold,
+        "hold_fail_log10": float(log10_tail(hold)),
+    }

@@ -107,8 +107,6 @@ def corner_model(record, term):
     rail = law.fit(record["law"]["code"], record["law"]["vssm"])
     error_mean, error_sigma = vssm_error.error(record["corner"], record["noise_rms"])
     vssm = float(rail(record["code"]))
-    write_counts = [float(failure.sigma_count(write[value], vssm, error_mean, error_sigma)) for value in "01"]
-    hold_count = float(failure.sigma_count(hold, vssm, error_mean, error_sigma))
     return {
         "run": record["path"],
         "supply": record["supply"],
@@ -121,12 +119,7 @@ def corner_model(record, term):
         "vssm_error": {"mean": error_mean, "sigma": error_sigma, "noise_rms_estimate": record["noise_rms"]},
         "write": {value: write[value].to_dict() for value in "01"},
         "hold": hold.to_dict(),
-        "at_trim": {
-            "write_fail_sigma": min(write_counts),
-            "write_fail_log10": float(failure.log10_sum(*[failure.log10_tail(n) for n in write_counts])),
-            "hold_fail_sigma": hold_count,
-            "hold_fail_log10": float(failure.log10_tail(hold_count)),
-        },
+        "at_trim": failure.at_rail([write[value] for value in "01"], hold, vssm, error_mean, error_sigma),
     }
 
 
