@@ -172,3 +172,63 @@ The first cut met its function but not its VSSM error or power, and a second rev
      - The regulator was written from a parameter table.
      - blocks/vssm_gen.spice is hand-written with a reason beside each device. Only the ladder and tap tree stay generated, in blocks/vssm_ladder.spice with blocks/gen/vssm_ladder.py.
      - the vssm_ladder cell in signoff/scrivet.toml, whose generator rewrites it unchanged; every bench that holds the regulator
+
+Review of the drawn core
+------------------------
+
+The drawn-core macro was read with one macro run at tt that also saved VREG, the follower's gate and the switch gate, and the plan's revision after it was read by a reviewer who had only the specification and the plan (RV3-1 to RV3-4, R3-1 to R3-5). The fixes below are planned and not built yet. Each open part stands in signoff/pending, and the covering column names what measures the failing case today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV3-1
+     - serious
+     - VREG idles about 200 mV above its write level, and the switch closes 0.3 ns before the word line, so the follower charges an unloaded rail to 46 to 68 mV above 250 mV as the word line rises. Mid-write samples the tail of its settling.
+     - A sinking flipped voltage follower on the rail while the switch is closed, and the rail held within 25 mV through the whole pulse.
+     - macro_mid_write_vssm (+10.2 to +22.5 mV over five corners in the CI run at d98df6d) and rail_peak (step bench); the whole-pulse row and the sink are open (write_rail_span, rail_sink, vreg_idle_level)
+   * - RV3-2
+     - serious
+     - vssm_error is taken on the margins bench with a 1.5 ns window and its own switch timing, while the macro reads higher at nominal devices.
+     - Margin benches reproduce the macro's write timing and VREG's idle state.
+     - vssm_error and macro_mid_write_vssm in the same CI run; the bench at the macro's timing is open (vssm_error_macro_timing)
+   * - RV3-3
+     - serious
+     - The hold cells sit at the lowest mid-write rail, while unselected rows see its peak.
+     - Hold cells on the highest rail of the pulse.
+     - hold_margin (margins bench, 40 samples); the hold run at the rail's peak is open (hold_margin_rail_peak)
+   * - RV3-4
+     - minor
+     - The must-stay-high read bitline is judged on one nominal run, while the leaking read driver's current is exponential in its threshold and in the rail's peak.
+     - A sampled run over 40 fixed seeds at ff_hot.
+     - read_bitline_high (598 mV at ff_hot in the CI run); the sampled bench is open (read_bitline_sampled)
+   * - R3-1
+     - serious
+     - A class-AB follower loaded by its reservoir has two poles, and its phase margin works out at 5 to 22 degrees.
+     - Compensation at the input device's drain by a series RC, and phase margin shown idle, at full current, with the switch open and in a search.
+     - fvf_loop measures the tap buffer loop idle, in a search and in a write (84.6 to 88.6 deg); the loops of the sink are open (rail_loops_phase_margin)
+   * - R3-2
+     - fatal
+     - A class-AB follower carrying the whole row current at about 50 uA of bias needs a 20 to 60 pF reservoir to hold the pulse within 25 mV.
+     - The trimmed follower keeps sourcing the row current, as built, and the sink takes only the overshoot and the flips' charge.
+     - power (1.184 mW at tt in the CI run); write_rail_span open
+   * - R3-3
+     - fatal
+     - Holding VREG at its write level between writes makes the follower conduct the row current all the time (about 2.2 mW).
+     - Struck from the plan.
+     - power; vreg_idle_level open after three attempts
+   * - R3-4
+     - serious
+     - The plan had the comparator read VREG, leaving the switch's drop outside the trim.
+     - The comparator senses the rail behind the switch, as built.
+     - vssm_error (margins bench); vssm_row15_drop_mv of the macro bench (2.3 to 3.6 mV)
+   * - R3-5
+     - serious
+     - Summed as written, the low side of the VSSM error reaches about -32 mV at ff_hot, and the search's step is one-sided.
+     - A signed error window and a centred search step.
+     - vssm_error over 40 samples at four corners (-5.6 to +12.9 mV in the CI run); the centred step is open (vssm_error_macro_timing)
