@@ -29,7 +29,7 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` at commit d98df6d (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench simulates core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. Every analog figure is the same as in the run at d4591a1. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
+Every figure below is from the clean-clone CI run of `.ci/run` at commit 51968f4 (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench simulates core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. Every analog figure is the same as in the run at d4591a1. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|

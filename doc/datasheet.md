@@ -1,4 +1,4 @@
-<!-- Written by doc/gen/datasheet.py (make datasheet) from the clean-clone CI run of .ci/run at commit d98df6d. Edit the generator, not this file. -->
+<!-- Written by doc/gen/datasheet.py (make datasheet) from the clean-clone CI run of .ci/run at commit 51968f4. Edit the generator, not this file. -->
 
 # Scrivet datasheet
 
@@ -6,7 +6,7 @@ Scrivet is a 16-word by 16-bit two-port SRAM hard macro in SKY130 (sky130A, 1.8 
 
 A regulator holds VSSM at the level of a 6-bit code, and a trim search finds the code at power-up and on request. The search steps the code up from zero on the trim clock until a comparator sees VSSM above VREF_VSSM.
 
-Every figure below comes from the clean-clone CI run of .ci/run at commit d98df6d. The run simulated every block in ngspice from its schematic, the 4 by 4 core and every kit standard cell from their extracted layout (capacitance only), and the trim search through d_cosim. The source column says which netlist made each figure. The failure probabilities come from the model in model/, fitted in the same run.
+Every figure below comes from the clean-clone CI run of .ci/run at commit 51968f4. The run simulated every block in ngspice from its schematic, the 4 by 4 core and every kit standard cell from their extracted layout (capacitance only), and the trim search through d_cosim. The source column says which netlist made each figure. The failure probabilities come from the model in model/, fitted in the same run.
 
 ## Pins
 
@@ -141,3 +141,9 @@ The model fits the mean and sigma of write margin and hold margin against VSSM a
 
 - scrivet:spec:tap_settle: 34.7 ns at ss_cold against 10 ns (step bench, schematic, 28.3 to 34.8 ns over the five corners), after three recorded attempts. Attempt 1: buffer tail 40 uA with an L 1 pair, 46 ns. Attempt 2: L 0.5 pair and a 160 uA tail boost in a search, 34.2 ns. Attempt 3: a ladder of half the resistance, 27.2 ns (best figure) for 9.8 uW more, not kept for power, and wider tree gates, 34.0 ns. The tap overshoots 8 to 14 mV at each code edge and settles with about 7 ns from the stale charge on the newly selected tree nodes; a one-level tap bus with a decoded select is the next step. The search still stops at the static code at every corner (search_code_error 0)
 - vreg_idle_level: idle VREG sits 177 to 219 mV above its write level (step bench, five corners, CI run), after three recorded attempts (drain header with an idle replica: idle -47 to +7 mV but a +21 mV gate kick; fixed 5 pF reservoir: writes +9 to +11 mV; reservoir switched with the array switch: peak 112 mV, VREG still 240 mV high). The rail's peak as the switch closes is held by the rail_peak row (36 to 114 mV against 300 mV in the CI run) and by the word line trailing the switch by two stages; the macro's mid-write rail reads +16 to +22 mV against the VSSM reference at the five corners, nominal (own row macro_mid_write_vssm, met), which leaves little of the 25 mV for mismatch
+- write_rail_span: the rail's largest departure from 250 mV while a written word line is high is not measured yet; the macro's mid-write rail reads +10.2 to +22.5 mV (macro_mid_write_vssm, CI run at d98df6d)
+- rail_sink: the sinking flipped voltage follower on the rail during writes is not built yet
+- rail_loops_phase_margin: phase margin of every loop on the rail idle, at full row current, with the switch open and in a search is not shown yet; fvf_loop covers the tap buffer loop only
+- vssm_error_macro_timing: vssm_error is taken at the margins bench's own write timing, not the macro's, and the search's one-sided step is not centred yet
+- hold_margin_rail_peak: the hold margin is taken with the hold cells at the lowest mid-write rail, not at the rail's peak
+- read_bitline_sampled: the must-stay-high read bitline is judged on one nominal macro run; the 40-sample bench at ff_hot is not built yet
