@@ -1,4 +1,4 @@
-VSSM tap buffer loop gain, idle, in a search and in a write
+VSSM tap buffer loop gain in a search, idle, with the switch closed on an unloaded rail and in a write
 .include $ROOT/benches/array_rail.spice
 
 * SUPPLIES AND REFERENCES
@@ -205,7 +205,7 @@ echo "unity_gain_mhz_search = $&ugf_mhz"
 echo "phase_margin_deg_search = $&pm"
 destroy all
 
-* IDLE
+* IDLE, SWITCH OPEN
 alter vtrim dc = 0
 alter @v.xdut.vloop[acmag] = 1
 ac dec 20 1k 10g
@@ -226,6 +226,30 @@ set pm_idle = "$&pm"
 echo "loop_gain_dc_db_idle = $&dc_db"
 echo "unity_gain_mhz_idle = $&ugf_mhz"
 echo "phase_margin_deg_idle = $&pm"
+destroy all
+
+* SWITCH CLOSED, WORD LINE LOW
+* The rail is joined to VREG with no row current, as in the lead before the word line rises.
+alter vwin dc = $vsup
+alter @v.xdut.vloop[acmag] = 1
+ac dec 20 1k 10g
+let tl = -v(xdut.fbd)/v(xdut.fb)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let dc_db = tdb[0]
+let ugf = -1
+let phu = -1000
+meas ac ugf when tdb=0 fall=1
+if ugf > 0
+  meas ac phu find tph at=ugf
+end
+let phu = phu - 360*ceil(phu/360)
+let pm = 180 + phu
+let ugf_mhz = ugf/1e6
+set pm_lead = "$&pm"
+echo "loop_gain_dc_db_lead = $&dc_db"
+echo "unity_gain_mhz_lead = $&ugf_mhz"
+echo "phase_margin_deg_lead = $&pm"
 destroy all
 
 * WRITE WINDOW OPEN, ROW CURRENT FROM THE FOLLOWER
@@ -252,7 +276,7 @@ echo "unity_gain_mhz_write = $&ugf_mhz"
 echo "phase_margin_deg_write = $&pm"
 destroy all
 
-* LEAST OF THE THREE
+* LEAST OF THE FOUR
 * The phase is taken into (-360, 0] before the margin, since the unwrapped phase can pass +180 when
 * the crossover lies far out. A failed crossing leaves ugf at -1 and the phase at -1000, so the
 * figure fails.
@@ -262,6 +286,9 @@ if $pm_write < $pm_idle
 end
 if $pm_search < pm_least
   let pm_least = $pm_search
+end
+if $pm_lead < pm_least
+  let pm_least = $pm_lead
 end
 echo "phase_margin_deg = $&pm_least"
 .endc

@@ -55,14 +55,40 @@ Xnswpa nsw_m enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 Xnswpb swn railb nsw_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch on after the footer is off
 Xnswna swn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch on after the footer is off
 Xnswnb swn railb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch on after the footer is off
-Xisw1p swm swn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch buffer
-Xisw1n swm swn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch buffer
-Xisw2p swg swm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 0.18 pF of switch gate
-Xisw2n swg swm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 0.18 pF of switch gate
+
+* SWITCH CLOSING DELAY
+* The switch closes through a four-stage delay and opens at once. A rail joined to VREG
+* before the written cells draw is charged by the follower alone, and it overshoots by the
+* row current over the rail capacitance, about 0.3 mV a picosecond. The delay puts the
+* closing within a few tens of picoseconds of the word line's rise at every corner.
+Xdly1p dly1 swn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rise
+Xdly1n dly1 swn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long n sets the delay
+Xdly2p dly2 dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rise
+Xdly2n dly2 dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long n sets the delay
+Xdly3p dly3 dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rise
+Xdly3n dly3 dly2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long n sets the delay
+Xdly4p dly4 dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rise
+Xdly4n dly4 dly3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long n sets the delay
+Xisw1pa swm swn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the switch without the delay
+Xisw1pb swm dly4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the switch without the delay
+Xisw1na swm swn isw1x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 $ series pair, twice the inverter's n
+Xisw1nb isw1x dly4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58 $ series pair, twice the inverter's n
+Xisw2p swg swm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ switch gate up in about 60 ps, so the rail charges at once
+Xisw2n swg swm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 0.18 pF of switch gate
 Xmsw vssm swg vreg vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ about 10 ohm on, half the width for half the gate charge a write; its drop lies inside the trim
-Xmft vssm railb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clears 0.4 pF in 100 ps
+Xmft vssm railb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clears the rail's 1.7 pF within the footer's first nanosecond
+
+* RAIL RESERVOIR
+* The reservoir joins the rail with the switch and keeps the end of each write's level in
+* between, so it takes part of the flipping cells' charge without being charged again.
+Xmres vssm swg res vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60 ohm, about 90 ps with the reservoir
+Xcres res vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, near the rail's own 1.7 pF
 
 * TRIM REPLICA ROW
+* Fifteen stacks stand for the sixteen cells of a written row, so the search's rail sits about
+* 3 mV above the write's at the same code. A search stops at the first code above the
+* reference, and the write then lands about 3 mV below to 6 mV above it rather than 0 to 9 mV
+* above it.
 Xitr1p trb trim vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ replica gate buffer
 Xitr1n trb trim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica gate buffer
 Xitr2p trg trb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica gate buffer
@@ -97,6 +123,4 @@ Xmrpd13 vssm vdd rn13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.24
 Xmrpg13 rn13 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd14 vssm vdd rn14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
 Xmrpg14 rn14 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
-Xmrpd15 vssm vdd rn15 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg15 rn15 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 .ends vssm_gen
