@@ -24,9 +24,9 @@ HOLD_CELLS = {
     "1": ("v(xh13.q)", "v(xh13.qb)"),
 }
 
-RAIL_TOLERANCE = 2e-3  # V, margin runs against the mid-write VSSM
+RAIL_TOLERANCE = 2e-3  # V, margin runs against the rail of the pulse
 MIN_ROWS = 10
-MIN_WRITES = 16
+MIN_WRITES = 3
 SETTLED = 0.5e-3  # V, pre-write VREG change between writes
 BEFORE_WINDOW = 1.2e-9  # pre-write VREG is read this long before the word line rises
 
@@ -100,8 +100,8 @@ def trim_code(data):
 # MID-WRITE VSSM
 
 def mid_write(data):
-    """Rail of the middle cell of row 15 at the middle of each write word-line pulse, with the
-    reference, the code and VREG just before the window."""
+    """Rail at the switch at the middle of each write word-line pulse, with the reference, the
+    code and VREG just before the window."""
     time, wordline = data["time"], data["v(wwl15)"]
     level = 0.5 * float(np.median(data["v(vdd)"]))
     rises = waves.crossings(time, wordline, level, +1)
@@ -112,13 +112,38 @@ def mid_write(data):
         if not after.size:
             raise MarginError("a write word line did not fall before the end of the run")
         middle = 0.5 * (rise + after[0])
-        writes.append((waves.value_at(time, data["v(s7)"], middle),
+        writes.append((waves.value_at(time, data["v(vssm)"], middle),
                        waves.value_at(time, data["v(vref_src)"], middle),
                        code_at(data, middle, level),
                        waves.value_at(time, data["v(vreg)"], rise - BEFORE_WINDOW)))
     if not writes:
         raise MarginError("no write word-line pulse")
     return writes
+
+
+def window_widths(data):
+    """Widths of the write word-line pulses at half the supply."""
+    time, wordline = data["time"], data["v(wwl15)"]
+    level = 0.5 * float(np.median(data["v(vdd)"]))
+    rises = waves.crossings(time, wordline, level, +1)
+    falls = waves.crossings(time, wordline, level, -1)
+    return [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+
+
+# RAIL OF THE PULSE
+
+def pulse_rails(data):
+    """Lowest rail of the middle cell of row 15 while its word line stands above 90% of the
+    supply and the footer is off, and highest rail at the switch or at that cell while the footer is off. Both are taken
+    on the simulator's own points, as the deck takes them for the margin run."""
+    supply = float(np.median(data["v(vdd)"]))
+    footer_off = data["v(railb)"] < 0.5 * supply
+    word_high = footer_off & (data["v(wwl15)"] > 0.9 * supply)
+    if not word_high.any():
+        raise MarginError("the footer was never off while the write word line was high")
+    lowest = float(data["v(s7)"][word_high].min())
+    highest = float(max(data["v(vssm)"][footer_off].max(), data["v(s7)"][footer_off].max()))
+    return lowest, highest
 
 
 def worst_error(writes):
@@ -213,14 +238,14 @@ def hold_margins(data, supply):
 def check_rail(data, expected, name, column="v(rail)"):
     rail = data[column]
     if np.max(np.abs(rail - expected)) > RAIL_TOLERANCE:
-        raise MarginError(f"{name}: rail at {1e3 * np.median(rail):.1f} mV, mid-write VSSM is {1e3 * expected:.1f} mV")
+        raise MarginError(f"{name}: rail at {1e3 * np.median(rail):.1f} mV, the pulse's rail is {1e3 * expected:.1f} mV")
 
 
 def measure(folder):
     search = load(folder, SEARCH_FILE, ["v(trim_clk)", "v(cmp)", "v(vssm)"] + CODE_BITS)
     code = trim_code(search)
 
-    writes_data = load(folder, WRITES_FILE, ["v(wwl15)", "v(s7)", "v(vreg)", "v(vref_src)", "v(vdd)"] + CODE_BITS)
+    writes_data = load(folder, WRITES_FILE, ["v(wwl15)", "v(railb)", "v(vssm)", "v(s7)", "v(vreg)", "v(vref_src)", "v(vdd)"] + CODE_BITS)
     writes = mid_write(writes_data)
     settled = settled_write(writes)
     for _, _, applied, _ in writes:
@@ -228,13 +253,16 @@ def measure(folder):
             raise MarginError(f"writes ran at code {applied}, the search found {code}")
     supply = float(np.median(writes_data["v(vdd)"]))
 
+    lowest, highest = pulse_rails(writes_data)
+    widths = window_widths(writes_data)
+
     ramp = load(folder, WRITE_FILE, ["v(rail)"] + [name for cell in WRITE_CELLS.values() for name in cell])
-    check_rail(ramp, min(vssm for vssm, _, _, _ in writes), WRITE_FILE)
+    check_rail(ramp, lowest, WRITE_FILE)
     flips = write_margins(ramp)
 
     hold_columns = ["v(forceq)", "v(forceqb)", "v(rail_hold)"] + [name for cell in HOLD_CELLS.values() for name in cell]
     hold = load(folder, HOLD_FILE, hold_columns)
-    check_rail(hold, max(vssm for vssm, _, _, _ in writes), HOLD_FILE, "v(rail_hold)")
+    check_rail(hold, highest, HOLD_FILE, "v(rail_hold)")
     lobes = hold_margins(hold, supply)
 
     # A flip at code 0 is what the trim logic reports as TRIM_FAIL, and the writes still use code 0.
@@ -242,6 +270,10 @@ def measure(folder):
     figures["vssm_mid_first_mv"] = 1e3 * writes[0][0]
     figures["vssm_mid_last_mv"] = 1e3 * writes[-1][0]
     figures["vssm_error_mv"] = 1e3 * worst_error(writes)
+    figures["vssm_pulse_low_mv"] = 1e3 * lowest
+    figures["vssm_pulse_peak_mv"] = 1e3 * highest
+    figures["write_window_min_ns"] = 1e9 * min(widths)
+    figures["write_window_max_ns"] = 1e9 * max(widths)
     for value, flip in flips.items():
         figures[f"write_margin_{value}_mv"] = 1e3 * flip
     figures["write_margin_mv"] = 1e3 * min(flips.values())

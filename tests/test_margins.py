@@ -58,20 +58,27 @@ def step_inverter(x, trip, width=0.002, vdd=1.8):
 
 
 # KNOWN ANSWERS
-# margins_known: code 23 after a glitch at code 10, 18 writes whose row-15 rail reads 262, 271,
-# fifteen times 250 and 244 mV, flips at 450 mV (writing 0) and 380 mV (writing 1), butterflies
-# of 700 and 600 mV. Pre-write VREG halves its distance to 280 mV at each write.
+# margins_known: code 23 after a glitch at code 10, five writes whose rail at the switch reads
+# 262, 271, 250, 250 and 244 mV at mid-write and peaks at 300, 318 and three times 290 mV while
+# the footer is off. The row sits 4 mV below the switch and falls by 40 mV across each pulse, so
+# its lowest point under a high word line is 220 mV. Flips at 450 mV (writing 0) and 380 mV
+# (writing 1), butterflies of 700 and 600 mV. Pre-write VREG starts 3 mV above 280 mV and halves
+# its distance at each write, so the fourth write is the first within 0.5 mV of the one before.
 
 def test_known_case():
     code, figures = run(os.path.join(CASES, "margins_known"))
     assert code == 0
     assert figures["trim_code"] == 23
     assert figures["trim_fail"] == 0
-    assert figures["writes"] == 18
-    assert figures["settled_write"] == 16
+    assert figures["writes"] == 5
+    assert figures["settled_write"] == 4
     assert figures["vssm_mid_first_mv"] == pytest.approx(262, abs=0.5)
     assert figures["vssm_mid_last_mv"] == pytest.approx(244, abs=0.5)
     assert figures["vssm_error_mv"] == pytest.approx(21, abs=0.5)
+    assert figures["vssm_pulse_low_mv"] == pytest.approx(220, abs=0.1)
+    assert figures["vssm_pulse_peak_mv"] == pytest.approx(318, abs=0.1)
+    assert figures["write_window_min_ns"] == pytest.approx(1.01, abs=0.005)
+    assert figures["write_window_max_ns"] == pytest.approx(1.01, abs=0.005)
     assert figures["write_margin_0_mv"] == pytest.approx(450, abs=5)
     assert figures["write_margin_1_mv"] == pytest.approx(380, abs=5)
     assert figures["write_margin_mv"] == pytest.approx(380, abs=5)
@@ -80,16 +87,78 @@ def test_known_case():
     assert figures["hold_margin_mv"] == pytest.approx(600, abs=5)
 
 
+WRITES_COLUMNS = ["v(wwl15)", "v(railb)", "v(vssm)", "v(s7)", "v(vreg)", "v(vref_src)", "v(vdd)"] + margins.CODE_BITS
+
+
 def test_mid_write_is_between_the_edges():
     # The rail ramps by 40 mV across each pulse, so reading at an edge is off by 20 mV, and the
-    # switch end of the rail sits 4 mV above the row.
-    data = margins.load(os.path.join(CASES, "margins_known"), "writes.txt",
-                        ["v(wwl15)", "v(s7)", "v(vreg)", "v(vref_src)", "v(vdd)"] + margins.CODE_BITS)
+    # row sits 4 mV below the switch, where the rail is read. The word line falls 10 ps after the
+    # nominal 1 ns, which moves the middle 5 ps along the ramp (0.2 mV).
+    data = margins.load(os.path.join(CASES, "margins_known"), "writes.txt", WRITES_COLUMNS)
     writes = margins.mid_write(data)
-    assert [round(1e3 * vssm, 1) for vssm, _, _, _ in writes] == [262.0, 271.0] + [250.0] * 15 + [244.0]
+    assert [vssm for vssm, _, _, _ in writes] == pytest.approx([0.262, 0.271, 0.25, 0.25, 0.244], abs=0.3e-3)
     assert all(reference == pytest.approx(0.25) for _, reference, _, _ in writes)
     assert all(applied == 23 for _, _, applied, _ in writes)
-    assert [round(1e3 * vreg, 2) for _, _, _, vreg in writes[:3]] == [300.0, 290.0, 285.0]
+    assert [round(1e3 * vreg, 2) for _, _, _, vreg in writes[:3]] == [283.0, 281.5, 280.75]
+
+
+# RAIL OF THE PULSE
+
+def test_pulse_rails_of_the_known_case():
+    data = margins.load(os.path.join(CASES, "margins_known"), "writes.txt", WRITES_COLUMNS)
+    lowest, highest = margins.pulse_rails(data)
+    assert lowest == pytest.approx(0.220)
+    assert highest == pytest.approx(0.318)
+
+
+def test_pulse_rails_in_both_orders():
+    # margins_swapped: the lowest row (205 mV) is in the first write and the peak in the fourth
+    data = margins.load(os.path.join(CASES, "margins_swapped"), "writes.txt", WRITES_COLUMNS)
+    lowest, highest = margins.pulse_rails(data)
+    assert lowest == pytest.approx(0.205)
+    assert highest == pytest.approx(0.318)
+
+
+def pulse_table(wordline, railb, switch, row):
+    count = len(wordline)
+    return {"time": np.arange(count) * 1e-10, "v(vdd)": np.full(count, 1.8),
+            "v(wwl15)": np.array(wordline), "v(railb)": np.array(railb),
+            "v(vssm)": np.array(switch), "v(s7)": np.array(row)}
+
+
+def test_pulse_rails_leave_out_the_footer_on():
+    # The footer comes back on under a high word line and pulls the row to 50 mV, and a footer-on
+    # idle point holds the switch at 400 mV; neither belongs to the pulse.
+    table = pulse_table([0, 1.8, 1.8, 1.8, 0], [1.8, 0, 0, 1.8, 1.8],
+                        [0.4, 0.30, 0.26, 0.05, 0.0], [0.4, 0.29, 0.25, 0.05, 0.0])
+    lowest, highest = margins.pulse_rails(table)
+    assert lowest == pytest.approx(0.25)
+    assert highest == pytest.approx(0.30)
+
+
+def test_pulse_peak_at_the_row_counts():
+    table = pulse_table([0, 1.8, 1.8, 0], [1.8, 0, 0, 1.8], [0.0, 0.30, 0.26, 0.0], [0.0, 0.29, 0.33, 0.0])
+    assert margins.pulse_rails(table) == pytest.approx((0.29, 0.33))
+
+
+def test_write_rail_starts_at_ninety_percent_of_the_word_line():
+    # At 1.2 V the word line is past half the supply but not yet at 90%, and the rail is still
+    # charging; the write cells' rail is taken from 1.62 V on.
+    table = pulse_table([0, 1.2, 1.7, 1.8, 0], [1.8, 0, 0, 0, 1.8],
+                        [0.0, 0.10, 0.24, 0.26, 0.0], [0.0, 0.10, 0.24, 0.26, 0.0])
+    assert margins.pulse_rails(table) == pytest.approx((0.24, 0.26))
+
+
+def test_footer_never_off_under_the_word_line_fails():
+    table = pulse_table([0, 1.8, 1.8, 0], [1.8, 1.8, 1.8, 1.8], [0.0, 0.3, 0.3, 0.0], [0.0, 0.3, 0.3, 0.0])
+    with pytest.raises(margins.MarginError):
+        margins.pulse_rails(table)
+
+
+def test_hold_run_on_the_mid_write_rail_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    set_columns(folder / "hold.txt", {"v(rail_hold)": "2.710000000e-01"})
+    assert_fails(folder)
 
 
 # SETTLING OF THE WRITES
@@ -98,12 +167,17 @@ def writes_with(vregs):
     return [(0.25, 0.25, 30, vreg) for vreg in vregs]
 
 
-def test_settled_at_the_sixteenth_write():
+def test_settled_at_the_seventh_write():
+    # steps of 5, 2.5, 1.25, 0.63 and then 0.31 mV
     vregs = [0.28 + 0.02 * 0.5**n for n in range(20)]
-    assert margins.settled_write(writes_with(vregs)) == 16
+    assert margins.settled_write(writes_with(vregs)) == 7
 
 
-def test_settled_after_the_sixteenth_write():
+def test_settled_no_earlier_than_the_third_write():
+    assert margins.settled_write(writes_with([0.28] * 4)) == 3
+
+
+def test_settled_after_eighteen_writes():
     # steps of 1 mV up to write 18, 0.2 mV after it
     vregs = [0.3 - 0.001 * n for n in range(18)] + [0.2828, 0.2826]
     assert margins.settled_write(writes_with(vregs)) == 19
@@ -115,9 +189,9 @@ def test_writes_that_never_settle_fail():
         margins.settled_write(writes_with(vregs))
 
 
-def test_fifteen_writes_fail():
+def test_two_writes_fail():
     with pytest.raises(margins.MarginError):
-        margins.settled_write(writes_with([0.28] * 15))
+        margins.settled_write(writes_with([0.28] * 2))
 
 
 def test_flip_voltage_falling_bitline():
@@ -146,12 +220,15 @@ def test_butterfly_of_monostable_cell_has_one_lobe():
 
 # WORST CASE IN BOTH ORDERS
 # margins_swapped: the worse cell of each pair is the other one, and the worst write is a
-# negative error in the first write (229, 262, fifteen times 250 and 244 mV).
+# negative error in the first write (229, 262, 250, 250 and 244 mV). The peaks are those of
+# margins_known in reverse order.
 
 def test_swapped_case():
     code, figures = run(os.path.join(CASES, "margins_swapped"))
     assert code == 0
     assert figures["vssm_error_mv"] == pytest.approx(-21, abs=0.5)
+    assert figures["vssm_pulse_low_mv"] == pytest.approx(205, abs=0.1)
+    assert figures["vssm_pulse_peak_mv"] == pytest.approx(318, abs=0.1)
     assert figures["write_margin_0_mv"] == pytest.approx(380, abs=5)
     assert figures["write_margin_1_mv"] == pytest.approx(450, abs=5)
     assert figures["write_margin_mv"] == pytest.approx(380, abs=5)
@@ -257,6 +334,8 @@ def test_missing_file_fails(tmp_path, name):
     ("write_margin.txt", "v(xw15.qb)"),
     ("hold.txt", "v(forceqb)"),
     ("writes.txt", "v(wwl15)"),
+    ("writes.txt", "v(railb)"),
+    ("writes.txt", "v(vssm)"),
     ("writes.txt", "v(s7)"),
     ("writes.txt", "v(vreg)"),
     ("search.txt", "v(cmp)"),

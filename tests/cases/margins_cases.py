@@ -48,29 +48,36 @@ def search(folder, final, glitch=None):
           ["time", "v(trim_clk)", "v(cmp)", "v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(vssm)"], rows)
 
 
-def writes(folder, code, mids, vregs, vref=0.25, per=10e-9, t0=5e-9, width=1.5e-9, slope=0.02, drop=0.004):
-    # wwl pulses of 1.5 ns; the row's rail ramps linearly inside each pulse so an edge reads a
-    # different value, and the switch end sits drop above it. VREG holds vregs[n] before write n.
+def writes(folder, code, mids, peaks, vregs, vref=0.25, per=10e-9, t0=5e-9, width=1.0e-9, slope=0.02, drop=0.004):
+    # wwl pulses of 1 ns; the footer lets go 0.35 ns before each and comes back 0.03 ns before
+    # the word line falls. The switch end of the rail peaks at peaks[n] just before the word line
+    # rises and falls from mid + slope to mid - slope across it, and the row sits drop below the
+    # switch. The last point under the high word line has the footer on and a low row, which the
+    # rail of the pulse must leave out. VREG holds vregs[n] before write n.
     rows = []
     bits = [VDD * ((code >> b) & 1) for b in range(5, -1, -1)]
-    idle = 0.0
-    rows.append([0.0, 0.0, 0.0, idle, idle, vregs[0], vref, VDD] + bits)
-    for n, (mid, vreg) in enumerate(zip(mids, vregs)):
-        start = t0 + n*per
-        rise, fall = start, start + width
-        for t, wwl, rail in ((rise - 2e-9, 0.0, idle), (rise - 0.05e-9, 0.0, idle),
-                             (rise + 0.05e-9, VDD, mid - slope), (fall - 0.05e-9, VDD, mid + slope),
-                             (fall + 0.05e-9, 0.0, idle), (start + 5e-9, 0.0, idle)):
-            level = vreg if wwl == 0 else rail + drop
-            vssm = rail if wwl == 0 else rail + drop
-            rows.append([t, wwl, wwl, vssm, rail, level, vref, VDD] + bits)
-    rows.append([t0 + len(mids)*per + 2e-9, 0, 0, idle, idle, vregs[-1], vref, VDD] + bits)
+    rows.append([0.0, 0.0, VDD, 0.0, 0.0, vregs[0], vref, VDD] + bits)
+    for n, (mid, peak, vreg) in enumerate(zip(mids, peaks, vregs)):
+        rise = t0 + n*per
+        fall = rise + width
+        points = ((rise - 2e-9, 0.0, VDD, 0.0, vreg),
+                  (rise - 0.35e-9, 0.0, VDD, 0.0, vreg),
+                  (rise - 0.25e-9, 0.0, 0.0, 0.1, 0.1),
+                  (rise - 0.05e-9, 0.0, 0.0, peak, peak),
+                  (rise + 0.05e-9, VDD, 0.0, mid + slope, mid + slope),
+                  (fall - 0.05e-9, VDD, 0.0, mid - slope, mid - slope),
+                  (fall - 0.03e-9, VDD, VDD, 0.1, 0.1),
+                  (fall + 0.05e-9, 0.0, VDD, 0.0, vreg),
+                  (rise + 5e-9, 0.0, VDD, 0.0, vreg))
+        for t, wwl, railb, vssm, level in points:
+            rows.append([t, wwl, railb, vssm, max(0.0, vssm - drop), level, vref, VDD] + bits)
+    rows.append([t0 + len(mids)*per + 2e-9, 0.0, VDD, 0.0, 0.0, vregs[-1], vref, VDD] + bits)
     write(os.path.join(folder, "writes.txt"),
-          ["time", "v(wwl15)", "v(win)", "v(vssm)", "v(s7)", "v(vreg)", "v(vref_src)", "v(vdd)",
+          ["time", "v(wwl15)", "v(railb)", "v(vssm)", "v(s7)", "v(vreg)", "v(vref_src)", "v(vdd)",
            "v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"], rows)
 
 
-def settling(count, start=0.28, first=0.02):
+def settling(count, start=0.28, first=0.003):
     # pre-write VREG halves its distance to start at every write
     return [start + first * 0.5**n for n in range(count)]
 
@@ -108,13 +115,13 @@ def holds(folder, trips0, trips1, rail):
           ["time", "v(forceq)", "v(forceqb)", "v(xh13.q)", "v(xh13.qb)", "v(xh12.q)", "v(xh12.qb)", "v(rail_hold)"], rows)
 
 
-def case(name, code, mids, flips, trips0, trips1, glitch=None):
+def case(name, code, mids, peaks, flips, trips0, trips1, glitch=None, slope=0.02, drop=0.004):
     folder = os.path.join(ROOT, name)
     os.makedirs(folder, exist_ok=True)
     search(folder, code, glitch=glitch)
-    writes(folder, code, mids, settling(len(mids)))
-    ramp(folder, *flips, min(mids))
-    holds(folder, trips0, trips1, max(mids))
+    writes(folder, code, mids, peaks, settling(len(mids)), slope=slope, drop=drop)
+    ramp(folder, *flips, min(mids) - slope - drop)
+    holds(folder, trips0, trips1, max(peaks))
 
 def garble(name, source):
     folder = os.path.join(ROOT, name)
@@ -131,8 +138,10 @@ def garble(name, source):
 
 
 # CASES
-KNOWN = [0.262, 0.271] + [0.25] * 15 + [0.244]
-SWAPPED = [0.229, 0.262] + [0.25] * 15 + [0.244]
-case("margins_known", 23, KNOWN, (0.45, 0.38), (0.7, 0.9), (0.8, 1.2), glitch=10)
-case("margins_swapped", 23, SWAPPED, (0.38, 0.45), (0.8, 1.2), (0.7, 0.9), glitch=10)
+KNOWN = [0.262, 0.271, 0.25, 0.25, 0.244]
+KNOWN_PEAKS = [0.300, 0.318, 0.29, 0.29, 0.29]
+SWAPPED = [0.229, 0.262, 0.25, 0.25, 0.244]
+SWAPPED_PEAKS = [0.29, 0.29, 0.29, 0.318, 0.300]
+case("margins_known", 23, KNOWN, KNOWN_PEAKS, (0.45, 0.38), (0.7, 0.9), (0.8, 1.2), glitch=10)
+case("margins_swapped", 23, SWAPPED, SWAPPED_PEAKS, (0.38, 0.45), (0.8, 1.2), (0.7, 0.9), glitch=10)
 garble("margins_garbled", "margins_known")
