@@ -7,21 +7,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 import macro_gen  # noqa: E402
 from waves import (WaveError, column, crossings, crossings_between, mean_between,  # noqa: E402
-                   minimum_between,
-                   read_table, value_at)
+                   minimum_between, read_table, sense_trip, value_at)
 
 SAMPLE_SHARE = 0.95  # DOUT is compared just before the next rising edge
-
-
-def sense_trip(trip):
-    """Bitline voltage at which the skewed inverter's output passes mid-supply."""
-    sweep = column(trip, "v-sweep")
-    output = column(trip, "v(xtrip.so)")
-    vdd = column(trip, "v(vdd)")[0]
-    found = crossings(sweep, output, vdd / 2, -1)
-    if len(found) != 1:
-        raise WaveError(f"sense trip: {len(found)} falling crossings of mid-supply")
-    return float(found[0])
 
 
 def pattern_edges(wave, vdd):
@@ -48,7 +36,6 @@ def figures(directory):
     directory = Path(directory)
     wave = read_table(directory / "macro_wave.dat")
     final = read_table(directory / "macro_final.dat")
-    trip_table = read_table(directory / "macro_trip.dat")
 
     time = column(wave, "time")
     vdd = float(column(wave, "v(vdd)")[0])
@@ -105,7 +92,7 @@ def figures(directory):
     result["access_ns"] = access * 1e9
 
     # READ BITLINES THAT MUST STAY HIGH
-    trip = sense_trip(trip_table)
+    trip = sense_trip(wave)
     strobe = column(wave, "v(xdut.strobe)")
     margin = None
     for cycle, (_, _, read_row, _) in enumerate(macro_gen.CYCLES):
@@ -149,8 +136,12 @@ def figures(directory):
     vssm = column(wave, "v(xdut.vssm)")
     far = column(wave, f"v({macro_gen.RAIL_FAR})")
     reference = column(wave, "v(vssm_src)")
+    vreg = column(wave, "v(xdut.vreg)")
+    switch = column(wave, f"v({macro_gen.SWITCH_GATE})")
     drop = 0.0
     errors = []
+    highest = lowest = None
+    idle_levels = []
     for cycle, (write_row, _, _, _) in enumerate(macro_gen.CYCLES):
         if write_row is None:
             continue
@@ -166,10 +157,27 @@ def figures(directory):
         errors.append((value_at(time, vssm, middle) - value_at(time, reference, middle)) * 1e3)
         if write_row == 15:
             drop = max(drop, value_at(time, vssm, middle) - value_at(time, far, middle))
+
+        # The rail is judged wherever the written word line stands above 90% of VDD, and VREG as
+        # the switch gate passes 10% of VDD on its way up, before the switch conducts.
+        top = (time >= start) & (time <= stop) & (wwl > 0.9 * vdd)
+        if not top.any():
+            raise WaveError(f"cycle {cycle}: write word line never reaches 90% of VDD")
+        departure = vssm[top] - reference[top]
+        highest = departure.max() if highest is None else max(highest, departure.max())
+        lowest = departure.min() if lowest is None else min(lowest, departure.min())
+        closing = crossings_between(time, switch, 0.1 * vdd, +1, start, rise[0])
+        if len(closing) != 1:
+            raise WaveError(f"cycle {cycle}: {len(closing)} rising switch gate edges before the word line")
+        idle_levels.append((value_at(time, vreg, closing[0]) - value_at(time, vssm, middle)) * 1e3)
     result["write_window_max_ns"] = max(widths) * 1e9
     result["write_window_min_ns"] = min(widths) * 1e9
     result["vssm_row15_drop_mv"] = drop * 1e3
     result["vssm_mid_write_error_mv"] = max(errors, key=abs)
+    result["rail_span_high_mv"] = highest * 1e3
+    result["rail_span_low_mv"] = lowest * 1e3
+    result["write_rail_span_mv"] = max(highest, lowest, key=abs) * 1e3
+    result["vreg_idle_level_mv"] = max(idle_levels, key=abs)
     return result
 
 

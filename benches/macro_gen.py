@@ -33,7 +33,10 @@ IDLE_PORT_CYCLES = [
     (None, 0xFFFF, 15, 15),
     (None, 0x0000, 0, 3),
 ]
-CYCLES = CHECKERBOARD_CYCLES + WALKING_CYCLES + CORE_CYCLES + IDLE_PORT_CYCLES
+# The comparator samples the rail while the trim clock is high and holds while it is low, and
+# its sampling capacitor lowers a write's rail. The first checkerboard falls in the sampling half
+# and the second in the holding half, which reads 4 to 7 mV higher.
+CYCLES = CHECKERBOARD_CYCLES + CHECKERBOARD_CYCLES + WALKING_CYCLES + CORE_CYCLES + IDLE_PORT_CYCLES
 CHECKERBOARD = range(0, len(CHECKERBOARD_CYCLES))
 IDLE_CYCLES = 4      # cycles with both enables low while the trim hands the array back
 SOURCE_OHMS = 100
@@ -158,27 +161,29 @@ def write_deck(path):
     add("+ vref_ladder vref_vssm " + " ".join(f"vdd_{name}" for name in BRANCHES) + " 0 scrivet")
     add("")
     add("* SENSE TRIP")
-    add("* A spare sense stage with its bitline swept in DC gives the trip of the skewed inverter.")
-    add("vtrip trip_rbl 0 0")
+    add("* A spare sense stage on its own supply, its bitline ramped up over the first half of the run")
+    add("* and down over the second, gives the trip of the skewed inverter as the mean of the two")
+    add("* crossings, which cancels the output's lag. A DC sweep of the same stage after the run")
+    add("* solved the whole macro at each of its 801 points and took 27 minutes at ss_cold.")
+    add("vtrip trip_rbl 0 pwl(0 0 {tstop/2} {vdd} {tstop} 0)")
     add("vtrip_pch trip_pch 0 {vdd}")
-    add("xtrip trip_rbl trip_pch 0 trip_dout vdd 0 read_sense")
+    add("vtrip_vdd trip_vdd 0 {vdd}")
+    add("xtrip trip_rbl trip_pch 0 trip_dout trip_vdd 0 read_sense")
     add("")
     add("* CELL CONTENTS AT START")
     add(ic_lines())
     add("")
     add("* SAVED NODES")
     saves = ["clk", "vdd", "ladder_src", "vssm_src", "trim_busy", "trim_fail", "xdut.vssm", "xdut.strobe",
-             RAIL_FAR]
+             RAIL_FAR, "xdut.vreg", SWITCH_GATE]
     saves += [f"xdut.rwl{row}" for row in range(4)] + ["xdut.rwl15"]
     saves += [f"xdut.wwl{row}" for row in range(4)] + ["xdut.wwl15"]
     saves += [f"dout{bit}" for bit in range(16)] + [f"trim_code{bit}" for bit in range(6)]
     saves += [f"xdut.rbl{bit}" for bit in range(16)]
+    saves += ["trip_rbl", "xtrip.so"]
     currents = ["i(vvdd)", "i(vladder)", "i(vvssm)"] + [f"i(vm{name})" for name in BRANCHES]
     add(".save " + " ".join(f"v({node})" for node in saves) + " " + " ".join(currents))
     add(".save " + " ".join(f"v({node})" for node in final_nodes()))
-    add(".save v(xtrip.so)")
-    add("")
-    add(".csparam vsupply={vdd}")
     add("")
     add("* The trim phase has events only at trim clock edges, so the step is capped at 5 ns")
     add("* and the pattern's edges are resolved by the truncation error control.")
@@ -196,8 +201,6 @@ def write_deck(path):
     add("wrdata macro_wave.dat " + " ".join(f"v({node})" for node in saves) + " " + " ".join(currents))
     add("let final_index = length(time) - 1")
     add("wrdata macro_final.dat " + " ".join(f"v({node})" for node in final_nodes()))
-    add("dc vtrip 0 $&vsupply 0.002")
-    add("wrdata macro_trip.dat v(xtrip.so) v(vdd)")
     add(".endc")
     add(".end")
     path.write_text("\n".join(lines) + "\n")
@@ -223,6 +226,7 @@ def real_cells():
 CORE_NODE = "xdut.xarray.xcore.xr{row}c{column}_{node}"
 ARRAY_NODE = "xdut.xarray.xr{row}c{column}.{node}"
 RAIL_FAR = "xdut.xarray.vssm15_7"    # middle of row 15's strap, the far end of the rail
+SWITCH_GATE = "xdut.xvssm.swg"       # gate of the array switch between VREG and the rail
 
 
 def storage_node(row, column, node):

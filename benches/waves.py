@@ -77,3 +77,22 @@ def mean_between(time, values, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([value_at(time, values, start)], values[inside], [value_at(time, values, stop)]))
     return float(np.trapezoid(v, t) / (stop - start))
+
+
+def sense_trip(wave):
+    """Mean of the spare bitline's level where its inverter output passes mid-supply going down and up.
+
+    The bench ramps the spare bitline up and back down, so the output's lag behind the ramp
+    shifts the two crossings by equal and opposite amounts and the mean cancels it.
+    """
+    time = column(wave, "time")
+    sweep = column(wave, "v(trip_rbl)")
+    output = column(wave, "v(xtrip.so)")
+    vdd = float(column(wave, "v(vdd)")[0])
+    falling = crossings(time, output, vdd / 2, -1)
+    rising = crossings(time, output, vdd / 2, +1)
+    if len(falling) != 1 or len(rising) != 1:
+        raise WaveError(f"sense trip: {len(falling)} falling and {len(rising)} rising crossings of mid-supply")
+    if rising[0] < falling[0]:
+        raise WaveError("sense trip: the inverter output rises before it falls")
+    return (value_at(time, sweep, falling[0]) + value_at(time, sweep, rising[0])) / 2

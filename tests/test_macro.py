@@ -29,8 +29,14 @@ class Synthetic:
         self.rail_drop = 0.004        # far end of row 15's strap below the switch during a write
         self.window = 1.5e-9
         self.vssm_writes = {}         # pattern cycle: rail during that write
+        self.rail_bumps = {}          # pattern cycle: rail step over the first 0.3 ns of the word line
+        self.vreg_idle = 0.25         # VREG before the switch closes
+        self.vreg_writes = {}         # pattern cycle: VREG before the switch closes in that write
         self.flip = None              # (pattern cycle, bit) of a DOUT bit read wrong
         self.stored_flip = None       # (row, column) of a cell that ends wrong
+        self.trip = TRIP              # spare sense stage's trip
+        self.trip_lag = 0.03          # ramp's lead on the stage's output at each crossing, volts
+        self.trip_output = None       # the stage's output in place of the ideal one
 
     def write(self, directory):
         cycles = macro_gen.IDLE_CYCLES + len(macro_gen.CYCLES)
@@ -56,6 +62,8 @@ class Synthetic:
         wwl = {row: np.zeros_like(time) for row in (0, 1, 2, 3, 15)}
         rbl = np.full((16, len(time)), VDD)
         vssm = np.zeros_like(time)
+        vreg = np.full_like(time, self.vreg_idle)
+        switch = np.zeros_like(time)
         word = 0
         for index, (write_row, _, read_row, _) in enumerate(macro_gen.CYCLES):
             edge = edges[macro_gen.IDLE_CYCLES + index]
@@ -80,15 +88,31 @@ class Synthetic:
                 window = (time > edge + 0.2e-9) & (time < edge + 0.2e-9 + self.window)
                 wwl[write_row][window] = VDD
                 vssm[window] = self.vssm_writes.get(index, self.vssm)
+                bump = (time > edge + 0.2e-9) & (time < edge + 0.5e-9)
+                vssm[bump] += self.rail_bumps.get(index, 0.0)
+                closed = (time > edge + 0.1e-9) & (time < edge + 0.2e-9 + self.window)
+                switch[closed] = np.clip((time[closed] - edge - 0.1e-9) / 0.1e-9, 0, 1) * VDD
+                conducting = closed & (switch > 0.3 * VDD)
+                before = (time > edge) & (time <= edge + 0.1e-9) | closed & ~conducting
+                vreg[before] = self.vreg_writes.get(index, self.vreg_idle)
+                vreg[conducting] = vssm[conducting]
         for bit in range(16):
             columns[f"v(dout{bit})"] = dout[bit]
             columns[f"v(xdut.rbl{bit})"] = rbl[bit]
         columns["v(xdut.strobe)"] = strobe
         columns["v(xdut.vssm)"] = vssm
+        columns["v(xdut.vreg)"] = vreg
+        columns[f"v({macro_gen.SWITCH_GATE})"] = switch
         columns[f"v({macro_gen.RAIL_FAR})"] = vssm - self.rail_drop
         for row in (0, 1, 2, 3, 15):
             columns[f"v(xdut.rwl{row})"] = rwl[row]
             columns[f"v(xdut.wwl{row})"] = wwl[row]
+        rising = time < stop / 2
+        ramp = VDD * (1 - np.abs(2 * time / stop - 1))
+        columns["v(trip_rbl)"] = ramp
+        low = np.where(rising, ramp > self.trip + self.trip_lag, ramp > self.trip - self.trip_lag)
+        so = np.where(low, 0.0, VDD)
+        columns["v(xtrip.so)"] = so if self.trip_output is None else self.trip_output(time, so)
         write_table(directory / "macro_wave.dat", columns)
 
         _, rows = macro_gen.expected()
@@ -99,11 +123,6 @@ class Synthetic:
                 bit ^= 1
             final[f"v({macro_gen.storage_node(row, column, 'q')})"] = np.full(2, VDD * bit)
         write_table(directory / "macro_final.dat", final)
-
-        sweep = np.linspace(0, VDD, 181)
-        so = np.clip(VDD - (sweep - TRIP + 0.05) * VDD / 0.1, 0, VDD)
-        write_table(directory / "macro_trip.dat",
-                    {"v-sweep": sweep, "v(xtrip.so)": so, "v(vdd)": np.full_like(sweep, VDD)})
 
 
 def write_table(path, columns):
@@ -127,12 +146,14 @@ def test_ideal_run(tmp_path):
     assert result["bits_failed"] == 0
     assert result["trim_code"] == 27
     assert result["access_ns"] == pytest.approx(1.5, abs=0.02)
-    assert result["sense_trip_v"] == pytest.approx(TRIP, abs=0.01)
+    assert result["sense_trip_v"] == pytest.approx(TRIP, abs=1e-3)
     assert result["rbl_margin_mv"] == pytest.approx((1.5 - TRIP) * 1e3, abs=10)
     assert result["power_mw"] == pytest.approx(VDD * 0.5, rel=0.01)
     assert result["write_window_max_ns"] == pytest.approx(1.5, abs=0.03)
     assert result["vssm_mid_c0_mv"] == pytest.approx(250, abs=1)
     assert result["vssm_mid_write_error_mv"] == pytest.approx(0, abs=0.5)
+    assert result["write_rail_span_mv"] == pytest.approx(0, abs=0.5)
+    assert result["vreg_idle_level_mv"] == pytest.approx(0, abs=0.5)
 
 
 @pytest.mark.parametrize("which", [0, 1])
@@ -216,6 +237,56 @@ def test_mid_write_error_takes_the_largest_either_way(tmp_path, first, last, wor
     assert macro.figures(tmp_path)["vssm_mid_write_error_mv"] == pytest.approx(worst, abs=0.5)
 
 
+@pytest.mark.parametrize("first, last, worst", [(0.030, -0.040, -40), (-0.040, 0.030, -40), (0.040, -0.030, 40)])
+def test_rail_span_takes_the_largest_departure_either_way(tmp_path, first, last, worst):
+    cycles = write_cycles()
+    synthetic = Synthetic()
+    synthetic.rail_bumps = {cycles[1]: first, cycles[-2]: last}
+    synthetic.write(tmp_path)
+    result = macro.figures(tmp_path)
+    assert result["write_rail_span_mv"] == pytest.approx(worst, abs=0.5)
+    assert result["rail_span_high_mv"] == pytest.approx(max(first, last) * 1e3, abs=0.5)
+    assert result["rail_span_low_mv"] == pytest.approx(min(first, last) * 1e3, abs=0.5)
+    assert result["vssm_mid_write_error_mv"] == pytest.approx(0, abs=0.5)
+
+
+def test_rail_span_ignores_the_rail_outside_the_word_line(tmp_path):
+    synthetic = Synthetic()
+    synthetic.vreg_idle = 0.45
+    synthetic.write(tmp_path)
+    assert macro.figures(tmp_path)["write_rail_span_mv"] == pytest.approx(0, abs=0.5)
+
+
+def test_vreg_idle_level_before_the_switch(tmp_path):
+    synthetic = Synthetic()
+    synthetic.vreg_idle = 0.45
+    synthetic.write(tmp_path)
+    assert macro.figures(tmp_path)["vreg_idle_level_mv"] == pytest.approx(200, abs=0.5)
+
+
+@pytest.mark.parametrize("first, last, worst", [(0.45, 0.20, 200), (0.20, 0.45, 200), (0.23, 0.19, -60)])
+def test_vreg_idle_level_takes_the_largest_either_way(tmp_path, first, last, worst):
+    cycles = write_cycles()
+    synthetic = Synthetic()
+    synthetic.vreg_writes = {cycles[1]: first, cycles[-2]: last}
+    synthetic.write(tmp_path)
+    assert macro.figures(tmp_path)["vreg_idle_level_mv"] == pytest.approx(worst, abs=0.5)
+
+
+def test_switch_that_never_closes_fails(tmp_path):
+    Synthetic().write(tmp_path)
+    path = tmp_path / "macro_wave.dat"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    index = names.index(f"v({macro_gen.SWITCH_GATE})")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[index] = "0.000000000e+00"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(macro.WaveError):
+        macro.figures(tmp_path)
+
+
 def test_pattern_covers_the_specified_cases():
     walked = {data for row, data, _, _ in macro_gen.CYCLES if row in (0, 15) and bin(data).count("1") == 1}
     assert walked == {1 << bit for bit in range(16)}
@@ -235,7 +306,7 @@ def test_folded_columns_read_one():
             assert word & 0x0FFF == 0x0FFF
 
 
-@pytest.mark.parametrize("name", ["macro_wave.dat", "macro_final.dat", "macro_trip.dat"])
+@pytest.mark.parametrize("name", ["macro_wave.dat", "macro_final.dat"])
 def test_missing_output_fails(tmp_path, name):
     Synthetic().write(tmp_path)
     (tmp_path / name).unlink()
@@ -254,3 +325,29 @@ def test_garbled_output_fails(tmp_path):
     run = subprocess.run([sys.executable, str(Path(macro.__file__)), str(tmp_path)],
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def test_trip_is_the_mean_of_both_crossings(tmp_path):
+    # The output lags by 30 mV each way, so either crossing alone is 30 mV off.
+    synthetic = Synthetic()
+    synthetic.trip, synthetic.trip_lag = 0.9, 0.03
+    synthetic.write(tmp_path)
+    result = macro.figures(tmp_path)
+    assert result["sense_trip_v"] == pytest.approx(0.9, abs=1e-3)
+    assert result["rbl_margin_mv"] == pytest.approx((1.5 - 0.9) * 1e3, abs=10)
+
+
+def test_trip_output_that_never_falls_fails(tmp_path):
+    synthetic = Synthetic()
+    synthetic.trip_output = lambda time, so: np.full_like(time, VDD)
+    synthetic.write(tmp_path)
+    with pytest.raises(macro.WaveError, match="0 falling"):
+        macro.figures(tmp_path)
+
+
+def test_trip_output_rising_first_fails(tmp_path):
+    synthetic = Synthetic()
+    synthetic.trip_output = lambda time, so: VDD - so
+    synthetic.write(tmp_path)
+    with pytest.raises(macro.WaveError, match="rises before it falls"):
+        macro.figures(tmp_path)
