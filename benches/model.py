@@ -270,8 +270,11 @@ def write_flips(folder, name, supply):
         for i in range(CELLS):
             q, qb = data[f"v(xw{value}_{i}.q)"], data[f"v(xw{value}_{i}.qb)"]
             start = q[0] - qb[0]
-            if abs(start) < 0.1 * supply:
-                raise BenchError(f"{name}: cell xw{value}_{i} holds no value at the first point")
+            # A cell left near balance at the first point by its word line has all but lost its old
+            # value; it counts only if the written value stands at the end of the ramp.
+            if abs(start) < 0.1 * supply and (q[-1] - qb[-1]) * written < 0.1 * supply:
+                raise BenchError(f"{name}: cell xw{value}_{i} holds no value at the first point "
+                                 "and no written value at the end")
             # A cell whose old value does not survive its word line with both bitlines high
             # already holds the new one at the operating point, so it flips with the bitline at VDD.
             if start * written > 0:

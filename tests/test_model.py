@@ -199,6 +199,44 @@ def test_cell_holding_no_value_fails(tmp_path):
         bench.write_flips(tmp_path, "write_trim.txt", VDD)
 
 
+def set_column(path, name, values):
+    text = path.read_text().splitlines()
+    column = text[0].split().index(name)
+    rows = [line.split() for line in text[1:]]
+    for row, value in zip(rows, values):
+        row[column] = f"{value:.7e}"
+    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
+def test_cell_near_balance_at_start_that_is_written_counts(tmp_path):
+    trips = np.full(bench.CELLS, 0.8)
+    write_case(tmp_path, trips, trips)
+    path = tmp_path / "write_trim.txt"
+    time = np.linspace(0, 1.5e-6, 1501)
+    ramp = np.clip(VDD - 1.5e6 * (time - 0.25e-6), 0, VDD)
+    # Cell 6 of the writes of 0 starts 0.1 V on its old side and crosses to the written 0 as the
+    # ramp passes 1.2 V; cell 4 starts 0.1 V on the written side.
+    set_column(path, "v(xw0_6.q)", np.where(ramp > 1.2, 0.85, 0.0))
+    set_column(path, "v(xw0_6.qb)", np.where(ramp > 1.2, 0.75, VDD))
+    set_column(path, "v(xw0_4.q)", np.where(ramp > 1.2, 0.75, 0.0))
+    set_column(path, "v(xw0_4.qb)", np.where(ramp > 1.2, 0.85, VDD))
+    flips = bench.write_flips(tmp_path, "write_trim.txt", VDD)
+    assert flips["0"][6] == pytest.approx(1.2, abs=2e-3)
+    assert flips["0"][4] == pytest.approx(VDD)
+    assert flips["0"][5] == pytest.approx(0.8, abs=2e-3)
+    assert flips["at_start"] == 1
+
+
+def test_cell_near_balance_at_start_left_unwritten_fails(tmp_path):
+    trips = np.full(bench.CELLS, 0.8)
+    write_case(tmp_path, trips, trips)
+    path = tmp_path / "write_trim.txt"
+    set_column(path, "v(xw1_2.q)", np.full(1501, 0.85))
+    set_column(path, "v(xw1_2.qb)", np.full(1501, 0.75))
+    with pytest.raises(bench.BenchError):
+        bench.write_flips(tmp_path, "write_trim.txt", VDD)
+
+
 def test_write_output_missing_or_garbled_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.write_flips(tmp_path, "write_trim.txt", VDD)
