@@ -176,7 +176,7 @@ The first cut met its function but not its VSSM error or power, and a second rev
 Review of the drawn core
 ------------------------
 
-The drawn-core macro was read with one macro run at tt that also saved VREG, the follower's gate and the switch gate, and the plan's revision after it was read by a reviewer who had only the specification and the plan (RV3-1 to RV3-4, R3-1 to R3-5). The fixes below are planned and not built yet. Each open part stands in signoff/pending, and the covering column names what measures the failing case today.
+The drawn-core macro was read with one macro run at tt that also saved VREG, the follower's gate and the switch gate, and the plan's revision after it was read by a reviewer who had only the specification and the plan (RV3-1 to RV3-4, R3-1 to R3-5). The figures below are from the clean-clone CI run of .ci/run at this commit (schematic, with the extracted core in the macro and read bitline benches) unless the row names another run. Two of its rows, write_rail_span and vreg_idle_level, stay open after three recorded attempts and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -190,33 +190,33 @@ The drawn-core macro was read with one macro run at tt that also saved VREG, the
    * - RV3-1
      - serious
      - VREG idles about 200 mV above its write level, and the switch closes 0.3 ns before the word line, so the follower charges an unloaded rail to 46 to 68 mV above 250 mV as the word line rises. Mid-write samples the tail of its settling.
-     - A sinking flipped voltage follower on the rail while the switch is closed, and the rail held within 25 mV through the whole pulse.
-     - macro_mid_write_vssm (+10.2 to +22.5 mV over five corners in the CI run at d98df6d) and rail_peak (step bench); the whole-pulse row and the sink are open (write_rail_span, rail_sink, vreg_idle_level)
+     - The switch now closes through a delay timed to the word line's rise, taken from long n devices so that it tracks the word-line path over the corners, and a 1.5 pF reservoir joins the rail with the switch and holds each write's level in between. The sinking follower was built on the regulator bench and not kept, because it drew 118 uW more, about ten times the 12 uW that the power row leaves (Design failures, Rail through the write).
+     - Own macro rows write_rail_span (-13.5 to +39.5 mV over the five corners; +34.4 at ss_cold and +39.5 at sf_cold are outside 25 mV) and vreg_idle_level (201 to 263 mV), both open in signoff/pending after three attempts, and macro_mid_write_vssm (+11.2 to +18.4 mV, met)
    * - RV3-2
      - serious
      - vssm_error is taken on the margins bench with a 1.5 ns window and its own switch timing, while the macro reads higher at nominal devices.
-     - Margin benches reproduce the macro's write timing and VREG's idle state.
-     - vssm_error and macro_mid_write_vssm in the same CI run; the bench at the macro's timing is open (vssm_error_macro_timing)
+     - The margins bench writes through ctrl and a row of the word-line driver from the idle regulator, with the trim clock's hold phase, and reads the rail at the switch at mid-write as the macro does.
+     - vssm_error over 40 samples at four corners (-16.7 to +20.8 mV, met). The macro's pattern holds a checkerboard in the comparator's hold phase, the bench's worst write. At nominal devices the bench's vssm_error lies within 1.8 mV of the macro's macro_mid_write_vssm at each of the five corners (+10.4 against +11.2 mV at tt, +11.4 against +13.2 at ss_cold, +16.6 against +18.4 at sf_cold, +13.5 against +14.6 at fs_hot, +13.8 against +13.6 at ff_hot), against the 3 mV the finding asks; the bench's figures from signoff sim signoff/scrivet.toml margins --corner C --samples 0 at each corner on the margins bench of the same commit, schematic
    * - RV3-3
      - serious
      - The hold cells sit at the lowest mid-write rail, while unselected rows see its peak.
-     - Hold cells on the highest rail of the pulse.
-     - hold_margin (margins bench, 40 samples); the hold run at the rail's peak is open (hold_margin_rail_peak)
+     - The hold cells sit on the highest rail at the switch or at the row's middle cell while the footer is off, and the write cells on the lowest rail while the word line stands above 90% of VDD.
+     - hold_margin over 40 samples at four corners (least 456 mV at ss_cold, met)
    * - RV3-4
      - minor
      - The must-stay-high read bitline is judged on one nominal run, while the leaking read driver's current is exponential in its threshold and in the rail's peak.
-     - A sampled run over 40 fixed seeds at ff_hot.
-     - read_bitline_high (598 mV at ff_hot in the CI run); the sampled bench is open (read_bitline_sampled)
+     - A read bitline bench with ctrl, the extracted core's column and the live rail, over 40 fixed seeds at ff_hot.
+     - Own row read_bitline_sampled (least 582 mV, mean 605, sigma 8.8, met)
    * - R3-1
      - serious
      - A class-AB follower loaded by its reservoir has two poles, and its phase margin works out at 5 to 22 degrees.
-     - Compensation at the input device's drain by a series RC, and phase margin shown idle, at full current, with the switch open and in a search.
-     - fvf_loop measures the tap buffer loop idle, in a search and in a write (84.6 to 88.6 deg); the loops of the sink are open (rail_loops_phase_margin)
+     - No follower loop was added, and the follower on VREG runs open loop. The tap buffer's loop is shown in a search, idle with the switch open, with the switch closed on an unloaded rail and at the full row current.
+     - fvf_phase_margin and fvf_phase_margin_samples (84.5 to 88.9 deg over the five corners and four states, least 85.7 deg over 40 samples at ss_cold, met)
    * - R3-2
      - fatal
      - A class-AB follower carrying the whole row current at about 50 uA of bias needs a 20 to 60 pF reservoir to hold the pulse within 25 mV.
-     - The trimmed follower keeps sourcing the row current, as built, and the sink takes only the overshoot and the flips' charge.
-     - power (1.184 mW at tt in the CI run); write_rail_span open
+     - The trimmed follower keeps sourcing the row current, as built.
+     - power (1.188 mW at tt, met with 12 uW to spare); write_rail_span
    * - R3-3
      - fatal
      - Holding VREG at its write level between writes makes the follower conduct the row current all the time (about 2.2 mW).
@@ -226,9 +226,9 @@ The drawn-core macro was read with one macro run at tt that also saved VREG, the
      - serious
      - The plan had the comparator read VREG, leaving the switch's drop outside the trim.
      - The comparator senses the rail behind the switch, as built.
-     - vssm_error (margins bench); vssm_row15_drop_mv of the macro bench (2.3 to 3.6 mV)
+     - vssm_error at the macro's timing (margins bench); vssm_row15_drop_mv of the macro bench
    * - R3-5
      - serious
      - Summed as written, the low side of the VSSM error reaches about -32 mV at ff_hot, and the search's step is one-sided.
-     - A signed error window and a centred search step.
-     - vssm_error over 40 samples at four corners (-5.6 to +12.9 mV in the CI run); the centred step is open (vssm_error_macro_timing)
+     - The error is judged as a signed window, and the step is centred by the trim replica: fifteen stacks for the sixteen cells of a row put the search's rail about 3 mV above the write's, so a write lands about 3 mV below to 6 mV above the reference instead of 0 to 9 mV above it.
+     - vssm_error over 40 samples at four corners (-16.7 to +20.8 mV, met); vssm_first_write (-2.9 to -1.6 mV), vssm_continuous_write (-2.1 to +0.8 mV) and vssm_idle_write (-2.7 to +0.1 mV) on the step bench over the five corners

@@ -70,6 +70,18 @@ Trim
 - Five of 40 ff_hot samples read negative hysteresis on the comparator bench (-2.5 mV at worst). At ngspice's default truncation-error tolerance the SR latch jumped to its other state for one time point on the StrongARM's edge, out dipped to 0.11 V and recovered within 1 ns, and the first-crossing measures read that dip as a decision. The same deck gave other thresholds with more nodes saved or without the HSPICE compatibility mode, and with a 50 ps step cap every sample read +0.5 mV. The bench now runs at trtol 1 and reads 0 to +0.5 mV at ff_hot over 40 samples.
 - Gear integration at the default tolerances was tried first on the comparator bench and made the glitches more frequent. Hysteresis at ff_hot reached -16 mV and the rising threshold -11.5 mV over 40 samples, so it was dropped.
 
+Rail through the write
+----------------------
+
+- The drawn-core macro held the rail only at mid-write. The switch closed 0.25 to 0.52 ns before the written word line rose, and for that time the follower, trimmed to source the row current at 250 mV, charged a rail that drew nothing. VREG's idle charge landed on the rail as well. The rail stood 60 to 75 mV above 250 mV as the word line reached 90% of VDD, at all five corners.
+- A sinking flipped voltage follower on the rail was tried first on a short bench of the regulator, the array rail and a written row at the macro's lead (tt). Its input device sat on the held gate at the follower's current density, its bias source was switched with the array switch, and its shunt went to ground. With 50 uA of bias and the input device 4 to 20 um wide, it either pulled the rail 13 to 45 mV low and drew 60 to 240 uW more, by sinking the row current that the follower sources, or it caught nothing. Its drain node had to slew from the rail up to the shunt's threshold on the bias current alone. With 200 uA and a 48 um input device it held the pulse within 6 mV of 250 mV, but it drew 118 uW more, about seven times the power headroom, because it sinks the follower's whole write current for as long as the rail waits for the word line. A feed-forward capacitor from the rail to the drain node and a clamp on that node did not make the small versions fast enough. The sink is not in the design.
+- Closing the switch later costs nothing. On the same bench, a rail joined within a few tens of picoseconds of the word line's rise stayed within 25 mV, but the window is narrow: at ss_cold the rail still lagged the word line at a lead of 0 ns, while at ff_hot it overshot by 30 mV at 0.04 ns.
+- A four-stage delay in the closing path with equal device lengths tracked the word line badly. Against the macro's word line the switch closed 0.09 ns late at sf_cold and 0.03 ns early at fs_hot, because the word-line path and the delay weigh the n and p devices differently. The delay's stages now take their time from long n devices with short p devices, which narrowed the spread of the lead over the five corners from 0.12 to about 0.04 ns on the short bench.
+- Written rows differ. In the first macro run with the delayed switch at tt, writes of a walking one, in which two cells flip, met the word line's top with the rail 41 mV low, while checkerboard writes, in which all sixteen cells flip, peaked 16 mV high. The flipping cells' charge lifts the rail, so the lead has to suit both.
+- With the delay timed from long n devices, the macro's rail still rose 39 to 49 mV above 250 mV at ss_cold and sf_cold as all sixteen cells of a checkerboard write flipped, because the rail's own capacitance and the follower's output took the flips' charge alone. A 1.5 pF MIM reservoir on the regulator side, joined to the rail by an n switch on the array switch's gate, keeps each write's level between writes and takes part of that charge: sf_cold fell from +46.9 to +39.5 mV and tt from +23.8 to +20.0 mV, with no change in the macro's power. The cold corners stay above 25 mV (open item).
+- The reservoir gives each write a memory of the one before. On the margins bench at ff_hot (40 samples, outside CI, on the committed regulator) the first write after the search, in the comparator's sampling phase, read 233 to 246 mV at mid-write and the fourth, in its hold phase, 256 to 268 mV, so vssm_error ran from -16.7 to +18.2 mV, where without the reservoir it ran from +8.9 to +21.1 mV. Both ends stay inside 25 mV. Between writes the reservoir floats behind the open switch; on the step bench at ff_hot with its idle lengthened to 40 us (run outside CI) it held 267.1 mV to within 0.01 mV over the last microsecond, and the write after that idle lay 2.4 mV below the trimmed level.
+- With sixteen stacks in the trim replica, the search's rail matched a write's at the same code, and since a search stops at the first code above the reference, every write landed 0 to 9 mV above it. With fifteen stacks, the search's rail sits about 3 mV above a write's, the writes land about 3 mV below to 6 mV above the reference, and the first write after the search lies 2.4 mV below it at tt (vssm_step bench, schematic).
+
 Core layout
 -----------
 
@@ -95,6 +107,14 @@ Benches
 - The comparator's output settling from its operating point crossed mid-rail at 0.28 ns and read as a decision at -35.8 mV in 3 of 40 ff_hot samples. The rising threshold is sought from the second clock period.
 - With a crossover far out, the unwrapped loop phase passed +180 degrees and the loop bench printed margins above 360 degrees. The phase is taken into (-360, 0] first.
 - In a ``let`` inside ``.control``, ``>`` is read as an output redirect. Benches use ``gt`` and ``lt``.
+
+- The margins bench took vssm_error with its own 1.5 ns window and its own switch-to-word-line delay, and held the hold cells at the mid-write rail of the row's middle cell, the rail's lowest point. Its mean error (+3 to +6 mV) read well below the macro's nominal +10 to +23 mV, and the hold cells never saw the rail's peak. The bench now writes through ctrl and a row of the word-line driver from the idle regulator, reads the rail at the switch at the middle of the written word line, puts the write cells on the lowest rail while the word line stands above 90% of VDD and the hold cells on the highest rail while the footer is off.
+- That bench then read VSSM 2 to 3 mV below the macro's matching writes, because each write-driver pull-down was a 150 ohm resistor that held the low bitline at 9 mV where the driver's 2.5 um NMOS holds it at 18 mV, so the written row drew more current from the rail. Each bitline now has a copy of the driver's pull-down.
+- It also missed the comparator's hold phase. The trim clock stayed high through the writes, so the comparator's 400 fF sampling capacitor loaded the rail in every write, while the macro's trim clock runs on and its writes in the hold phase read 4 to 7 mV higher. The trim clock now falls halfway through the second write.
+- The whole ctrl and word-line driver made a margins sample take 100 to 110 s. The bench now runs four writes after a 10 ns idle (mid-write repeats within 0.3 mV from the second write), passes ctrl's static inputs through bench-local latches, and drives the written and read rows with a one-row copy of the word-line driver whose edges lie within 3 ps of the whole block's. A sample takes 38 to 48 s.
+- The macro bench took its sense trip from a DC sweep of a spare sense stage after the transient, and ngspice solved the whole macro at each of the sweep's 801 points. In the clean-clone CI run of .ci/run at 329e23a that sweep took 27 minutes at ss_cold, where the other corners took under a minute, and the bench 53 minutes against its 60-minute time-out. The spare stage now has its own supply, and its bitline ramps from 0 to VDD over the first half of the transient and back over the second; the trip is the mean of the two crossings, which cancels the output's lag, as on the read bitline bench. In a macro run at ss_cold (signoff sim, schematic with the extracted core) the trip read 0.76509 V against the sweep's 0.76510 V, and the bench took 24 minutes.
+- The first read bitline bench stored the 1 in the read cell from the start, so its read stack's middle node sat high and the bitline dipped 30 to 62 mV against the macro's 95 mV. The macro's deepest read follows a write of 0 to 1 into that cell one cycle earlier, which leaves the middle node at 0 V, while its own column is written 0. The bench now writes the cell in the first cycle and reads it in the second. A DC sweep of the sense trip with the whole bench in the deck took 20 minutes, so the trip comes from an up-and-down ramp of a spare stage, which matches the DC trip to 0.1 mV at ff_hot.
+- After the trim replica went to fifteen stacks, the trim codes at sf_cold, fs_hot and ff_hot fell by one, and in the planted pass-gate slip one sf_cold cell sat with q and qb 147 mV apart at the operating point of the write ramp at the code below the trim, under the bench's 10% of VDD. The model bench stopped with no value there, so the sign-off could not show the slip caught, although model_agreement read -20% at ff_hot. A cell near balance at the first point now counts when the written value stands at the end of the ramp, and its flip is found where q and qb cross; a cell that ends without the written value still stops the bench.
 
 Trim logic
 ----------

@@ -129,12 +129,34 @@ def test_model_table_rejects_a_probability_above_one(tmp_path):
         datasheet.model_table(tmp_path, ["tt"])
 
 
+def cells_file(run, bench, folder, subcircuits):
+    path = run / "spec" / bench / folder
+    path.mkdir(parents=True)
+    (path / "cells.spice").write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in subcircuits))
+
+
+def test_extracted_parts_read_from_each_bench(tmp_path):
+    cells_file(tmp_path, "macro", "tt", ["bitcell", "core4x4", "sky130_fd_sc_hd__inv_1"])
+    cells_file(tmp_path, "margins", "ff_hot_sample_1", ["bitcell", "sky130_fd_sc_hd__nand2_1"])
+    cells_file(tmp_path, "vssm_step", "tt", ["vssm_gen", "vssm_ladder"])
+    parts = datasheet.extracted_parts(tmp_path)
+    assert parts == {"macro": {"core", "kit cells"}, "margins": {"kit cells"}, "vssm_step": set()}
+
+
 def test_source_names_the_netlist():
     macro = {"name": "read_access", "figure": "macro.access_ns"}
+    margins = {"name": "write_margin", "figure": "margins.write_margin_mv"}
+    step = {"name": "rail_peak", "figure": "vssm_step.rail_peak_mv"}
     core = {"name": "core_write_read", "figure": "core_rw.bits_failed"}
     schematic = {"tt": [(None, 1.28, "ns", "schematic")]}
     layout = {"tt": [(None, 0.0, "bits", "layout")]}
-    assert datasheet.source_text(macro, schematic) == "schematic, extracted core and kit cells"
+    parts = {"macro": {"core", "kit cells"}, "margins": {"kit cells"}, "vssm_step": set(), "core_only": {"core"}}
+    assert datasheet.source_text(macro, schematic, parts) == "schematic, extracted core and kit cells"
+    assert datasheet.source_text(margins, schematic, parts) == "schematic, extracted kit cells"
+    assert datasheet.source_text(step, schematic, parts) == "schematic"
+    assert datasheet.source_text({"name": "x", "figure": "core_only.y"}, schematic, parts) == "schematic, extracted core"
+    with pytest.raises(DatasheetError):
+        datasheet.source_text({"name": "x", "figure": "read_bitline.y"}, schematic, parts)
     assert datasheet.source_text(core, layout) == "extracted layout"
     assert datasheet.source_text({"name": "model_agreement", "figure": "model.x"}, {}) == "model against schematic"
     with pytest.raises(DatasheetError):

@@ -181,14 +181,36 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def source_text(row, entries):
+def extracted_parts(run):
+    """Bench -> the extracted parts its decks held: the core (core4x4) and kit standard cells.
+
+    Read from the cells.spice that the run wrote beside each deck."""
+    parts = {}
+    for cells in sorted((run / "spec").glob("*/*/cells.spice")):
+        text = cells.read_text()
+        found = parts.setdefault(cells.parent.parent.name, set())
+        if re.search(r"^\.subckt\s+core4x4\s", text, re.MULTILINE | re.IGNORECASE):
+            found.add("core")
+        if re.search(r"^\.subckt\s+sky130_fd_sc_\w+\s", text, re.MULTILINE | re.IGNORECASE):
+            found.add("kit cells")
+    return parts
+
+
+def source_text(row, entries, parts=None):
     if row["name"] in COMMAND_SOURCES:
         return COMMAND_SOURCES[row["name"]]
     netlists = sorted({NETLISTS[netlist] for corner in entries.values() for *_, netlist in corner})
-    if row["figure"].startswith("macro.") and netlists == ["schematic"]:
-        return "schematic, extracted core and kit cells"
     if "own command" in netlists:
         raise DatasheetError(f"row {row['name']} comes from a command with no stated source")
+    if netlists == ["schematic"] and parts is not None:
+        bench = row["figure"].split(".")[0]
+        if bench not in parts:
+            raise DatasheetError(f"row {row['name']}: the run holds no cells.spice of bench {bench}")
+        held = parts[bench]
+        if "core" in held:
+            return "schematic, extracted core and kit cells" if "kit cells" in held else "schematic, extracted core"
+        if "kit cells" in held:
+            return "schematic, extracted kit cells"
     return " and ".join(netlists)
 
 
@@ -204,7 +226,7 @@ def status_text(name, statuses, pending, stretch=False):
     return word
 
 
-def row_table(rows, corners, values, statuses, pending):
+def row_table(rows, corners, values, statuses, pending, parts=None):
     names = [corner["name"] for corner in corners]
     order = [name for name in CORNER_ORDER if name in names] + [name for name in names if name not in CORNER_ORDER]
     lines = ["| Row | " + " | ".join(order) + " | Limit | Source | Status |",
@@ -217,7 +239,7 @@ def row_table(rows, corners, values, statuses, pending):
             continue
         cells = [corner_figure(row, entries[corner]) if corner in entries else "" for corner in order]
         lines.append(f"| {row['about']} ({row.get('unit', '')}) | " + " | ".join(cells)
-                     + f" | {limit_text(row)} | {source_text(row, entries)} | {status_text(name, statuses, pending, row.get('stretch', False))} |")
+                     + f" | {limit_text(row)} | {source_text(row, entries, parts)} | {status_text(name, statuses, pending, row.get('stretch', False))} |")
     return "\n".join(lines), order
 
 
@@ -326,7 +348,7 @@ def write_datasheet(run, core, label, out, pending_path, config):
     core_verdict, core_statuses = load_verdict(core / "report.json")
     pending = load_pending(pending_path)
 
-    table, order = row_table(rows, corners, values, statuses, pending)
+    table, order = row_table(rows, corners, values, statuses, pending, extracted_parts(run))
     core_rows, core_corners = load_rows(ROOT / "signoff" / "core.toml")
     core_table, _ = row_table(core_rows, core_corners, core_values, core_statuses, {})
     power, total = power_table(run)

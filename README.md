@@ -23,57 +23,66 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
         +-----v------+              +------v-----+           |
         |write_driver|x16           | read_sense |x16 --> DOUT[15:0]
         +------------+              +------------+           |
- VREF_LADDER -> vssm_gen (ladder, tap buffer, held follower on VREG, switch, footer, replica load)
+ VREF_LADDER -> vssm_gen (ladder, tap buffer, follower on VREG, delayed switch, reservoir, footer, replica load)
  VREF_VSSM   -> comparator -> trim (SystemVerilog, d_cosim) -> TRIM_CODE, TRIM_BUSY, TRIM_FAIL
 ```
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` at commit 51968f4 (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench simulates core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. Every analog figure is the same as in the run at d4591a1. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
+Every figure below is from the clean-clone CI run of `.ci/run` at this commit (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
 | Pattern bits failed, write and read in one cycle | 0 | 0 | 0 | 0 | 0 | 0 | macro |
-| Read access, CLK to the last DOUT crossing (ns) | 1.28 | 2.09 | 1.77 | 1.64 | 0.97 | 4.0 | macro |
+| Read access, CLK to the last DOUT crossing (ns) | 1.27 | 2.08 | 1.76 | 1.63 | 0.97 | 4.0 | macro |
 | Must-stay-high RBL above the sense trip (mV) | | | | | 598 | 300 at ff_hot | macro |
-| Power, checkerboard write with read (mW) | 1.18 | | | | | 1.2 at tt | macro |
-| Write window, replica-ended (ns) | 0.96 to 0.98 | 1.57 to 1.60 | 1.37 to 1.39 | 1.20 to 1.22 | 0.72 to 0.74 | ends 1 ns before the falling edge | macro |
-| Mid-write VSSM at the switch (mV) | 260 to 271 | 254 to 260 | 257 to 266 | 260 to 273 | 258 to 271 | | macro |
-| Mid-write VSSM less the reference, largest (mV) | +20.6 | +10.2 | +15.8 | +22.5 | +21.3 | 25 | macro |
+| Power, checkerboard write with read (mW) | 1.19 | | | | | 1.2 at tt | macro |
+| Write window, replica-ended (ns) | 0.96 to 0.98 | 1.58 to 1.61 | 1.37 to 1.39 | 1.21 to 1.23 | 0.73 to 0.74 | ends 1 ns before the falling edge | macro |
+| Mid-write VSSM at the switch (mV) | 247 to 261 | 252 to 263 | 255 to 269 | 251 to 265 | 248 to 264 | | macro |
+| Mid-write VSSM less the reference, largest (mV) | +11.2 | +13.2 | +18.4 | +14.6 | +13.6 | 25 | macro |
+| VSSM less the reference while a written word line is above 90% of VDD, least and greatest (mV) | -13.0, +19.9 | -2.5, +34.4 (open) | -0.5, +39.5 (open) | -13.4, +20.5 | -13.5, +19.6 | within 25 | macro |
+| VREG as the switch closes, less the mid-write rail, largest (mV) | 231 (open) | 201 (open) | 210 (open) | 247 (open) | 263 (open) | within 25 | macro |
 | VSSM drop along row 15 at mid-write (mV) | 3.4 | 3.0 | 3.6 | 2.3 | 3.5 | | macro |
-| First write after TRIM_BUSY falls, less the trimmed level (mV) | +0.8 | +0.8 | +0.6 | +3.1 | +0.1 | 7 | vssm_step |
-| Sixteenth write in a row, less the trimmed level (mV) | +1.5 | +1.5 | +1.3 | +3.9 | +0.9 | 7 | vssm_step |
-| Rail peak from the switch closing to the end of the first write (mV) | 92 | 36 | 64 | 57 | 114 | 300 | vssm_step |
-| Idle VREG above its write level (mV) | 197 | 177 | 181 | 218 | 219 | (open) | vssm_step |
+| First write after TRIM_BUSY falls, less the trimmed level (mV) | -2.4 | -2.5 | -2.2 | -1.6 | -2.9 | 7 | vssm_step |
+| Sixteenth write in a row, less the trimmed level (mV) | -1.4 | +0.0 | -0.9 | +0.8 | -2.1 | 7 | vssm_step |
+| Write after a 2.5 us idle, less the trimmed level (mV) | -2.0 | -0.4 | -1.4 | +0.1 | -2.7 | 7 | vssm_step |
+| Rail peak from the switch closing to the end of the first write (mV) | 17 | 16 | 21 | 12 | 37 | 300 | vssm_step |
+| Idle VREG above its write level (mV) | 194 | 174 | 177 | 214 | 214 | | vssm_step |
 | Search code less the static code | 0 | 0 | 0 | 0 | 0 | 0 | vssm_step |
 | Follower gate settling after a code step (ns) | | 34.7 (open) | | | | 10 at ss_cold | vssm_step |
-| Tap buffer phase margin, least of idle, search and write (deg) | 87.4 | 86.3 | 84.6 | 86.8 | 85.8 | 45 | fvf_loop |
-| Power-up trim done after reset release (us) | 3.95 | 5.15 | 4.05 | 4.15 | 2.35 | 7.0 | trim |
-| Trimmed code, TRIM_FAIL | 34, 0 | 46, 0 | 35, 0 | 36, 0 | 18, 0 | no TRIM_FAIL | trim |
+| Tap buffer phase margin, least of search, idle, switch closed unloaded and write (deg) | 87.4 | 86.3 | 84.5 | 86.7 | 85.7 | 45 | fvf_loop |
+| Power-up trim done after reset release (us) | 3.95 | 5.15 | 3.95 | 4.05 | 2.25 | 7.0 | trim |
+| Trimmed code, TRIM_FAIL | 34, 0 | 46, 0 | 34, 0 | 35, 0 | 17, 0 | no TRIM_FAIL | trim |
 | Array leakage (uA) | | | | | 0.013 | 2 (stretch) | leakage |
 | Extracted core, checkerboard and inverse bits failed | 0 | 0 | 0 | 0 | 0 | 0 | core_rw |
-| Model mean write margin at the trimmed code, less the transistors' (%) | -0.07 | +0.16 | +0.05 | +0.10 | -0.02 | within 10 | model |
+| Model mean write margin at the trimmed code, less the transistors' (%) | +0.03 | +0.08 | +0.04 | +0.13 | +0.04 | within 10 | model |
 | Trim logic testbench failures, unknown outputs after reset | 0, 0 | | | | | 0, 0 | trim_rtl |
 | Trim logic routing violations, worst setup and hold slack (ns) | 0, 4.28, 0.12 | | | | | 0, at least 0, at least 0 | trim_flow |
 
-The mid-write rail of the macro reads 10 to 23 mV above the reference at nominal devices. The switch joins the rail to VREG about 0.3 ns before the written word line rises, while VREG idles about 200 mV above its write level, and mid-write falls 0.5 ns into a window of about 1 ns, as the rail settles after the flips' charge. The idle level is listed as open after three attempts.
+### Rail through the write
+
+The whole array's VSSM is held by the trimmed follower on VREG through a switch, with a footer that grounds the rail between writes. The switch closes through a four-stage delay whose time comes from long n devices, so that it joins the rail within a few tens of picoseconds of the written word line's rise at every corner, and a 1.5 pF reservoir joins the rail with it and keeps the end of each write's level in between. The trim replica has fifteen stacks for the sixteen cells of a row, which puts the search's rail about 3 mV above a write's and centres the search's one-sided step on the reference.
+
+While a written word line stands above 90% of VDD the rail at the switch runs from -13.5 to +39.5 mV off the VSSM reference over the five corners (write_rail_span). tt, fs_hot and ff_hot are inside 25 mV; at ss_cold and sf_cold the flips of a checkerboard write lift the rail above it, and the row stays open after three recorded attempts. VREG still stands 201 to 263 mV above the mid-write rail as the switch closes (vreg_idle_level, open); its charge lands within tens of picoseconds of the word line, and write_rail_span bounds what it does. The specification's sinking flipped voltage follower is not in the design: on the regulator bench it held the pulse within 6 mV at tt, but it drew 118 uW more, where the power row leaves 12 uW (Design failures, Rail through the write).
 
 ### Mismatch
 
-Each figure is over 40 fixed-seed samples of the margins, comparator and fvf_loop benches in the same CI run (schematic). `make mc SEEDS=40` runs the same samples outside CI.
+Each figure is over 40 fixed-seed samples of the margins, comparator and fvf_loop benches in the same CI run (schematic, with kit cells from their extracted layout). `make mc SEEDS=40` runs the same samples outside CI.
 
 | Figure (mV, or deg) | ss_cold | sf_cold | fs_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Write margin, least / mean / sigma | 671 / 703 / 11.3 | 762 / 795 / 11.7 | 626 / 659 / 10.9 | 958 / 993 / 11.0 | least 200 |
-| Hold margin, least / mean / sigma | 491 / 506 / 7.8 | 552 / 572 / 6.6 | 495 / 506 / 6.9 | 684 / 696 / 5.9 | least 120 |
-| VSSM error, least to greatest / mean / sigma | -4.6 to +11.4 / +5.1 / 4.5 | -3.6 to +10.8 / +4.5 / 3.2 | -5.1 to +12.9 / +6.4 / 3.7 | -5.6 to +11.4 / +3.4 / 4.2 | within 25 |
+| Write margin, least / mean / sigma | 683 / 702 / 7.7 | 776 / 795 / 8.1 | 631 / 651 / 7.4 | 969 / 986 / 7.4 | least 200 |
+| Hold margin, least / mean / sigma | 456 / 482 / 13.3 | 519 / 539 / 9.8 | 479 / 495 / 10.8 | 679 / 694 / 7.7 | least 120 |
+| VSSM error, least to greatest / mean / sigma | +8.3 to +17.4 / +12.9 / 2.5 | +8.9 to +20.8 / +15.1 / 3.0 | -10.9 to +16.3 / +8.5 / 8.1 | -16.7 to +18.2 / +2.4 / 13.7 | within 25 |
 | Comparator rising threshold, least to greatest / mean / sigma | -4.5 to +4.0 / -0.2 / 1.8 | -4.5 to +4.0 / -0.3 / 1.8 * | -4.5 to +5.0 / -0.2 / 1.9 * | -5.0 to +5.0 / -0.6 / 2.0 | within 7 |
 | Comparator hysteresis, least to greatest | +0.5 to +1.0 | 0 to +1.0 * | 0 to +0.5 * | 0 to +0.5 | -0.5 to 2 |
 | Tap buffer phase margin, least / mean | 85.7 / 86.3 | | | | least 45 |
 
 The comparator's rows run at ss_cold and ff_hot in CI. The figures marked * come from `signoff sim signoff/scrivet.toml comparator --corner sf_cold --samples 40` and the same at fs_hot, on the committed comparator and bench.
 
-The VSSM error row is taken on the margins bench, at mid-write of a 1.5 ns window with the switch leading the word line. The macro's own mid-write rail, at nominal devices, reads higher (table above), so the row's mismatch spread added to the macro's offset would come close to 25 mV.
+The margins bench writes at the macro's own timing: from the idle regulator, through ctrl and a row of the word-line driver, first in the comparator's sampling phase and then in its hold phase, and it reads the rail at the switch at the middle of the written word line. Its VSSM error is that of the write farthest from the reference. The write cells sit on the lowest rail while the word line stands above 90% of VDD, and the hold cells on the highest while the footer is off. At fs_hot and ff_hot the first write after the search, in the sampling phase, lands 18 to 22 mV (means over the samples) below the fourth, so a sample's error is its first write where that lies farther out and its fourth otherwise, which is what makes the sigma of those corners large. No write of the macro pattern at nominal devices reads that low: its least mid-write is 2.3 mV below the reference at ff_hot and 0.7 mV above it at fs_hot. At nominal devices (`signoff sim signoff/scrivet.toml margins --corner C --samples 0` at each of the five corners, on the margins bench of this run's commit) the bench's VSSM error lies within 1.8 mV of the macro's own largest mid-write error at every corner: +10.4 against +11.2 mV at tt, +11.4 against +13.2 at ss_cold, +16.6 against +18.4 at sf_cold, +13.5 against +14.6 at fs_hot and +13.8 against +13.6 at ff_hot.
+
+The read bitline bench (ctrl, the extracted core's column, the live rail and a read sense) reads a 1 that a write left behind with the deepest leak, over 40 fixed seeds at ff_hot: the must-stay-high bitline stands 582 mV above the sense trip at least (mean 605, sigma 8.8), so its mean lies 35 sigma above the 300 mV limit.
 
 ### Power by block
 
@@ -81,20 +90,20 @@ The macro bench meters each supply branch with a 0 V source. At tt (CI run, sche
 
 | Branch | mW |
 |---|---|
-| VSSM regulator and comparator | 0.396 |
-| ctrl (latches, write window, strobe, replicas) | 0.320 |
-| Write drivers and write bitlines | 0.211 |
-| Read senses and read bitlines | 0.140 |
+| VSSM regulator and comparator | 0.407 |
+| ctrl (latches, write window, strobe, replicas) | 0.317 |
+| Write drivers and write bitlines | 0.212 |
+| Read senses and read bitlines | 0.133 |
 | Word-line drivers | 0.098 |
-| Array | 0.017 |
+| Array | 0.018 |
 | Trim level bridges | 0.002 |
-| Total | 1.184 |
+| Total | 1.188 |
 
-The power row is met with 16 uW to spare. The regulator idles at 40.7 uA (73 uW, step bench at tt), and the rest of its share goes to the writes: the written row's current, which runs from the word line's rise to its fall while the cells flip in its first 0.05 to 0.26 ns, the switch gate and the rail's charge. A shorter window would cut the row current, but mid-write would then fall earlier on the settling rail (Design failures, Word lines, write driver and control).
+The power row is met with 12 uW to spare. The regulator idles at 40.7 uA (73 uW, step bench at tt), and the rest of its share goes to the writes: the written row's current, which runs from the word line's rise to its fall while the cells flip in its first 0.05 to 0.26 ns, the switch gate and the rail's charge. A shorter window would cut the row current, but mid-write would then fall earlier on the settling rail (Design failures, Word lines, write driver and control).
 
 ### Model and trim logic
 
-The model (model/) fits the mean and sigma of write and hold margin as lines in VSSM from ten fixed-seed samples a set at the trimmed code less and plus 12, reads VSSM from a cubic code law fitted to the regulator's operating points, and adds the comparator's offset and a .noise estimate of its sampling noise (0.11 to 0.15 mV rms). At the trimmed code its mean write margin lies within 0.16% of the same cells simulated there, with a fit standard error of at most 0.05%. Every margin lies 47 sigma or more above zero in the CI run, so the Gaussian tails leave no failure per bit at any count. The fit of `make model`, with its supply term from runs at 1.60 and 1.98 V, is model/params.json, and its plots are in doc/.
+The model (model/) fits the mean and sigma of write and hold margin as lines in VSSM from ten fixed-seed samples a set at the trimmed code less and plus 12, reads VSSM from a cubic code law fitted to the regulator's operating points, and adds the comparator's offset and a .noise estimate of its sampling noise (0.11 to 0.15 mV rms). At the trimmed code its mean write margin lies within 0.13% of the same cells simulated there, with a fit standard error of at most 0.05%. Every margin lies 49 sigma or more above zero in the CI run, so the Gaussian tails leave no failure per bit at any count. The fit of `make model`, with its supply term from runs at 1.60 and 1.98 V, is model/params.json, and its plots are in doc/.
 
 The trim search passes its Verilator testbench (11070 checks against a reference model, with requests during writes, during a search and at both ends of the code range) and its Icarus reset test (400 reset and release sequences). Through the stock flow on sky130hd at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate it takes 1501 um2 of cells, routes with no violation and meets setup by 4.28 ns and hold by 0.12 ns. Its power by the flow's own report is 119 uW at the fast corner, with both clocks running and the inputs at the tool's default activity. The macro bench runs the search as a d_cosim model, so that power is not in the table above.
 
@@ -122,7 +131,7 @@ The project needs `signoff`, the sign-off command installed on this machine. Its
 | `make flow` | The trim search through the stock OpenROAD flow on sky130hd (build/flow) |
 | `make check` | The tests, then `signoff run` on signoff/scrivet.toml and signoff/core.toml, then the open items |
 
-CI runs `.ci/run`, which installs make, g++, numpy, scipy, pytest and gdstk and then calls `make check`. ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic, netgen and KLayout are the machine's own tools. make model and make datasheet also need matplotlib.
+CI runs `.ci/run`, which installs make, g++, numpy, scipy, matplotlib, pytest and gdstk and then calls `make check`. ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic, netgen and KLayout are the machine's own tools.
 
 ## Files
 

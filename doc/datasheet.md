@@ -1,4 +1,4 @@
-<!-- Written by doc/gen/datasheet.py (make datasheet) from the clean-clone CI run of .ci/run at commit 51968f4. Edit the generator, not this file. -->
+<!-- Written by doc/gen/datasheet.py (make datasheet) from the clean-clone CI run of .ci/run at this commit. Edit the generator, not this file. -->
 
 # Scrivet datasheet
 
@@ -6,7 +6,7 @@ Scrivet is a 16-word by 16-bit two-port SRAM hard macro in SKY130 (sky130A, 1.8 
 
 A regulator holds VSSM at the level of a 6-bit code, and a trim search finds the code at power-up and on request. The search steps the code up from zero on the trim clock until a comparator sees VSSM above VREF_VSSM.
 
-Every figure below comes from the clean-clone CI run of .ci/run at commit 51968f4. The run simulated every block in ngspice from its schematic, the 4 by 4 core and every kit standard cell from their extracted layout (capacitance only), and the trim search through d_cosim. The source column says which netlist made each figure. The failure probabilities come from the model in model/, fitted in the same run.
+Every figure below comes from the clean-clone CI run of .ci/run at this commit. The run simulated every block in ngspice from its schematic, the 4 by 4 core and every kit standard cell from their extracted layout (capacitance only), and the trim search through d_cosim. The source column says which netlist made each figure. The failure probabilities come from the model in model/, fitted in the same run.
 
 ## Pins
 
@@ -61,32 +61,35 @@ Mismatch rows give the least or greatest of their fixed-seed samples, whichever 
 |---|---|---|---|---|---|---|---|---|
 | Whole macro at tt: checkerboard, inverse and walking one written while another row is read (bits) | 0 |  |  |  |  | at most 0 bits | schematic, extracted core and kit cells | met |
 | Simultaneous write and read at 100 MHz, every pattern bit correct (bits) | 0 | 0 | 0 | 0 | 0 | at most 0 bits | schematic, extracted core and kit cells | met |
-| Read access, clock to data out (ns) | 1.28 | 2.09 | 1.77 | 1.64 | 0.972 | at most 4.00 ns | schematic, extracted core and kit cells | met |
+| Read access, clock to data out (ns) | 1.27 | 2.08 | 1.76 | 1.63 | 0.972 | at most 4.00 ns | schematic, extracted core and kit cells | met |
 | Read bitline that must stay high, above the sense trip at data-out time, assist on (mV) |  |  |  |  | 598 | at least 300 mV | schematic, extracted core and kit cells | met |
-| Power at 100 MHz, checkerboard write with read (mW) | 1.18 |  |  |  |  | at most 1.20 mW | schematic, extracted core and kit cells | met |
+| Power at 100 MHz, checkerboard write with read (mW) | 1.19 |  |  |  |  | at most 1.20 mW | schematic, extracted core and kit cells | met |
 | Array leakage (uA) |  |  |  |  | 0.0134 | at most 2.00 uA (stretch) | schematic | stretch, gates nothing |
-| Bitline write margin after trim, least of 40 samples (mV) |  | 671 least of 40 | 762 least of 40 | 626 least of 40 | 958 least of 40 | at least 200 mV | schematic | met |
-| Unselected-cell hold margin with VSSM raised, least of 40 samples (mV) |  | 491 least of 40 | 552 least of 40 | 495 least of 40 | 684 least of 40 | at least 120 mV | schematic | met |
-| VSSM mid-write after trim, less 250 mV, comparator offset included (mV) |  | -4.55 to 11.4 (40) | -3.64 to 10.8 (40) | -5.14 to 12.9 (40) | -5.63 to 11.4 (40) | -25.0 to 25.0 mV | schematic | met |
-| Phase margin of the VSSM follower loop, VSSM loaded by the array (deg) | 87.4 | 86.3 | 84.6 | 86.8 | 85.8 | at least 45.0 deg | schematic | met |
-| Power-up trim done after reset release, at most 63 steps on the 10 MHz trim clock (us) | 3.95 | 5.15 | 4.05 | 4.15 | 2.35 | at most 7.00 us | schematic | met |
-| Model mean write margin at the trimmed code, fitted at two other codes, against the mean of the same mismatch samples on transistors (%) | -0.0674 | 0.157 | 0.0531 | 0.102 | -0.0246 | -10.0 to 10.0 % | model against schematic | met |
+| Bitline write margin after trim, least of 40 samples (mV) |  | 683 least of 40 | 776 least of 40 | 631 least of 40 | 969 least of 40 | at least 200 mV | schematic, extracted kit cells | met |
+| Unselected-cell hold margin with VSSM raised, least of 40 samples (mV) |  | 456 least of 40 | 519 least of 40 | 479 least of 40 | 679 least of 40 | at least 120 mV | schematic, extracted kit cells | met |
+| VSSM mid-write after trim, less 250 mV, comparator offset included (mV) |  | 8.34 to 17.4 (40) | 8.86 to 20.8 (40) | -10.8 to 16.3 (40) | -16.7 to 18.2 (40) | -25.0 to 25.0 mV | schematic, extracted kit cells | met |
+| Phase margin of the VSSM follower loop, VSSM loaded by the array (deg) | 87.4 | 86.3 | 84.5 | 86.7 | 85.7 | at least 45.0 deg | schematic | met |
+| Power-up trim done after reset release, at most 63 steps on the 10 MHz trim clock (us) | 3.95 | 5.15 | 3.95 | 4.05 | 2.25 | at most 7.00 us | schematic, extracted kit cells | met |
+| Model mean write margin at the trimmed code, fitted at two other codes, against the mean of the same mismatch samples on transistors (%) | 0.0341 | 0.0752 | 0.0381 | 0.128 | 0.0355 | -10.0 to 10.0 % | model against schematic | met |
 | Self-checking bench of the trim logic against its reference model (checks) | 0 |  |  |  |  | at most 0 checks | RTL in Verilator | met |
 | Unknown outputs after reset in Icarus (bits) | 0 |  |  |  |  | at most 0 bits | RTL in Icarus | met |
 | Violations after detailed routing in the stock flow (markers) | 0 |  |  |  |  | at most 0 markers | stock flow, sky130hd | met |
 | Worst setup slack at the slow and fast corners, 5 percent derate (ns) | 4.28 |  |  |  |  | at least 0 ns | stock flow, sky130hd | met |
 | Worst hold slack at the slow and fast corners, 5 percent derate (ns) | 0.12 |  |  |  |  | at least 0 ns | stock flow, sky130hd | met |
-| Mid-write VSSM at the switch in every write of the macro pattern, less the VSSM reference, the largest either way (mV) | 20.6 | 10.2 | 15.8 | 22.5 | 21.3 | -25.0 to 25.0 mV | schematic, extracted core and kit cells | met |
-| Power-up search with the write window held low, as ctrl holds it with ASSIST low, ends without TRIM_FAIL (flags) | 0 | 0 | 0 | 0 | 0 | at most 0 flags | schematic | met |
-| Mid-write VSSM at the middle cell of row 15 in the first write after TRIM_BUSY falls, less the static trimmed level at the switch (mV) | 0.834 | 0.837 | 0.621 | 3.08 | 0.133 | -7.00 to 7.00 mV | schematic | met |
-| Mid-write VSSM at the middle cell of row 15 in the sixteenth write in a row, less the static trimmed level at the switch (mV) | 1.50 | 1.47 | 1.25 | 3.95 | 0.856 | -7.00 to 7.00 mV | schematic | met |
+| Mid-write VSSM at the switch in every write of the macro pattern, less the VSSM reference, the largest either way (mV) | 11.2 | 13.2 | 18.4 | 14.6 | 13.6 | -25.0 to 25.0 mV | schematic, extracted core and kit cells | met |
+| VSSM at the switch less the VSSM reference while a written word line stands above 90% of VDD, the largest either way over every write of the macro pattern (mV) | 19.9 | 34.4 | 39.5 | 20.5 | 19.6 | -25.0 to 25.0 mV | schematic, extracted core and kit cells | unmet (pending) |
+| VREG as the array switch gate passes 10% of VDD, less VSSM at the same write's mid-point, the largest either way (mV) | 231 | 201 | 210 | 247 | 263 | -25.0 to 25.0 mV | schematic, extracted core and kit cells | unmet (pending) |
+| Power-up search with the write window held low, as ctrl holds it with ASSIST low, ends without TRIM_FAIL (flags) | 0 | 0 | 0 | 0 | 0 | at most 0 flags | schematic, extracted kit cells | met |
+| Mid-write VSSM at the middle cell of row 15 in the first write after TRIM_BUSY falls, less the static trimmed level at the switch (mV) | -2.43 | -2.52 | -2.24 | -1.57 | -2.94 | -7.00 to 7.00 mV | schematic | met |
+| Mid-write VSSM at the middle cell of row 15 in the sixteenth write in a row, less the static trimmed level at the switch (mV) | -1.41 | 0.0246 | -0.865 | 0.775 | -2.07 | -7.00 to 7.00 mV | schematic | met |
 | Code at which a search that steps at the trim clock stops, less the static code for 250 mV under the same load (codes) | 0 | 0 | 0 | 0 | 0 | 0 to 0 codes | schematic | met |
-| Mid-write VSSM at the middle cell of row 15 in a write after 2.5 us idle, less the static trimmed level at the switch (mV) | 0.877 | 0.92 | 0.659 | 3.14 | 0.145 | -7.00 to 7.00 mV | schematic | met |
-| Highest VSSM at the switch from the window opening to the end of the first write, with the word line 0.5 ns after railb, less the static trimmed level (mV) | 91.5 | 36.0 | 64.0 | 57.1 | 114 | at most 300 mV | schematic | met |
+| Mid-write VSSM at the middle cell of row 15 in a write after 2.5 us idle, less the static trimmed level at the switch (mV) | -1.98 | -0.394 | -1.35 | 0.0888 | -2.74 | -7.00 to 7.00 mV | schematic | met |
+| Highest VSSM at the switch from the window opening to the end of the first write, with the word line 0.5 ns after railb, less the static trimmed level (mV) | 16.7 | 16.5 | 21.0 | 11.8 | 36.6 | at most 300 mV | schematic | met |
 | Time after a code step in a search until the follower gate stays within 1 mV of its level at the decision (ns) |  | 34.7 |  |  |  | at most 10.0 ns | schematic | unmet (pending) |
 | Comparator threshold for VSSM rising toward the reference, as the search approaches it, less the reference (mV) |  | -4.50 to 4.00 (40) |  |  | -5.00 to 5.00 (40) | -7.00 to 7.00 mV | schematic | met |
 | Comparator rising threshold less its falling threshold (mV) |  | 0.499 to 1.00 (40) |  |  | -0.0002 to 0.5 (40) | -0.5 to 2.00 mV | schematic | met |
-| Least phase margin of the tap buffer loop idle, in a search and in a write, over 40 samples (deg) |  | 85.7 least of 40 |  |  |  | at least 45.0 deg | schematic | met |
+| Least phase margin of the tap buffer loop in a search, idle with the switch open, with the switch closed on an unloaded rail and at the full row current, over 40 samples (deg) |  | 85.8 least of 40 |  |  |  | at least 45.0 deg | schematic | met |
+| Least read bitline of a stored 1 from the read word line to the strobe's fall, less the sense trip, with row 0 written on the live rail, over 40 samples (mV) |  |  |  |  | 582 least of 40 | at least 300 mV | schematic, extracted core and kit cells | met |
 
 The drawn core has its own configuration (verdict SIGNOFF PASS):
 
@@ -96,32 +99,32 @@ The drawn core has its own configuration (verdict SIGNOFF PASS):
 
 ## Power
 
-Power at tt is 1.184 mW over the checkerboard cycles, from the macro bench's supply meters:
+Power at tt is 1.188 mW over the checkerboard cycles, from the macro bench's supply meters:
 
 | Branch | mW |
 |---|---|
-| VSSM regulator and comparator | 0.396 |
-| ctrl (latches, write window, strobe, replicas) | 0.320 |
-| Write drivers and write bitlines | 0.211 |
-| Read senses and read bitlines | 0.140 |
+| VSSM regulator and comparator | 0.407 |
+| ctrl (latches, write window, strobe, replicas) | 0.317 |
+| Write drivers and write bitlines | 0.212 |
+| Read senses and read bitlines | 0.133 |
 | Word-line drivers | 0.098 |
-| Array | 0.017 |
+| Array | 0.018 |
 | Trim level bridges | 0.002 |
-| Total | 1.184 |
+| Total | 1.188 |
 
 The trim logic, placed and routed on sky130hd, adds 119.0 uW by the flow's own power report (cell area 1501 um2, setup slack 4.28 ns, hold slack 0.12 ns, 0 routing violations). The macro bench runs the logic as a d_cosim model, so its meters do not hold this power.
 
 ## Failure probability
 
-The model fits the mean and sigma of write margin and hold margin against VSSM at each corner, from ten fixed-seed samples a set at two codes, and reads VSSM from its own code law. The VSSM error adds the comparator's offset over its 40 samples and an estimate of its sampling noise from a .noise run, since ngspice has no periodic noise analysis. A write fails where its margin falls below zero, and an unselected cell flips where its hold margin does. The table gives, at the trimmed code, the mean write margin on transistors, how far the model's prediction lies from it, and each failure's distance in sigma with the log10 of its probability per bit. Every margin lies 47 sigma or more above zero, far beyond what ten samples can show, so the probabilities say only that the Gaussian tails leave no failure at any count of bits. The mismatch rows above bound the least of 40 samples. The plots come from make model (model/params.json), which fits the same bench at the five corners and at 1.60 and 1.98 V at tt.
+The model fits the mean and sigma of write margin and hold margin against VSSM at each corner, from ten fixed-seed samples a set at two codes, and reads VSSM from its own code law. The VSSM error adds the comparator's offset over its 40 samples and an estimate of its sampling noise from a .noise run, since ngspice has no periodic noise analysis. A write fails where its margin falls below zero, and an unselected cell flips where its hold margin does. The table gives, at the trimmed code, the mean write margin on transistors, how far the model's prediction lies from it, and each failure's distance in sigma with the log10 of its probability per bit. Every margin lies 50 sigma or more above zero, far beyond what ten samples can show, so the probabilities say only that the Gaussian tails leave no failure at any count of bits. The mismatch rows above bound the least of 40 samples. The plots come from make model (model/params.json), which fits the same bench at the five corners and at 1.60 and 1.98 V at tt.
 
 | Corner | Trimmed code | VSSM (mV) | Mean write margin (mV) | Model less transistors (%) | Write failure (sigma) | log10 write failures per bit | Hold failure (sigma) | log10 unselected flips per bit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 34 | 251.0 | 860 | -0.07 (fit 0.05) | 62.5 | -850 | 101.5 | -2239 |
-| ss_cold | 46 | 251.9 | 718 | +0.16 (fit 0.05) | 53.0 | -612 | 51.5 | -577 |
-| sf_cold | 35 | 254.1 | 812 | +0.05 (fit 0.01) | 60.6 | -800 | 59.9 | -781 |
-| fs_hot | 36 | 254.9 | 672 | +0.10 (fit 0.05) | 47.4 | -490 | 63.3 | -872 |
-| ff_hot | 18 | 254.9 | 1010 | -0.02 (fit 0.02) | 70.5 | -1082 | 108.5 | -2558 |
+| tt | 34 | 254.2 | 870 | +0.03 (fit 0.03) | 64.2 | -896 | 119.7 | -3115 |
+| ss_cold | 46 | 254.9 | 706 | +0.08 (fit 0.02) | 52.5 | -601 | 53.4 | -622 |
+| sf_cold | 34 | 250.3 | 811 | +0.04 (fit 0.01) | 60.4 | -793 | 66.7 | -968 |
+| fs_hot | 35 | 251.6 | 661 | +0.13 (fit 0.05) | 49.6 | -536 | 66.3 | -958 |
+| ff_hot | 17 | 251.9 | 1009 | +0.04 (fit 0.03) | 72.2 | -1135 | 98.7 | -2118 |
 
 ![Write margin against VSSM](model_write_margin.png)
 
@@ -139,11 +142,7 @@ The model fits the mean and sigma of write margin and hold margin against VSSM a
 
 ## Open items
 
-- scrivet:spec:tap_settle: 34.7 ns at ss_cold against 10 ns (step bench, schematic, 28.3 to 34.8 ns over the five corners), after three recorded attempts. Attempt 1: buffer tail 40 uA with an L 1 pair, 46 ns. Attempt 2: L 0.5 pair and a 160 uA tail boost in a search, 34.2 ns. Attempt 3: a ladder of half the resistance, 27.2 ns (best figure) for 9.8 uW more, not kept for power, and wider tree gates, 34.0 ns. The tap overshoots 8 to 14 mV at each code edge and settles with about 7 ns from the stale charge on the newly selected tree nodes; a one-level tap bus with a decoded select is the next step. The search still stops at the static code at every corner (search_code_error 0)
-- vreg_idle_level: idle VREG sits 177 to 219 mV above its write level (step bench, five corners, CI run), after three recorded attempts (drain header with an idle replica: idle -47 to +7 mV but a +21 mV gate kick; fixed 5 pF reservoir: writes +9 to +11 mV; reservoir switched with the array switch: peak 112 mV, VREG still 240 mV high). The rail's peak as the switch closes is held by the rail_peak row (36 to 114 mV against 300 mV in the CI run) and by the word line trailing the switch by two stages; the macro's mid-write rail reads +16 to +22 mV against the VSSM reference at the five corners, nominal (own row macro_mid_write_vssm, met), which leaves little of the 25 mV for mismatch
-- write_rail_span: the rail's largest departure from 250 mV while a written word line is high is not measured yet; the macro's mid-write rail reads +10.2 to +22.5 mV (macro_mid_write_vssm, CI run at d98df6d)
-- rail_sink: the sinking flipped voltage follower on the rail during writes is not built yet
-- rail_loops_phase_margin: phase margin of every loop on the rail idle, at full row current, with the switch open and in a search is not shown yet; fvf_loop covers the tap buffer loop only
-- vssm_error_macro_timing: vssm_error is taken at the margins bench's own write timing, not the macro's, and the search's one-sided step is not centred yet
-- hold_margin_rail_peak: the hold margin is taken with the hold cells at the lowest mid-write rail, not at the rail's peak
-- read_bitline_sampled: the must-stay-high read bitline is judged on one nominal macro run; the 40-sample bench at ff_hot is not built yet
+- scrivet:spec:tap_settle: 34.7 ns at ss_cold against 10 ns (step bench, schematic, 28.3 to 34.8 ns over the five corners, clean-clone CI run of this commit), after three recorded attempts. Attempt 1: buffer tail 40 uA with an L 1 pair, 46 ns. Attempt 2: L 0.5 pair and a 160 uA tail boost in a search, 34.2 ns. Attempt 3: a ladder of half the resistance, 27.2 ns (best figure) for 9.8 uW more, not kept for power, and wider tree gates, 34.0 ns. The tap overshoots 8 to 14 mV at each code edge and settles with about 7 ns from the stale charge on the newly selected tree nodes; a one-level tap bus with a decoded select is the next step. The search still stops at the static code at every corner (search_code_error 0)
+- scrivet:spec:write_rail_span: the rail overshoots as the flipping cells' charge lands on it at ss_cold (+34.4 mV) and sf_cold (+39.5 mV, best figure) against 25 mV, and runs from -13.5 to +20.4 mV at the other corners (macro bench, schematic with the extracted core, clean-clone CI run of this commit), after three recorded attempts on the macro. Attempt 1: the switch closed through a four-stage delay of equal device lengths, tt +16.5/-41.3 mV, sf_cold late by 0.1 ns with the rail 127 mV low. Attempt 2: the delay's time taken from long n devices, so it tracks the word line within 0.05 ns, and a faster switch gate: +22.6 (ff_hot) to +48.9 mV (sf_cold), least -12.9 mV. Attempt 3: a 1.5 pF reservoir joined with the switch, holding each write's level in between: sf_cold +46.9 to +39.5 mV, tt +23.8 to +20.0 mV, at no cost in power. tt, fs_hot and ff_hot are within 25 mV. A sinking flipped voltage follower held the pulse within 6 mV at tt on the regulator bench, but it drew 118 uW more (power limit 1.2 mW, 12 uW to spare), since it sinks the follower's current for as long as the rail waits for the word line; with the switch now timed to the word line it would only sink the flips' charge, and that version is the next step
+- scrivet:spec:vreg_idle_level: VREG stands 201 to 263 mV above the rail's mid-write level as the switch closes (macro bench, five corners, clean-clone CI run of this commit; best figure 201 mV at ss_cold), after three recorded attempts (drain header with an idle replica: idle -47 to +7 mV but a +21 mV gate kick, and the drain node's charge lands on VREG when the header opens; fixed 5 pF reservoir on VREG: writes +9 to +11 mV; reservoir switched with the array switch: VREG still 240 mV high). Keeping VREG at its write level needs the follower to carry its write current between writes (review finding R3-3). VREG's idle charge reaches the rail only as the switch closes, within tens of picoseconds of the word line, and write_rail_span bounds the result
+- rail_sink: the specification's flipped voltage follower that sinks the cell current is not in the design; the tap buffer drives a source follower, and the rail's overshoot is bounded by the switch timing and a reservoir instead (write_rail_span, with the sink's measured cost)
