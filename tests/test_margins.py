@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import margins
+import post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -15,13 +16,7 @@ FILES = ["search.txt", "writes.txt", "write_margin.txt", "hold.txt"]
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result.returncode, figures
+    return post.run(SCRIPT, folder)
 
 
 def copy_case(tmp_path, name="margins_known"):

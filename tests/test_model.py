@@ -171,19 +171,31 @@ def test_write_flips_known(tmp_path):
     assert flips["1"] == pytest.approx(list(trips1), abs=2e-3)
 
 
-def swap_columns(path, first, second, value=None):
+def rewrite_table(path, edit):
+    """Apply edit(header, rows) to a whitespace table and write it back."""
     text = path.read_text().splitlines()
     header = text[0].split()
-    a, b = header.index(first), header.index(second)
     rows = [line.split() for line in text[1:]]
-    for row in rows:
-        row[a], row[b] = (row[b], row[a]) if value is None else (value, value)
+    edit(header, rows)
     path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
 
 
-def test_cell_already_written_flips_at_vdd(tmp_path):
+def swap_columns(path, first, second, value=None):
+    def edit(header, rows):
+        a, b = header.index(first), header.index(second)
+        for row in rows:
+            row[a], row[b] = (row[b], row[a]) if value is None else (value, value)
+    rewrite_table(path, edit)
+
+
+def flat_case(tmp_path):
+    """A case in which every cell of both writes flips as the ramp passes 0.8 V."""
     trips = np.full(bench.CELLS, 0.8)
     write_case(tmp_path, trips, trips)
+
+
+def test_cell_already_written_flips_at_vdd(tmp_path):
+    flat_case(tmp_path)
     swap_columns(tmp_path / "write_trim.txt", "v(xw0_3.q)", "v(xw0_3.qb)")
     flips = bench.write_flips(tmp_path, "write_trim.txt", VDD)
     assert flips["0"][3] == pytest.approx(VDD)
@@ -192,25 +204,22 @@ def test_cell_already_written_flips_at_vdd(tmp_path):
 
 
 def test_cell_holding_no_value_fails(tmp_path):
-    trips = np.full(bench.CELLS, 0.8)
-    write_case(tmp_path, trips, trips)
+    flat_case(tmp_path)
     swap_columns(tmp_path / "write_trim.txt", "v(xw1_5.q)", "v(xw1_5.qb)", value="9.0000000e-01")
     with pytest.raises(bench.BenchError):
         bench.write_flips(tmp_path, "write_trim.txt", VDD)
 
 
 def set_column(path, name, values):
-    text = path.read_text().splitlines()
-    column = text[0].split().index(name)
-    rows = [line.split() for line in text[1:]]
-    for row, value in zip(rows, values):
-        row[column] = f"{value:.7e}"
-    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    def edit(header, rows):
+        column = header.index(name)
+        for row, value in zip(rows, values):
+            row[column] = f"{value:.7e}"
+    rewrite_table(path, edit)
 
 
 def test_cell_near_balance_at_start_that_is_written_counts(tmp_path):
-    trips = np.full(bench.CELLS, 0.8)
-    write_case(tmp_path, trips, trips)
+    flat_case(tmp_path)
     path = tmp_path / "write_trim.txt"
     time = np.linspace(0, 1.5e-6, 1501)
     ramp = np.clip(VDD - 1.5e6 * (time - 0.25e-6), 0, VDD)
@@ -228,8 +237,7 @@ def test_cell_near_balance_at_start_that_is_written_counts(tmp_path):
 
 
 def test_cell_near_balance_at_start_left_unwritten_fails(tmp_path):
-    trips = np.full(bench.CELLS, 0.8)
-    write_case(tmp_path, trips, trips)
+    flat_case(tmp_path)
     path = tmp_path / "write_trim.txt"
     set_column(path, "v(xw1_2.q)", np.full(1501, 0.85))
     set_column(path, "v(xw1_2.qb)", np.full(1501, 0.75))

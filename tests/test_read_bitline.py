@@ -1,8 +1,9 @@
 import os
-import subprocess
 import sys
 
 import pytest
+
+import post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
@@ -12,13 +13,7 @@ SCRIPT = os.path.join(ROOT, "benches", "read_bitline.py")
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result.returncode, figures
+    return post.run(SCRIPT, folder)
 
 
 @pytest.fixture
