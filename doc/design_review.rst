@@ -176,7 +176,7 @@ The first cut met its function but not its VSSM error or power, and a second rev
 Review of the drawn core
 ------------------------
 
-The drawn-core macro was read with one macro run at tt that also saved VREG, the follower's gate and the switch gate, and the plan's revision after it was read by a reviewer who had only the specification and the plan (RV3-1 to RV3-4, R3-1 to R3-5). The figures below are from the clean-clone CI run of .ci/run at this commit (schematic, with the extracted core in the macro and read bitline benches) unless the row names another run. Two of its rows, write_rail_span and vreg_idle_level, stay open after three recorded attempts and stand in signoff/pending.
+The drawn-core macro was read with one macro run at tt that also saved VREG, the follower's gate and the switch gate, and the plan's revision after it was read by a reviewer who had only the specification and the plan (RV3-1 to RV3-4, R3-1 to R3-5). The figures below are from the clean-clone CI run of .ci/run at 6120b6c (schematic, with the extracted core in the macro and read bitline benches) unless the row names another run. Two of its rows, write_rail_span and vreg_idle_level, stay open after three recorded attempts and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The drawn-core macro was read with one macro run at tt that also saved VREG, the
      - serious
      - vssm_error is taken on the margins bench with a 1.5 ns window and its own switch timing, while the macro reads higher at nominal devices.
      - The margins bench writes through ctrl and a row of the word-line driver from the idle regulator, with the trim clock's hold phase, and reads the rail at the switch at mid-write as the macro does.
-     - vssm_error over 40 samples at four corners (-16.7 to +20.8 mV, met). The macro's pattern holds a checkerboard in the comparator's hold phase, the bench's worst write. At nominal devices the bench's vssm_error lies within 1.8 mV of the macro's macro_mid_write_vssm at each of the five corners (+10.4 against +11.2 mV at tt, +11.4 against +13.2 at ss_cold, +16.6 against +18.4 at sf_cold, +13.5 against +14.6 at fs_hot, +13.8 against +13.6 at ff_hot), against the 3 mV the finding asks; the bench's figures from signoff sim signoff/scrivet.toml margins --corner C --samples 0 at each corner on the margins bench of the same commit, schematic
+     - vssm_error over 40 samples at four corners (-16.7 to +20.8 mV, met). The macro's pattern holds a checkerboard in the comparator's hold phase, the bench's worst write. At nominal devices the bench's vssm_error lies within 1.8 mV of the macro's macro_mid_write_vssm at each of the five corners (+10.4 against +11.2 mV at tt, +11.4 against +13.2 at ss_cold, +16.6 against +18.4 at sf_cold, +13.5 against +14.6 at fs_hot, +13.8 against +13.6 at ff_hot), against the 3 mV the finding asks; the bench's figures from signoff sim signoff/scrivet.toml margins --corner C --samples 0 at each corner on a clean clone of 6120b6c, schematic
    * - RV3-3
      - serious
      - The hold cells sit at the lowest mid-write rail, while unselected rows see its peak.

@@ -29,7 +29,7 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` at this commit (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
+Every figure below is from the clean-clone CI run of `.ci/run` at 6120b6c (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
@@ -73,14 +73,14 @@ Each figure is over 40 fixed-seed samples of the margins, comparator and fvf_loo
 |---|---|---|---|---|---|
 | Write margin, least / mean / sigma | 683 / 702 / 7.7 | 776 / 795 / 8.1 | 631 / 651 / 7.4 | 969 / 986 / 7.4 | least 200 |
 | Hold margin, least / mean / sigma | 456 / 482 / 13.3 | 519 / 539 / 9.8 | 479 / 495 / 10.8 | 679 / 694 / 7.7 | least 120 |
-| VSSM error, least to greatest / mean / sigma | +8.3 to +17.4 / +12.9 / 2.5 | +8.9 to +20.8 / +15.1 / 3.0 | -10.9 to +16.3 / +8.5 / 8.1 | -16.7 to +18.2 / +2.4 / 13.7 | within 25 |
+| VSSM error, least to greatest / mean / sigma | +8.3 to +17.4 / +12.9 / 2.5 | +8.9 to +20.8 / +15.1 / 3.0 | -10.85 to +16.3 / +8.5 / 8.1 | -16.7 to +18.2 / +2.4 / 13.7 | within 25 |
 | Comparator rising threshold, least to greatest / mean / sigma | -4.5 to +4.0 / -0.2 / 1.8 | -4.5 to +4.0 / -0.3 / 1.8 * | -4.5 to +5.0 / -0.2 / 1.9 * | -5.0 to +5.0 / -0.6 / 2.0 | within 7 |
 | Comparator hysteresis, least to greatest | +0.5 to +1.0 | 0 to +1.0 * | 0 to +0.5 * | 0 to +0.5 | -0.5 to 2 |
 | Tap buffer phase margin, least / mean | 85.7 / 86.3 | | | | least 45 |
 
 The comparator's rows run at ss_cold and ff_hot in CI. The figures marked * come from `signoff sim signoff/scrivet.toml comparator --corner sf_cold --samples 40` and the same at fs_hot, on the committed comparator and bench.
 
-The margins bench writes at the macro's own timing: from the idle regulator, through ctrl and a row of the word-line driver, first in the comparator's sampling phase and then in its hold phase, and it reads the rail at the switch at the middle of the written word line. Its VSSM error is that of the write farthest from the reference. The write cells sit on the lowest rail while the word line stands above 90% of VDD, and the hold cells on the highest while the footer is off. At fs_hot and ff_hot the first write after the search, in the sampling phase, lands 18 to 22 mV (means over the samples) below the fourth, so a sample's error is its first write where that lies farther out and its fourth otherwise, which is what makes the sigma of those corners large. No write of the macro pattern at nominal devices reads that low: its least mid-write is 2.3 mV below the reference at ff_hot and 0.7 mV above it at fs_hot. At nominal devices (`signoff sim signoff/scrivet.toml margins --corner C --samples 0` at each of the five corners, on the margins bench of this run's commit) the bench's VSSM error lies within 1.8 mV of the macro's own largest mid-write error at every corner: +10.4 against +11.2 mV at tt, +11.4 against +13.2 at ss_cold, +16.6 against +18.4 at sf_cold, +13.5 against +14.6 at fs_hot and +13.8 against +13.6 at ff_hot.
+The margins bench writes at the macro's own timing: from the idle regulator, through ctrl and a row of the word-line driver, first in the comparator's sampling phase and then in its hold phase, and it reads the rail at the switch at the middle of the written word line. Its VSSM error is that of the write farthest from the reference. The write cells sit on the lowest rail while the word line stands above 90% of VDD, and the hold cells on the highest while the footer is off. At fs_hot and ff_hot the first write after the search, in the sampling phase, lands 18 to 22 mV (means over the samples) below the fourth, so a sample's error is its first write where that lies farther out and its fourth otherwise, which is what makes the sigma of those corners large. No write of the macro pattern at nominal devices reads that low: its least mid-write is 2.3 mV below the reference at ff_hot and 0.7 mV above it at fs_hot. At nominal devices (`signoff sim signoff/scrivet.toml margins --corner C --samples 0` at each of the five corners, on a clean clone of 6120b6c) the bench's VSSM error lies within 1.8 mV of the macro's own largest mid-write error at every corner: +10.4 against +11.2 mV at tt, +11.4 against +13.2 at ss_cold, +16.6 against +18.4 at sf_cold, +13.5 against +14.6 at fs_hot and +13.8 against +13.6 at ff_hot.
 
 The read bitline bench (ctrl, the extracted core's column, the live rail and a read sense) reads a 1 that a write left behind with the deepest leak, over 40 fixed seeds at ff_hot: the must-stay-high bitline stands 582 mV above the sense trip at least (mean 605, sigma 8.8), so its mean lies 35 sigma above the 300 mV limit.
 
@@ -131,7 +131,7 @@ The project needs `signoff`, the sign-off command installed on this machine. Its
 | `make flow` | The trim search through the stock OpenROAD flow on sky130hd (build/flow) |
 | `make check` | The tests, then `signoff run` on signoff/scrivet.toml and signoff/core.toml, then the open items |
 
-CI runs `.ci/run`, which installs make, g++, numpy, scipy, matplotlib, pytest and gdstk and then calls `make check`. ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic, netgen and KLayout are the machine's own tools.
+CI runs `.ci/run`, which installs make, g++, numpy, scipy, matplotlib, pytest and gdstk and then calls `make check`. ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic, netgen and KLayout are the machine's own tools. The clean-clone run at 6120b6c took 39 minutes on 8 cores, from the install to the open items.
 
 ## Files
 

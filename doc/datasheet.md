@@ -1,4 +1,4 @@
-<!-- Written by doc/gen/datasheet.py (make datasheet) from the clean-clone CI run of .ci/run at this commit. Edit the generator, not this file. -->
+<!-- Written by doc/gen/datasheet.py (make datasheet) from the clean-clone CI run of .ci/run at 6120b6c. Edit the generator, not this file. -->
 
 # Scrivet datasheet
 
@@ -6,7 +6,7 @@ Scrivet is a 16-word by 16-bit two-port SRAM hard macro in SKY130 (sky130A, 1.8 
 
 A regulator holds VSSM at the level of a 6-bit code, and a trim search finds the code at power-up and on request. The search steps the code up from zero on the trim clock until a comparator sees VSSM above VREF_VSSM.
 
-Every figure below comes from the clean-clone CI run of .ci/run at this commit. The run simulated every block in ngspice from its schematic, the 4 by 4 core and every kit standard cell from their extracted layout (capacitance only), and the trim search through d_cosim. The source column says which netlist made each figure. The failure probabilities come from the model in model/, fitted in the same run.
+Every figure below comes from the clean-clone CI run of .ci/run at 6120b6c. The run simulated every block in ngspice from its schematic, the 4 by 4 core and every kit standard cell from their extracted layout (capacitance only), and the trim search through d_cosim. The source column says which netlist made each figure. The failure probabilities come from the model in model/, fitted in the same run.
 
 ## Pins
 
@@ -142,7 +142,7 @@ The model fits the mean and sigma of write margin and hold margin against VSSM a
 
 ## Open items
 
-- scrivet:spec:tap_settle: 34.7 ns at ss_cold against 10 ns (step bench, schematic, 28.3 to 34.8 ns over the five corners, clean-clone CI run of this commit), after three recorded attempts. Attempt 1: buffer tail 40 uA with an L 1 pair, 46 ns. Attempt 2: L 0.5 pair and a 160 uA tail boost in a search, 34.2 ns. Attempt 3: a ladder of half the resistance, 27.2 ns (best figure) for 9.8 uW more, not kept for power, and wider tree gates, 34.0 ns. The tap overshoots 8 to 14 mV at each code edge and settles with about 7 ns from the stale charge on the newly selected tree nodes; a one-level tap bus with a decoded select is the next step. The search still stops at the static code at every corner (search_code_error 0)
-- scrivet:spec:write_rail_span: the rail overshoots as the flipping cells' charge lands on it at ss_cold (+34.4 mV) and sf_cold (+39.5 mV, best figure) against 25 mV, and runs from -13.5 to +20.4 mV at the other corners (macro bench, schematic with the extracted core, clean-clone CI run of this commit), after three recorded attempts on the macro. Attempt 1: the switch closed through a four-stage delay of equal device lengths, tt +16.5/-41.3 mV, sf_cold late by 0.1 ns with the rail 127 mV low. Attempt 2: the delay's time taken from long n devices, so it tracks the word line within 0.05 ns, and a faster switch gate: +22.6 (ff_hot) to +48.9 mV (sf_cold), least -12.9 mV. Attempt 3: a 1.5 pF reservoir joined with the switch, holding each write's level in between: sf_cold +46.9 to +39.5 mV, tt +23.8 to +20.0 mV, at no cost in power. tt, fs_hot and ff_hot are within 25 mV. A sinking flipped voltage follower held the pulse within 6 mV at tt on the regulator bench, but it drew 118 uW more (power limit 1.2 mW, 12 uW to spare), since it sinks the follower's current for as long as the rail waits for the word line; with the switch now timed to the word line it would only sink the flips' charge, and that version is the next step
-- scrivet:spec:vreg_idle_level: VREG stands 201 to 263 mV above the rail's mid-write level as the switch closes (macro bench, five corners, clean-clone CI run of this commit; best figure 201 mV at ss_cold), after three recorded attempts (drain header with an idle replica: idle -47 to +7 mV but a +21 mV gate kick, and the drain node's charge lands on VREG when the header opens; fixed 5 pF reservoir on VREG: writes +9 to +11 mV; reservoir switched with the array switch: VREG still 240 mV high). Keeping VREG at its write level needs the follower to carry its write current between writes (review finding R3-3). VREG's idle charge reaches the rail only as the switch closes, within tens of picoseconds of the word line, and write_rail_span bounds the result
+- scrivet:spec:tap_settle: 34.7 ns at ss_cold against 10 ns (step bench, schematic, 28.3 to 34.8 ns over the five corners, clean-clone CI run of 6120b6c), after three recorded attempts. Attempt 1: buffer tail 40 uA with an L 1 pair, 46 ns. Attempt 2: L 0.5 pair and a 160 uA tail boost in a search, 34.2 ns. Attempt 3: a ladder of half the resistance, 27.2 ns (best figure) for 9.8 uW more, not kept for power, and wider tree gates, 34.0 ns. The tap overshoots 8 to 14 mV at each code edge and settles with about 7 ns from the stale charge on the newly selected tree nodes; a one-level tap bus with a decoded select is the next step. The search still stops at the static code at every corner (search_code_error 0)
+- scrivet:spec:write_rail_span: the rail overshoots as the flipping cells' charge lands on it at ss_cold (+34.4 mV) and sf_cold (+39.5 mV, best figure) against 25 mV, and runs from -13.5 to +20.5 mV at the other corners (macro bench, schematic with the extracted core, clean-clone CI run of 6120b6c), after three recorded attempts on the macro. Attempt 1: the switch closed through a four-stage delay of equal device lengths, tt +16.5/-41.3 mV, sf_cold late by 0.1 ns with the rail 127 mV low. Attempt 2: the delay's time taken from long n devices, so it tracks the word line within 0.05 ns, and a faster switch gate: +22.6 (ff_hot) to +48.9 mV (sf_cold), least -12.9 mV. Attempt 3: a 1.5 pF reservoir joined with the switch, holding each write's level in between: sf_cold +46.9 to +39.5 mV, tt +23.8 to +20.0 mV, at no cost in power. tt, fs_hot and ff_hot are within 25 mV. A sinking flipped voltage follower held the pulse within 6 mV at tt on the regulator bench, but it drew 118 uW more (power limit 1.2 mW, 12 uW to spare), since it sinks the follower's current for as long as the rail waits for the word line; with the switch now timed to the word line it would only sink the flips' charge, and that version is the next step
+- scrivet:spec:vreg_idle_level: VREG stands 201 to 263 mV above the rail's mid-write level as the switch closes (macro bench, five corners, clean-clone CI run of 6120b6c; best figure 201 mV at ss_cold), after three recorded attempts (drain header with an idle replica: idle -47 to +7 mV but a +21 mV gate kick, and the drain node's charge lands on VREG when the header opens; fixed 5 pF reservoir on VREG: writes +9 to +11 mV; reservoir switched with the array switch: VREG still 240 mV high). Keeping VREG at its write level needs the follower to carry its write current between writes (review finding R3-3). VREG's idle charge reaches the rail only as the switch closes, within tens of picoseconds of the word line, and write_rail_span bounds the result
 - rail_sink: the specification's flipped voltage follower that sinks the cell current is not in the design; the tap buffer drives a source follower, and the rail's overshoot is bounded by the switch timing and a reservoir instead (write_rail_span, with the sink's measured cost)
