@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Figures of the macro testbench from its wrdata tables in $SIGNOFF_DIR."""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import macro_gen  # noqa: E402
 from waves import (WaveError, column, crossings, crossings_between, mean_between,  # noqa: E402
-                   minimum_between, read_table, sense_trip, value_at)
+                   minimum_between, post_main, read_table, sense_trip, value_at)
 
 SAMPLE_SHARE = 0.95  # DOUT is compared just before the next rising edge
 
@@ -74,7 +73,6 @@ def figures(directory):
     # ACCESS: CLK TO THE LAST 50% CROSSING OF A CHANGING DOUT
     access = 0.0
     previous = None
-    clk = column(wave, "v(clk)")
     for cycle, (_, _, read_row, _) in enumerate(macro_gen.CYCLES):
         want = reads[cycle]
         if read_row is not None and previous is not None and want != previous:
@@ -140,7 +138,7 @@ def figures(directory):
     switch = column(wave, f"v({macro_gen.SWITCH_GATE})")
     drop = 0.0
     errors = []
-    highest = lowest = None
+    departures = []
     idle_levels = []
     for cycle, (write_row, _, _, _) in enumerate(macro_gen.CYCLES):
         if write_row is None:
@@ -163,9 +161,7 @@ def figures(directory):
         top = (time >= start) & (time <= stop) & (wwl > 0.9 * vdd)
         if not top.any():
             raise WaveError(f"cycle {cycle}: write word line never reaches 90% of VDD")
-        departure = vssm[top] - reference[top]
-        highest = departure.max() if highest is None else max(highest, departure.max())
-        lowest = departure.min() if lowest is None else min(lowest, departure.min())
+        departures.append(vssm[top] - reference[top])
         closing = crossings_between(time, switch, 0.1 * vdd, +1, start, rise[0])
         if len(closing) != 1:
             raise WaveError(f"cycle {cycle}: {len(closing)} rising switch gate edges before the word line")
@@ -174,6 +170,8 @@ def figures(directory):
     result["write_window_min_ns"] = min(widths) * 1e9
     result["vssm_row15_drop_mv"] = drop * 1e3
     result["vssm_mid_write_error_mv"] = max(errors, key=abs)
+    highest = max(float(departure.max()) for departure in departures)
+    lowest = min(float(departure.min()) for departure in departures)
     result["rail_span_high_mv"] = highest * 1e3
     result["rail_span_low_mv"] = lowest * 1e3
     result["write_rail_span_mv"] = max(highest, lowest, key=abs) * 1e3
@@ -182,13 +180,7 @@ def figures(directory):
 
 
 def main():
-    directory = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(directory)
-    except WaveError as error:
-        sys.exit(f"macro: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    post_main("macro", figures)
 
 
 if __name__ == "__main__":

@@ -99,35 +99,35 @@ def trim_code(data):
 
 # MID-WRITE VSSM
 
-def mid_write(data):
-    """Rail at the switch at the middle of each write word-line pulse, with the reference, the
-    code and VREG just before the window."""
+def write_pulses(data):
+    """Rise and fall of each write word-line pulse at half the supply."""
     time, wordline = data["time"], data["v(wwl15)"]
     level = 0.5 * float(np.median(data["v(vdd)"]))
-    rises = waves.crossings(time, wordline, level, +1)
     falls = waves.crossings(time, wordline, level, -1)
-    writes = []
-    for rise in rises:
+    pulses = []
+    for rise in waves.crossings(time, wordline, level, +1):
         after = falls[falls > rise]
         if not after.size:
             raise MarginError("a write word line did not fall before the end of the run")
-        middle = 0.5 * (rise + after[0])
+        pulses.append((rise, after[0]))
+    if not pulses:
+        raise MarginError("no write word-line pulse")
+    return pulses
+
+
+def mid_write(data):
+    """Rail at the switch at the middle of each write word-line pulse, with the reference, the
+    code and VREG just before the window."""
+    time = data["time"]
+    level = 0.5 * float(np.median(data["v(vdd)"]))
+    writes = []
+    for rise, fall in write_pulses(data):
+        middle = 0.5 * (rise + fall)
         writes.append((waves.value_at(time, data["v(vssm)"], middle),
                        waves.value_at(time, data["v(vref_src)"], middle),
                        code_at(data, middle, level),
                        waves.value_at(time, data["v(vreg)"], rise - BEFORE_WINDOW)))
-    if not writes:
-        raise MarginError("no write word-line pulse")
     return writes
-
-
-def window_widths(data):
-    """Widths of the write word-line pulses at half the supply."""
-    time, wordline = data["time"], data["v(wwl15)"]
-    level = 0.5 * float(np.median(data["v(vdd)"]))
-    rises = waves.crossings(time, wordline, level, +1)
-    falls = waves.crossings(time, wordline, level, -1)
-    return [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
 
 
 # RAIL OF THE PULSE
@@ -254,7 +254,7 @@ def measure(folder):
     supply = float(np.median(writes_data["v(vdd)"]))
 
     lowest, highest = pulse_rails(writes_data)
-    widths = window_widths(writes_data)
+    widths = [fall - rise for rise, fall in write_pulses(writes_data)]
 
     ramp = load(folder, WRITE_FILE, ["v(rail)"] + [name for cell in WRITE_CELLS.values() for name in cell])
     check_rail(ramp, lowest, WRITE_FILE)

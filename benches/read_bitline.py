@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Figures of the read bitline testbench from its wrdata tables in $SIGNOFF_DIR."""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from waves import (WaveError, column, crossings, crossings_between, minimum_between, read_table,  # noqa: E402
-                   sense_trip)
+from waves import (WaveError, column, crossings, crossings_between, minimum_between, post_main,  # noqa: E402
+                   read_table, sense_trip)
 
 CYCLES = 2  # row 1 is written in the first and read in the second
 
@@ -44,13 +43,7 @@ def figures(directory):
 
 
 def main():
-    directory = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(directory)
-    except WaveError as error:
-        sys.exit(f"read_bitline: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    post_main("read_bitline", figures)
 
 
 if __name__ == "__main__":

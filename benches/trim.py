@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Figures of the trim testbench from its wrdata tables in $SIGNOFF_DIR."""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
-from waves import WaveError, column, crossings, read_table, value_at  # noqa: E402
+from waves import WaveError, column, crossings, post_main, read_table, value_at  # noqa: E402
 
 SETTLE_BAND = 1e-3  # an eighth of a code step
 CODE_BITS = 6
@@ -79,13 +78,7 @@ def figures(directory):
 
 
 def main():
-    directory = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(directory)
-    except WaveError as error:
-        sys.exit(f"trim: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    post_main("trim", figures)
 
 
 if __name__ == "__main__":

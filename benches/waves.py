@@ -1,5 +1,7 @@
-"""Reading ngspice wrdata tables and finding crossings in them."""
+"""Reading ngspice wrdata tables, finding crossings in them, and printing a post script's figures."""
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -96,3 +98,15 @@ def sense_trip(wave):
     if rising[0] < falling[0]:
         raise WaveError("sense trip: the inverter output rises before it falls")
     return (value_at(time, sweep, falling[0]) + value_at(time, sweep, rising[0])) / 2
+
+
+def post_main(bench, figures):
+    """Run a post script: figures(folder) on the folder named first on the command line, else
+    $SIGNOFF_DIR, and print each figure as 'name = value'. A WaveError ends it with the bench's name."""
+    directory = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(directory)
+    except WaveError as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
