@@ -7,7 +7,7 @@ SIGNOFF_CONFIG = signoff/scrivet.toml
 
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all build gmid typ corners mc trim trim_rtl flow model datasheet core test check clean
+.PHONY: all build gmid typ corners mc trim trim_rtl flow trim_netlist model datasheet core test check clean
 
 all: build
 
@@ -49,6 +49,11 @@ trim_rtl:
 
 flow:
 	python3 flow/trim_flow.py
+
+# The macro simulates the routed logic from top/trim_routed.spice, which this writes from the flow's
+# results; the trim_flow bench counts the lines in which a fresh flow run differs from it.
+trim_netlist: flow
+	python3 flow/trim_netlist.py
 
 # MODEL AND DATASHEET
 # The model is fitted at each corner's own supply and at 1.60 and 1.98 V at tt. The datasheet

@@ -127,6 +127,15 @@ def figures(directory):
     source = mean_between(time, -supply * column(wave, "i(vvdd)") - references, start, stop) * 1e3
     if abs(source - total) > 1e-3 * max(abs(source), 1e-3):
         raise WaveError(f"the branch meters give {total:.4g} mW, the supply {source:.4g} mW")
+
+    # The trim logic draws at trim clock edges, and the checkerboard's 40 ns holds one of the
+    # two, so its branch counts over one whole trim period from the pattern's start.
+    tick = crossings_between(time, column(wave, "v(trim_clk)"), vdd / 2, +1, edges[0], time[-1])
+    if len(tick) < 2:
+        raise WaveError(f"{len(tick)} trim clock rising edges in the pattern, the trim branch needs two")
+    trim = mean_between(time, supply * column(wave, "i(vmtrim)"), tick[0], tick[1]) * 1e3
+    total += trim - result["power_trim_mw"]
+    result["power_trim_mw"] = trim
     result["power_mw"] = total
 
     # VSSM AT MID-WRITE AND WINDOW WIDTHS

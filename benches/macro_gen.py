@@ -38,7 +38,10 @@ IDLE_PORT_CYCLES = [
 # and the second in the holding half, which reads 4 to 7 mV higher.
 CYCLES = CHECKERBOARD_CYCLES + CHECKERBOARD_CYCLES + WALKING_CYCLES + CORE_CYCLES + IDLE_PORT_CYCLES
 CHECKERBOARD = range(0, len(CHECKERBOARD_CYCLES))
-IDLE_CYCLES = 4      # cycles with both enables low while the trim hands the array back
+# Both enables stay low while the trim logic hands the array back and settles idle. A whole
+# number of trim periods more than the first four cycles keeps the checkerboards in the
+# comparator's sampling and holding halves.
+IDLE_CYCLES = 34
 SOURCE_OHMS = 100
 PIN_LOAD_FF = 10
 
@@ -97,7 +100,7 @@ def write_deck(path):
     add(".include $ROOT/blocks/input_latch.spice")
     add(".include $ROOT/blocks/ctrl.spice")
     add(".include $ROOT/top/array.spice")
-    add(".include $ROOT/top/trim.spice")
+    add(".include $ROOT/top/trim_routed.spice")
     add(".include $ROOT/top/scrivet.spice")
     add("")
     add("* TIMING")
@@ -174,7 +177,7 @@ def write_deck(path):
     add(ic_lines())
     add("")
     add("* SAVED NODES")
-    saves = ["clk", "vdd", "ladder_src", "vssm_src", "trim_busy", "trim_fail", "xdut.vssm", "xdut.strobe",
+    saves = ["clk", "trim_clk", "vdd", "ladder_src", "vssm_src", "trim_busy", "trim_fail", "xdut.vssm", "xdut.strobe",
              RAIL_FAR, "xdut.vreg", SWITCH_GATE]
     saves += [f"xdut.rwl{row}" for row in range(4)] + ["xdut.rwl15"]
     saves += [f"xdut.wwl{row}" for row in range(4)] + ["xdut.wwl15"]
@@ -188,8 +191,8 @@ def write_deck(path):
     add("* The trim phase has events only at trim clock edges, so the step is capped at 5 ns")
     add("* and the pattern's edges are resolved by the truncation error control.")
     # Device bypass halved the time a point in a 400 ns trial of this deck. KLU refactors each
-    # point on its last pivots, which the extracted kit inverters beside the trim level's
-    # bridges made too poor once the step grew, so every pivot is checked (pivrel=1).
+    # point on its last pivots, which the extracted kit cells of the trim logic made too poor
+    # once the step grew, so every pivot is checked (pivrel=1).
     add(".option klu bypass=1 pivrel=1")
     add(".tran 20p {tstop} 0 5n")
     add(".control")

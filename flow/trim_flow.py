@@ -2,9 +2,12 @@
 import os
 import re
 import shutil
+import difflib
 import subprocess
 import sys
 from pathlib import Path
+
+import trim_netlist
 
 FLOW_SOURCE = Path(__file__).resolve().parent
 ROOT = FLOW_SOURCE.parent
@@ -102,6 +105,22 @@ def cell_area(log):
     return number(match.group(1), "design area")
 
 
+# ROUTED NETLIST
+def netlist_changes(work, committed):
+    """Lines of the committed routed netlist that this run's netlist adds or drops."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / trim_netlist.KIT_SPICE
+    try:
+        built = trim_netlist.generate(work / "results" / STAGE, kit)
+    except trim_netlist.NetlistError as error:
+        raise ReportError(f"routed netlist: {error}") from None
+    try:
+        kept = committed.read_text()
+    except OSError as error:
+        raise ReportError(f"committed routed netlist: {error}") from None
+    diff = difflib.unified_diff(kept.splitlines(), built.splitlines(), lineterm="", n=0)
+    return sum(1 for line in diff if line[:1] in "+-" and line[:3] not in ("+++", "---"))
+
+
 def figures(work):
     logs = work / "logs" / STAGE
     reports = work / "reports" / STAGE
@@ -150,6 +169,7 @@ def main():
     try:
         run_flow(work.resolve())
         result = figures(work.resolve())
+        result["netlist_changes"] = netlist_changes(work.resolve(), trim_netlist.OUTPUT)
     except ReportError as error:
         sys.exit(f"trim_flow: {error}")
     print(f"route_violations = {result['route_violations']}")
@@ -157,6 +177,7 @@ def main():
     print(f"hold_slack_ns = {result['hold_slack_ns']:.3f}")
     print(f"cell_area_um2 = {result['cell_area_um2']:.0f}")
     print(f"power_uw = {result['power_uw']:.1f}")
+    print(f"netlist_changes = {result['netlist_changes']}")
     print(f"worst setup at {result['setup_corner']}, worst hold at {result['hold_corner']}", file=sys.stderr)
 
 

@@ -10,6 +10,7 @@ import macro_gen
 
 VDD = 1.8
 PERIOD = 10e-9
+TRIM_PERIOD = 100e-9
 STEP = 10e-12
 TRIP = 1.08
 
@@ -37,12 +38,16 @@ class Synthetic:
         self.trip = TRIP              # spare sense stage's trip
         self.trip_lag = 0.03          # ramp's lead on the stage's output at each crossing, volts
         self.trip_output = None       # the stage's output in place of the ideal one
+        self.trim_clock = True        # a 10 MHz trim clock, rising 25 ns into each period
+        self.trim_pulse = 0.0         # trim branch current for the first 2 ns after each trim edge
 
     def write(self, directory):
         cycles = macro_gen.IDLE_CYCLES + len(macro_gen.CYCLES)
         first = 20e-9
         stop = first + (cycles + 1) * PERIOD
-        time = np.arange(0, stop, STEP)
+        # 0.1 ns steps through the idle cycles, which hold nothing but clock edges
+        pattern = first + PERIOD * (macro_gen.IDLE_CYCLES - 1)
+        time = np.concatenate((np.arange(0, pattern, 1e-10), np.arange(pattern, stop, STEP)))
         edges = first + PERIOD * np.arange(cycles + 1)
         phase = (time - first) % PERIOD
         clk = np.where((time >= first) & (phase < PERIOD / 2), VDD, 0.0)
@@ -53,6 +58,11 @@ class Synthetic:
                    "v(trim_fail)": np.zeros_like(time)}
         for name, share in self.shares.items():
             columns[f"i(vm{name})"] = np.full_like(time, self.current * share)
+        trim_phase = (time - 25e-9) % TRIM_PERIOD
+        columns["v(trim_clk)"] = np.where(self.trim_clock & (trim_phase < TRIM_PERIOD / 2), VDD, 0.0)
+        pulse = np.where((time > 25e-9) & (trim_phase < 2e-9), self.trim_pulse, 0.0)
+        columns["i(vmtrim)"] = columns["i(vmtrim)"] + pulse
+        columns["i(vvdd)"] = columns["i(vvdd)"] - pulse
         for bit in range(6):
             columns[f"v(trim_code{bit})"] = np.full_like(time, VDD if (27 >> bit) & 1 else 0.0)
         reads, _ = macro_gen.expected()
@@ -206,6 +216,25 @@ def test_power_by_branch(tmp_path, branch):
     assert result["power_regulator_mw"] == pytest.approx(VDD * 0.125 + 1.2 * 0.01, rel=0.01)
     assert result["power_write_mw"] == pytest.approx(0, abs=1e-9)
     assert result["power_mw"] == pytest.approx(VDD * 0.5 + 1.2 * 0.01, rel=0.01)
+
+
+def test_trim_branch_counts_over_a_whole_trim_period(tmp_path):
+    # 1 mA for 2 ns of each 100 ns is 20 uA on average, whether or not the checkerboard holds an edge.
+    synthetic = Synthetic()
+    synthetic.trim_pulse = 1e-3
+    synthetic.write(tmp_path)
+    result = macro.figures(tmp_path)
+    share = VDD * 0.5 / len(macro_gen.BRANCHES)
+    assert result["power_trim_mw"] == pytest.approx(share + VDD * 0.02, rel=0.01)
+    assert result["power_mw"] == pytest.approx(VDD * 0.5 + VDD * 0.02, rel=0.01)
+
+
+def test_trim_clock_that_never_runs_fails(tmp_path):
+    synthetic = Synthetic()
+    synthetic.trim_clock = False
+    synthetic.write(tmp_path)
+    with pytest.raises(macro.WaveError, match="trim clock"):
+        macro.figures(tmp_path)
 
 
 def test_meters_that_miss_a_branch_fail(tmp_path):

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -124,3 +125,43 @@ def test_failed_flow_exits_non_zero(tmp_path, monkeypatch, capsys):
         trim_flow.main()
     assert stop.value.code not in (0, None)
     assert "route_violations" not in capsys.readouterr().out
+
+
+# ROUTED NETLIST AGAINST THE COMMITTED ONE
+def trim_flow_kit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / trim_flow.trim_netlist.KIT_SPICE
+
+
+def routed_folder(tmp_path):
+    results = tmp_path / "results" / trim_flow.STAGE
+    results.mkdir(parents=True)
+    for name, case in (("6_final.v", "known.v"), ("6_final.spef", "known.spef")):
+        (results / name).write_text((CASES / "trim_netlist" / case).read_text())
+    return tmp_path
+
+
+def test_netlist_as_committed_has_no_changes(tmp_path):
+    work = routed_folder(tmp_path)
+    committed = tmp_path / "trim_routed.spice"
+    committed.write_text(trim_flow.trim_netlist.generate(work / "results" / trim_flow.STAGE, trim_flow_kit()))
+    assert trim_flow.netlist_changes(work, committed) == 0
+
+
+def test_netlist_changes_count_each_line_either_way(tmp_path):
+    work = routed_folder(tmp_path)
+    committed = tmp_path / "trim_routed.spice"
+    text = trim_flow.trim_netlist.generate(work / "results" / trim_flow.STAGE, trim_flow_kit())
+    text = text.replace("cw_held_0_ held_0_ vss 4.200f", "cw_held_0_ held_0_ vss 4.300f")
+    text = text.replace("x_101_ held_0_ vss vss vdd vdd code0 sky130_fd_sc_hd__inv_1\n", "")
+    committed.write_text(text)
+    assert trim_flow.netlist_changes(work, committed) == 3
+
+
+def test_missing_committed_netlist_fails(tmp_path):
+    with pytest.raises(ReportError, match="committed routed netlist"):
+        trim_flow.netlist_changes(routed_folder(tmp_path), tmp_path / "none.spice")
+
+
+def test_missing_routed_results_fail(tmp_path):
+    with pytest.raises(ReportError, match="routed netlist: missing input"):
+        trim_flow.netlist_changes(tmp_path, tmp_path / "none.spice")
