@@ -17,13 +17,13 @@ build: build/trim/scrivet_trim_cosim.so build/gmid/nfet_tt_L0.15.csv build/layou
 build/gmid/nfet_tt_L0.15.csv: gmid/gmid.py gmid/sweep.sp.in
 	python3 gmid/gmid.py --corner tt --out build/gmid
 
-build/trim/scrivet_trim_cosim.so: rtl/scrivet_trim.sv rtl/scrivet_trim_cosim.sv
+build/trim/scrivet_trim_cosim.so: rtl/scrivet_clock_gate.sv rtl/scrivet_trim.sv rtl/scrivet_trim_cosim.sv
 	rm -rf build/trim && mkdir -p build/trim
-	cp rtl/scrivet_trim.sv build/trim/
+	cp rtl/scrivet_clock_gate.sv rtl/scrivet_trim.sv build/trim/
 	# vlnggen names its library after the first argument that ends in .v
 	cp rtl/scrivet_trim_cosim.sv build/trim/scrivet_trim_cosim.v
 	cd build/trim && ngspice vlnggen -- +1800-2017ext+v --top-module scrivet_trim_cosim \
-		scrivet_trim_cosim.v scrivet_trim.sv > vlnggen.log 2>&1
+		scrivet_trim_cosim.v scrivet_clock_gate.sv scrivet_trim.sv > vlnggen.log 2>&1
 	test -f $@ || (cat build/trim/vlnggen.log; exit 1)
 
 gmid:

@@ -38,9 +38,9 @@ IDLE_PORT_CYCLES = [
 # and the second in the holding half, which reads 4 to 7 mV higher.
 CYCLES = CHECKERBOARD_CYCLES + CHECKERBOARD_CYCLES + WALKING_CYCLES + CORE_CYCLES + IDLE_PORT_CYCLES
 CHECKERBOARD = range(0, len(CHECKERBOARD_CYCLES))
-# Both enables stay low while the trim logic hands the array back and settles idle. A whole
-# number of trim periods more than the first four cycles keeps the checkerboards in the
-# comparator's sampling and holding halves.
+# Both enables stay low while the trim logic hands the array back and its clock gates close,
+# three trim clocks after CLK starts. A whole number of trim periods more than the first four
+# cycles keeps the checkerboards in the comparator's sampling and holding halves.
 IDLE_CYCLES = 34
 SOURCE_OHMS = 100
 PIN_LOAD_FF = 10
@@ -192,8 +192,10 @@ def write_deck(path):
     add("* and the pattern's edges are resolved by the truncation error control.")
     # Device bypass halved the time a point in a 400 ns trial of this deck. KLU refactors each
     # point on its last pivots, which the extracted kit cells of the trim logic made too poor
-    # once the step grew, so every pivot is checked (pivrel=1).
-    add(".option klu bypass=1 pivrel=1")
+    # once the step grew, so every pivot is checked (pivrel=1). With the trapezoidal rule the
+    # routed trim logic's registers changed state inside a 1.6 ns step with no clock edge, and
+    # the search stopped early, so the stiffly stable gear rule integrates instead.
+    add(".option klu bypass=1 pivrel=1 method=gear")
     add(".tran 20p {tstop} 0 5n")
     add(".control")
     add("set num_threads=1")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build/trim_rtl")
-RTL = "rtl/scrivet_trim.sv"
+RTL = ["rtl/scrivet_clock_gate.sv", "rtl/scrivet_trim.sv"]
 TIMEOUT = 300  # s for each build or run
 
 
@@ -52,7 +52,7 @@ def run(command, log, cwd=None):
 
 def main():
     root = Path.cwd()
-    if not (root / RTL).is_file():
+    if not all((root / source).is_file() for source in RTL):
         root = ROOT
     build = root / BUILD
     shutil.rmtree(build, ignore_errors=True)
@@ -61,12 +61,12 @@ def main():
     # VERILATOR BENCH
     # Two make jobs, and no -march=native, which gcc 12.2 miscompiles on some hosts.
     run(["verilator", "--cc", "--exe", "--build", "-j", "2", "--top-module", "scrivet_trim",
-         "--x-assign", "unique", "--x-initial", "unique", "-Mdir", str(build / "verilator"),
-         "-o", "trim_bench", RTL, "tb/trim_bench.cpp"], build / "verilator.log", cwd=root)
+         "--x-assign", "unique", "--x-initial", "unique", "--public-flat-rw", "-Mdir", str(build / "verilator"),
+         "-o", "trim_bench", *RTL, "tb/trim_bench.cpp"], build / "verilator.log", cwd=root)
     bench = run([str(build / "verilator" / "trim_bench")], build / "bench.log", cwd=root)
 
     # ICARUS RESET TEST
-    run(["iverilog", "-g2012", "-o", str(build / "reset.vvp"), RTL, "tb/trim_reset.sv"],
+    run(["iverilog", "-g2012", "-o", str(build / "reset.vvp"), *RTL, "tb/trim_reset.sv"],
         build / "iverilog.log", cwd=root)
     reset = run(["vvp", "-n", str(build / "reset.vvp")], build / "reset.log", cwd=root)
 

@@ -3,7 +3,7 @@ export PLATFORM = sky130hd
 
 FLOW_SOURCE := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 
-export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/scrivet_trim.sv
+export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/scrivet_clock_gate.sv $(FLOW_SOURCE)/../rtl/scrivet_trim.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_SOURCE)/scrivet_trim.sdc
 
@@ -23,3 +23,10 @@ export PLACE_DENSITY = 0.60
 
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 0.10
+
+# CLOCK TREES
+# Each clock reaches at most 18 sinks on a 60 um die, so clkbuf_2 cells serve. Balancing the
+# free trim clock's few registers against the clock gate's insertion delay would put a chain of
+# delay buffers on that always-running clock, so hold is repaired in the data paths instead.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+	-buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2

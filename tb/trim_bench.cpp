@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "Vscrivet_trim.h"
+#include "Vscrivet_trim___024root.h"
 #include "verilated.h"
 
 namespace {
@@ -47,19 +48,24 @@ struct Sample {
     Pins pins;
     Pins model;
     bool writeTaken;  // the last CLK rising edge latched a write
+    bool idle;        // the model is idle with the array handed back
+    bool clkGated;    // the CLK domain's gated clock
+    bool trimGated;   // the trim domain's gated clock
 };
 
 // REFERENCE MODEL
 // Written from the pin behaviour: a request is seen two trim clocks after it is sampled, the
-// search waits until its ownership has crossed back, steps once a trim clock, and the CLK
-// side takes the array after four cycles of a synchronised BUSY.
+// trim side asks for the array a trim clock later, the search waits until its ownership has
+// crossed back, steps once a trim clock, and the CLK side takes the array after four cycles of
+// a synchronised ask. After a search the trim side waits to see the array handed back before
+// it goes idle, and a request in that wait runs once it has been seen.
 class Reference {
 public:
     void assertReset() {
         resetLow = true;
         running = 0;
         resetTrimSide();
-        wantSeen = {true, true};
+        takeSeen = {true, true};
         streak = heldCycles;
         owns = true;
     }
@@ -89,6 +95,7 @@ public:
             }
             break;
         case Phase::Acquire:
+            taken = true;
             if (ownBack) {
                 phase = Phase::Stepping;
                 code = 0;
@@ -112,8 +119,23 @@ public:
                     phase = Phase::Acquire;
                     queued = false;
                 } else {
-                    phase = Phase::Idle;
+                    phase = Phase::Releasing;
                     wanted = false;
+                    taken = false;
+                }
+            }
+            break;
+        case Phase::Releasing:
+            if (newRequest) {
+                queued = true;
+                wanted = true;
+            }
+            if (!ownBack) {
+                if (queued) {
+                    phase = Phase::Acquire;
+                    queued = false;
+                } else {
+                    phase = Phase::Idle;
                 }
             }
             break;
@@ -122,8 +144,8 @@ public:
 
     void clockRise() {
         if (resetLow) return;
-        const bool synced = wantSeen[1];
-        wantSeen = {wanted, wantSeen[0]};
+        const bool synced = takeSeen[1];
+        takeSeen = {taken, takeSeen[0]};
         if (!synced) {
             streak = 0;
             owns = false;
@@ -137,12 +159,15 @@ public:
         return {code, wanted || owns, fail, owns, phase == Phase::Stepping};
     }
 
+    bool idle() const { return !resetLow && running == 2 && phase == Phase::Idle; }
+
 private:
-    enum class Phase { Idle, Acquire, Stepping, Settling };
+    enum class Phase { Idle, Acquire, Stepping, Settling, Releasing };
 
     void resetTrimSide() {
         phase = Phase::Acquire;
         wanted = true;
+        taken = true;
         queued = false;
         code = 0;
         fail = false;
@@ -157,6 +182,7 @@ private:
     // trim side
     Phase phase = Phase::Acquire;
     bool wanted = true;
+    bool taken = true;
     bool queued = false;
     int code = 0;
     bool fail = false;
@@ -165,7 +191,7 @@ private:
     std::deque<bool> ownSeen = {true, true};
 
     // CLK side
-    std::array<bool, 2> wantSeen = {true, true};
+    std::array<bool, 2> takeSeen = {true, true};
     int streak = heldCycles;
     bool owns = true;
 };
@@ -315,7 +341,11 @@ public:
     std::vector<long> requestTimes;
 
 private:
-    void record(Event event) { trace.push_back({now, event, pins(), model.pins(), writeTaken}); }
+    void record(Event event) {
+        trace.push_back({now, event, pins(), model.pins(), writeTaken, model.idle(),
+                         static_cast<bool>(dut->rootp->scrivet_trim__DOT__clk_gated),
+                         static_cast<bool>(dut->rootp->scrivet_trim__DOT__trim_gated)});
+    }
 
     VerilatedContext context;
     std::unique_ptr<Vscrivet_trim> dut;
@@ -373,6 +403,24 @@ void checkTrace(Checks& checks, const Bench& bench, long release) {
     checks.expect(busyLowOwned.empty(), where, busyLowOwned);
     checks.expect(codeMoved.empty(), where, codeMoved);
     checks.expect(writeInSearch.empty(), where, writeInSearch);
+
+    // Both gated clocks stop within a trim clock of the model going idle, and stay stopped
+    // until a request ends the idle time.
+    std::string clockedIdle;
+    long idleSince = -1;
+    for (size_t index = 1; index < bench.trace.size(); ++index) {
+        const Sample& before = bench.trace[index - 1];
+        const Sample& sample = bench.trace[index];
+        if (!sample.idle) {
+            idleSince = -1;
+            continue;
+        }
+        if (idleSince < 0) idleSince = sample.time;
+        const bool edge = (sample.clkGated && !before.clkGated) || (sample.trimGated && !before.trimGated);
+        if (edge && sample.time > idleSince + trimPeriod && clockedIdle.empty())
+            clockedIdle = "a gated clock rises while idle at " + nanoseconds(sample.time);
+    }
+    checks.expect(clockedIdle.empty(), where, clockedIdle);
 
     // Every request is followed by a search start, and BUSY holds from the third trim clock after
     // the request until then. A request that meets the end of a settle in the synchroniser sees

@@ -83,7 +83,7 @@ def test_power_table_orders_branches_and_totals(tmp_path):
     table, total = datasheet.power_table(tmp_path)
     assert total == pytest.approx(1.184)
     body = table.splitlines()[2:]
-    assert body[0].startswith("| VSSM regulator") and body[-2].startswith("| Trim level")
+    assert body[0].startswith("| VSSM regulator") and body[-2].startswith("| Trim logic")
     assert body[-1] == "| Total | 1.184 |"
 
 

@@ -24,7 +24,7 @@ POWER_BRANCHES = {
     "read": "Read senses and read bitlines",
     "wordline": "Word-line drivers",
     "array": "Array",
-    "trim": "Trim level bridges",
+    "trim": "Trim logic, routed, over one trim period",
 }
 
 
@@ -370,7 +370,7 @@ Scrivet is a 16-word by 16-bit two-port SRAM hard macro in SKY130 (sky130A, 1.8 
 
 A regulator holds VSSM at the level of a 6-bit code, and a trim search finds the code at power-up and on request. The search steps the code up from zero on the trim clock until a comparator sees VSSM above VREF_VSSM.
 
-Every figure below comes from {label}. The run simulated every block in ngspice from its schematic, the 4 by 4 core and every kit standard cell from their extracted layout (capacitance only), and the trim search through d_cosim. The source column says which netlist made each figure. The failure probabilities come from the model in model/, fitted in the same run.
+Every figure below comes from {label}. The run simulated every block in ngspice from its schematic, and the 4 by 4 core and every kit standard cell from their extracted layout (capacitance only). The macro bench holds the trim search as the stock flow routed it, in kit cells with each net's wire capacitance, and the trim bench runs it through d_cosim. The source column says which netlist made each figure. The failure probabilities come from the model in model/, fitted in the same run.
 
 ## Pins
 
@@ -382,7 +382,9 @@ The write and read windows are self-timed from the rising edge of CLK and close 
 
 {CYCLE}
 
-TRIM_REQ must stay high, and then low, for at least one trim clock period. TRIM_BUSY rises within three trim clocks of its rising edge. The search takes the array only after BUSY has been synchronised into the CLK domain and held for four CLK cycles, so BUSY leads the first ignored write by at least six CLK cycles, and a write is either whole or ignored. BUSY falls two trim clocks after the search stops, once the rail has settled at the new code, and writes are taken as soon as it is low. A request that arrives during a search is kept, and its search follows with BUSY held high.
+TRIM_REQ must stay high, and then low, for at least one trim clock period. TRIM_BUSY rises within three trim clocks of its rising edge. One trim clock later the search asks for the array, and it takes the array only after that request has been synchronised into the CLK domain and held for four CLK cycles, so BUSY leads the first ignored write by at least sixteen CLK cycles, and a write is either whole or ignored. BUSY falls two trim clocks after the search stops, once the rail has settled at the new code, and writes are taken as soon as it is low. A request that arrives during a search, or in the three trim clocks after it in which the logic sees the array handed back, is kept, and its search follows.
+
+Between searches the trim logic's CLK-side registers stand behind a clock gate that closes once the array has been handed back, and only its reset and request synchronisers run on the trim clock, so it draws little while idle. CLK must keep running until BUSY has fallen, since the hand-back is clocked by it.
 
 ## Conditions
 
@@ -402,11 +404,11 @@ The drawn core has its own configuration (verdict SIGNOFF {core_verdict}):
 
 ## Power
 
-Power at tt is {total:.3f} mW over the checkerboard cycles, from the macro bench's supply meters:
+Power at tt is {total:.3f} mW, from the macro bench's supply meters. Every branch is averaged over the checkerboard cycles except the trim logic's, which draws at trim clock edges and is averaged over one whole trim period of the pattern, with the logic idle between searches and both clocks running:
 
 {power}
 
-The trim logic, placed and routed on sky130hd, adds {flow['power_uw']:.1f} uW by the flow's own power report (cell area {flow['cell_area_um2']:.0f} um2, setup slack {flow['setup_slack_ns']:.2f} ns, hold slack {flow['hold_slack_ns']:.2f} ns, {flow['route_violations']:.0f} routing violations). The macro bench runs the logic as a d_cosim model, so its meters do not hold this power.
+The trim logic is placed and routed on sky130hd in {flow['cell_area_um2']:.0f} um2 of cells, with setup slack {flow['setup_slack_ns']:.2f} ns, hold slack {flow['hold_slack_ns']:.2f} ns and {flow['route_violations']:.0f} routing violations. The flow's own power report gives it {flow['power_uw']:.1f} uW, with OpenSTA's default activity on every input rather than the macro's idle operation, so the macro bench's transistor figure above is the one that counts.
 
 ## Failure probability
 

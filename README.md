@@ -24,7 +24,7 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
         |write_driver|x16           | read_sense |x16 --> DOUT[15:0]
         +------------+              +------------+           |
  VREF_LADDER -> vssm_gen (ladder, tap buffer, follower on VREG, delayed switch, reservoir, footer, replica load)
- VREF_VSSM   -> comparator -> trim (SystemVerilog, d_cosim) -> TRIM_CODE, TRIM_BUSY, TRIM_FAIL
+ VREF_VSSM   -> comparator -> trim (SystemVerilog, routed in kit cells) -> TRIM_CODE, TRIM_BUSY, TRIM_FAIL
 ```
 
 ## Results
@@ -129,6 +129,7 @@ The project needs `signoff`, the sign-off command installed on this machine. Its
 | `make datasheet RUN='...'` | Writes doc/datasheet.md and its access plot from the last `signoff run` of both configurations, naming that run as RUN |
 | `make trim_rtl` | The trim search's Verilator testbench and Icarus reset test |
 | `make flow` | The trim search through the stock OpenROAD flow on sky130hd (build/flow) |
+| `make trim_netlist` | The flow, then top/trim_routed.spice from its routed netlist and wire capacitance |
 | `make check` | The tests, then `signoff run` on signoff/scrivet.toml and signoff/core.toml, then the open items |
 
 CI runs `.ci/run`, which installs make, g++, numpy, scipy, matplotlib, pytest and gdstk and then calls `make check`. ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic, netgen and KLayout are the machine's own tools. The clean-clone run at 6120b6c took 39 minutes on 8 cores, from the install to the open items.
@@ -137,10 +138,10 @@ CI runs `.ci/run`, which installs make, g++, numpy, scipy, matplotlib, pytest an
 
 - blocks/: one subcircuit per block (blocks/gen/vssm_ladder.py writes blocks/vssm_ladder.spice, the ladder and tap tree)
 - layout/: the core's gdstk script and its plot
-- top/: array, full array, trim logic bridge and macro levels
-- rtl/: the trim search and its d_cosim wrapper
+- top/: array, full array, trim logic bridge (d_cosim), routed trim logic (written by flow/trim_netlist.py) and macro levels
+- rtl/: the trim search, its clock gate and its d_cosim wrapper
 - tb/: the trim search's Verilator testbench and Icarus reset test
-- flow/: the stock flow's configuration, constraints and run script for the trim search
+- flow/: the stock flow's configuration, constraints and run script for the trim search, and the script that turns its routed netlist into SPICE
 - model/: the failure model, its fit (model/fit.py writes model/params.json) and plots
 - benches/: testbenches and the scripts that compute their figures
 - tests/: tests of the measurement code, with inputs in tests/cases/
