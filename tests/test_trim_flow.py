@@ -135,7 +135,7 @@ def trim_flow_kit():
 def routed_folder(tmp_path):
     results = tmp_path / "results" / trim_flow.STAGE
     results.mkdir(parents=True)
-    for name, case in (("6_final.v", "known.v"), ("6_final.spef", "known.spef")):
+    for name, case in (("6_final.v", "known.v"), ("6_final.spef", "known_parasitics.txt")):
         (results / name).write_text((CASES / "trim_netlist" / case).read_text())
     return tmp_path
 

@@ -15,7 +15,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / trim_netlist.KIT_SPICE
 @pytest.fixture
 def results(tmp_path):
     shutil.copy(CASES / "known.v", tmp_path / "6_final.v")
-    shutil.copy(CASES / "known.spef", tmp_path / "6_final.spef")
+    shutil.copy(CASES / "known_parasitics.txt", tmp_path / "6_final.spef")
     return tmp_path
 
 
@@ -46,30 +46,22 @@ def test_routed_net_without_capacitance_fails(results):
         trim_netlist.generate(results, KIT)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    (" sky130_fd_sc_hd__inv_1 _101_ (.A(\\held[0] ),", " sky130_fd_sc_hd__inv_9 _101_ (.A(\\held[0] ),", "not a kit cell"),
-    (".Y(code[0]));", ".Y(code[0]) garbage);", "unreadable pins"),
-    (" wire _001_;", " assign fail = own;", "joins two nets"),
-    ("output [5:0] code;", "output [4:0] code;", "ports"),
-    ("sky130_fd_sc_hd__nand2_1 _100_ (.A(\\held[0] ),", "sky130_fd_sc_hd__nand2_1 _100_ (.Z(\\held[0] ),", "no pin Z"),
+@pytest.mark.parametrize("name, old, new, message", [
+    ("6_final.v", " sky130_fd_sc_hd__inv_1 _101_ (.A(\\held[0] ),", " sky130_fd_sc_hd__inv_9 _101_ (.A(\\held[0] ),",
+     "not a kit cell"),
+    ("6_final.v", ".Y(code[0]));", ".Y(code[0]) garbage);", "unreadable pins"),
+    ("6_final.v", " wire _001_;", " assign fail = own;", "joins two nets"),
+    ("6_final.v", "output [5:0] code;", "output [4:0] code;", "ports"),
+    ("6_final.v", "sky130_fd_sc_hd__nand2_1 _100_ (.A(\\held[0] ),", "sky130_fd_sc_hd__nand2_1 _100_ (.Z(\\held[0] ),",
+     "no pin Z"),
+    ("6_final.spef", "*C_UNIT 1 PF", "*C_UNIT 1 FF", "PF units"),
+    ("6_final.spef", "*D_NET *3 0.0035", "*D_NET *3 lots", "capacitance 'lots'"),
+    ("6_final.spef", "*D_NET *3 0.0035", "*D_NET *99 0.0035", "name map"),
 ])
-def test_garbled_netlist_fails(results, old, new, message):
-    verilog = (results / "6_final.v").read_text()
-    assert old in verilog
-    (results / "6_final.v").write_text(verilog.replace(old, new))
-    with pytest.raises(trim_netlist.NetlistError, match=message):
-        trim_netlist.generate(results, KIT)
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("*C_UNIT 1 PF", "*C_UNIT 1 FF", "PF units"),
-    ("*D_NET *3 0.0035", "*D_NET *3 lots", "capacitance 'lots'"),
-    ("*D_NET *3 0.0035", "*D_NET *99 0.0035", "name map"),
-])
-def test_garbled_parasitics_fail(results, old, new, message):
-    spef = (results / "6_final.spef").read_text()
-    assert old in spef
-    (results / "6_final.spef").write_text(spef.replace(old, new))
+def test_garbled_input_fails(results, name, old, new, message):
+    text = (results / name).read_text()
+    assert old in text
+    (results / name).write_text(text.replace(old, new))
     with pytest.raises(trim_netlist.NetlistError, match=message):
         trim_netlist.generate(results, KIT)
 

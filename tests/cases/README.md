@@ -6,4 +6,4 @@ trim_flow_finish.rpt, trim_flow_route.log and trim_flow_report.log are short exc
 
 read_bitline_cases.py writes the read bitline bench's known-answer tables into each test's own folder, so no table of it is kept here.
 
-trim_netlist/known.v and trim_netlist/known.spef are a small netlist and parasitics file in the form of the stock flow's routed results, written for the tests of the routed-netlist writer. The capacitances are round numbers chosen so that a wrong unit or a swapped net shows.
+trim_netlist/known.v and trim_netlist/known_parasitics.txt are a small netlist and a parasitics file (in SPEF form, named so that it is not taken for extraction output) in the form of the stock flow's routed results, written for the tests of the routed-netlist writer. The capacitances are round numbers chosen so that a wrong unit or a swapped net shows.
