@@ -232,3 +232,25 @@ The drawn-core macro was read with one macro run at tt that also saved VREG, the
      - Summed as written, the low side of the VSSM error reaches about -32 mV at ff_hot, and the search's step is one-sided.
      - The error is judged as a signed window, and the step is centred by the trim replica: fifteen stacks for the sixteen cells of a row put the search's rail about 3 mV above the write's, so a write lands about 3 mV below to 6 mV above the reference instead of 0 to 9 mV above it.
      - vssm_error over 40 samples at four corners (-16.7 to +20.8 mV, met); vssm_first_write (-2.9 to -1.6 mV), vssm_continuous_write (-2.1 to +0.8 mV) and vssm_idle_write (-2.7 to +0.1 mV) on the step bench over the five corners
+
+Review of the held-rail landing
+-------------------------------
+
+The held-rail landing was read from a clean-clone CI run's waveforms at five corners and from the model's fit and plots, and the plan's revision for the window sink and an assist-off mode was then read by one reviewer (RV4-1 to RV4-4, R4-1 to R4-5). The row below is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV4-4
+     - serious
+     - Power counted no trim logic, which ran as d_cosim.
+     - Routed logic in kit cells in the macro; clock gates hold both domains still between searches.
+     - power (1.185 mW at tt, clean-clone CI run at cb331ea), logic_netlist_current, trim_rtl
+
+The other findings belong to the window sink and the assist-off mode, which are not built. write_rail_span and rail_sink in signoff/pending stand for RV4-1 and R4-1 to R4-3, and step_bench_flips for RV4-2. RV4-3, R4-4 and R4-5 come with the assist-off mode, which goes beyond the specification.

@@ -121,6 +121,9 @@ Trim logic
 
 - The trim logic lost a TRIM_REQ that arrived during a search or its settle clocks, because its state machine took a request edge only in IDLE. The Verilator testbench found 261 such requests with no search after them. A flag now keeps a request seen while stepping or settling, and when the settle ends the search returns to WAIT_OWN with the array still owned, so TRIM_BUSY stays high into the new search.
 - Detailed routing of the trim logic took 301 s of a 330 s flow (21 router iterations) with a 2 um core margin. The router was held on three met3 spacing markers between pins on the right die edge (code[0], code[3], cmp) and the via stack of a VDD met4 stripe that the power grid placed on the core's right edge, 2.3 um inside the die edge. A 4 um core margin keeps the stripes clear of the pins, and routing has since ended clean in 4 iterations (about 16 s).
+- The power row counted no trim logic, because the macro bench ran it as a d_cosim model, whose registers draw nothing. With the logic as the stock flow routed it, in kit cells from their extracted layout, the macro drew 1.283 mW at tt against 1.2 mW, 0.083 mW of it in the logic (signoff sim of the macro bench at tt on ffd6043, schematic with the extracted core, trapezoidal rule). Its six CLK-side registers and a clock tree of clkbuf_8 cells, to which clock tree synthesis had added a clkbuf_1 and a bufinv_16 as dummy loads, ran at 100 MHz in every cycle, and its twenty trim-side registers at 10 MHz, although the logic changes state only around a search. The CLK side now stands behind the kit's clock gate, which opens a trim clock before the search asks for the array and closes once the trim side has seen the array handed back, and all of the trim side but its two synchronisers stands behind a second gate that closes in IDLE. The flow builds each clock tree from clkbuf_2 cells, with no dummy loads and no delay buffers on the free trim clock. The logic then drew 6.8 uW and the macro 1.185 mW at tt (signoff sim on a7653b9, gear rule).
+- The first gated RTL left the trim bench's d_cosim model idle for good. Verilator applies an asynchronous reset only on its edge, and RST_N is low from the start there. The old logic had taken its reset on the trim clock's edges while the reset synchroniser held it, but the gated registers start as zeros, which is IDLE, and had no clock there. The trim gate now also opens while the reset synchroniser holds the logic.
+- With the routed logic in the macro and the trapezoidal rule, the search stopped at code 28 at tt, where 34 is right. Inside one 1.6 ns step with no clock edge, 6 ns after a trim clock fall, the low code bit and the state registers changed, while the same logic alone with the same inputs stepped correctly. A build with only the CLK side gated stopped at code 32 the same way. The trapezoidal runs also read the write window 40 to 70 ps longer and the regulator 11 uW higher at tt than the d_cosim macro, with nothing changing on the nets between the logic and the other blocks. The macro bench now integrates with the gear rule, which found the right code at the five corners and read the regulator at 0.4073 mW at tt against the d_cosim macro's 0.4068 mW. A corner then took about 44 minutes with six runs at once on 8 cores, and the bench's time-out is 90 minutes.
 
 Model
 -----

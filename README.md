@@ -29,19 +29,19 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` at 6120b6c (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
+Every figure below is from the clean-clone CI run of `.ci/run` at cb331ea (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The macro bench holds the trim logic as the stock flow routed it, in kit cells with each net's wire capacitance (top/trim_routed.spice), and the trim bench runs the same RTL through d_cosim. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
 | Pattern bits failed, write and read in one cycle | 0 | 0 | 0 | 0 | 0 | 0 | macro |
-| Read access, CLK to the last DOUT crossing (ns) | 1.27 | 2.08 | 1.76 | 1.63 | 0.97 | 4.0 | macro |
-| Must-stay-high RBL above the sense trip (mV) | | | | | 598 | 300 at ff_hot | macro |
-| Power, checkerboard write with read (mW) | 1.19 | | | | | 1.2 at tt | macro |
-| Write window, replica-ended (ns) | 0.96 to 0.98 | 1.58 to 1.61 | 1.37 to 1.39 | 1.21 to 1.23 | 0.73 to 0.74 | ends 1 ns before the falling edge | macro |
-| Mid-write VSSM at the switch (mV) | 247 to 261 | 252 to 263 | 255 to 269 | 251 to 265 | 248 to 264 | | macro |
-| Mid-write VSSM less the reference, largest (mV) | +11.2 | +13.2 | +18.4 | +14.6 | +13.6 | 25 | macro |
-| VSSM less the reference while a written word line is above 90% of VDD, least and greatest (mV) | -13.0, +19.9 | -2.5, +34.4 (open) | -0.5, +39.5 (open) | -13.4, +20.5 | -13.5, +19.6 | within 25 | macro |
-| VREG as the switch closes, less the mid-write rail, largest (mV) | 231 (open) | 201 (open) | 210 (open) | 247 (open) | 263 (open) | within 25 | macro |
+| Read access, CLK to the last DOUT crossing (ns) | 1.29 | 2.10 | 1.78 | 1.65 | 0.98 | 4.0 | macro |
+| Must-stay-high RBL above the sense trip (mV) | | | | | 597 | 300 at ff_hot | macro |
+| Power, checkerboard write with read, trim logic included (mW) | 1.185 | | | | | 1.2 at tt | macro |
+| Write window, replica-ended (ns) | 0.98 to 1.01 | 1.61 to 1.66 | 1.39 to 1.44 | 1.24 to 1.27 | 0.74 to 0.76 | ends 1 ns before the falling edge | macro |
+| Mid-write VSSM at the switch (mV) | 248 to 261 | 252 to 263 | 248 to 262 | 251 to 265 | 247 to 264 | | macro |
+| Mid-write VSSM less the reference, largest (mV) | +11.4 | +13.4 | +11.5 | +15.1 | +13.7 | 25 | macro |
+| VSSM less the reference while a written word line is above 90% of VDD, least and greatest (mV) | -12.1, +20.3 | -1.6, +33.8 (open) | -6.2, +31.6 (open) | -15.8, +20.6 | -12.9, +20.3 | within 25 | macro |
+| VREG as the switch closes, less the mid-write rail, largest (mV) | 230 (open) | 200 (open) | 208 (open) | 246 (open) | 262 (open) | within 25 | macro |
 | VSSM drop along row 15 at mid-write (mV) | 3.4 | 3.0 | 3.6 | 2.3 | 3.5 | | macro |
 | First write after TRIM_BUSY falls, less the trimmed level (mV) | -2.4 | -2.5 | -2.2 | -1.6 | -2.9 | 7 | vssm_step |
 | Sixteenth write in a row, less the trimmed level (mV) | -1.4 | +0.0 | -0.9 | +0.8 | -2.1 | 7 | vssm_step |
@@ -57,13 +57,14 @@ Every figure below is from the clean-clone CI run of `.ci/run` at 6120b6c (`make
 | Extracted core, checkerboard and inverse bits failed | 0 | 0 | 0 | 0 | 0 | 0 | core_rw |
 | Model mean write margin at the trimmed code, less the transistors' (%) | +0.03 | +0.08 | +0.04 | +0.13 | +0.04 | within 10 | model |
 | Trim logic testbench failures, unknown outputs after reset | 0, 0 | | | | | 0, 0 | trim_rtl |
-| Trim logic routing violations, worst setup and hold slack (ns) | 0, 4.28, 0.12 | | | | | 0, at least 0, at least 0 | trim_flow |
+| Trim logic routing violations, worst setup and hold slack (ns) | 0, 4.06, 0.15 | | | | | 0, at least 0, at least 0 | trim_flow |
+| Routed netlist lines that differ from the flow's own run | 0 | | | | | 0 | trim_flow |
 
 ### Rail through the write
 
 The whole array's VSSM is held by the trimmed follower on VREG through a switch, with a footer that grounds the rail between writes. The switch closes through a four-stage delay whose time comes from long n devices, so that it joins the rail within a few tens of picoseconds of the written word line's rise at every corner, and a 1.5 pF reservoir joins the rail with it and keeps the end of each write's level in between. The trim replica has fifteen stacks for the sixteen cells of a row, which puts the search's rail about 3 mV above a write's and centres the search's one-sided step on the reference.
 
-While a written word line stands above 90% of VDD the rail at the switch runs from -13.5 to +39.5 mV off the VSSM reference over the five corners (write_rail_span). tt, fs_hot and ff_hot are inside 25 mV; at ss_cold and sf_cold the flips of a checkerboard write lift the rail above it, and the row stays open after three recorded attempts. VREG still stands 201 to 263 mV above the mid-write rail as the switch closes (vreg_idle_level, open); its charge lands within tens of picoseconds of the word line, and write_rail_span bounds what it does. The specification's sinking flipped voltage follower is not in the design: on the regulator bench it held the pulse within 6 mV at tt, but it drew 118 uW more, where the power row leaves 12 uW (Design failures, Rail through the write).
+While a written word line stands above 90% of VDD the rail at the switch runs from -15.8 to +33.8 mV off the VSSM reference over the five corners (write_rail_span). tt, fs_hot and ff_hot are inside 25 mV; at ss_cold and sf_cold the flips of a checkerboard write lift the rail above it, and the row stays open after three recorded attempts. VREG still stands 200 to 262 mV above the mid-write rail as the switch closes (vreg_idle_level, open); its charge lands within tens of picoseconds of the word line, and write_rail_span bounds what it does. The specification's sinking flipped voltage follower is not in the design: on the regulator bench it held the pulse within 6 mV at tt, but it drew 118 uW more, where the power row leaves 15 uW (Design failures, Rail through the write).
 
 ### Mismatch
 
@@ -92,20 +93,20 @@ The macro bench meters each supply branch with a 0 V source. At tt (CI run, sche
 |---|---|
 | VSSM regulator and comparator | 0.407 |
 | ctrl (latches, write window, strobe, replicas) | 0.317 |
-| Write drivers and write bitlines | 0.212 |
-| Read senses and read bitlines | 0.133 |
-| Word-line drivers | 0.098 |
-| Array | 0.018 |
-| Trim level bridges | 0.002 |
-| Total | 1.188 |
+| Write drivers and write bitlines | 0.209 |
+| Read senses and read bitlines | 0.132 |
+| Word-line drivers | 0.094 |
+| Array | 0.019 |
+| Trim logic, routed (over one trim period) | 0.007 |
+| Total | 1.185 |
 
-The power row is met with 12 uW to spare. The regulator idles at 40.7 uA (73 uW, step bench at tt), and the rest of its share goes to the writes: the written row's current, which runs from the word line's rise to its fall while the cells flip in its first 0.05 to 0.26 ns, the switch gate and the rail's charge. A shorter window would cut the row current, but mid-write would then fall earlier on the settling rail (Design failures, Word lines, write driver and control).
+The power row is met with 15 uW to spare. Every branch is averaged over the checkerboard cycles except the trim logic's, which draws at trim clock edges and is averaged over one whole trim period of the pattern. Between searches the logic's CLK-side registers stand behind a clock gate that closes once the array has been handed back, and its trim side runs only its reset and request synchronisers, so it draws 6.8 uW with both clocks running. The regulator idles at 40.7 uA (73 uW, step bench at tt), and the rest of its share goes to the writes: the written row's current, which runs from the word line's rise to its fall while the cells flip in its first 0.05 to 0.26 ns, the switch gate and the rail's charge. A shorter window would cut the row current, but mid-write would then fall earlier on the settling rail (Design failures, Word lines, write driver and control).
 
 ### Model and trim logic
 
 The model (model/) fits the mean and sigma of write and hold margin as lines in VSSM from ten fixed-seed samples a set at the trimmed code less and plus 12, reads VSSM from a cubic code law fitted to the regulator's operating points, and adds the comparator's offset and a .noise estimate of its sampling noise (0.11 to 0.15 mV rms). At the trimmed code its mean write margin lies within 0.13% of the same cells simulated there, with a fit standard error of at most 0.05%. Every margin lies 49 sigma or more above zero in the CI run, so the Gaussian tails leave no failure per bit at any count. The fit of `make model`, with its supply term from runs at 1.60 and 1.98 V, is model/params.json, and its plots are in doc/.
 
-The trim search passes its Verilator testbench (11070 checks against a reference model, with requests during writes, during a search and at both ends of the code range) and its Icarus reset test (400 reset and release sequences). Through the stock flow on sky130hd at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate it takes 1501 um2 of cells, routes with no violation and meets setup by 4.28 ns and hold by 0.12 ns. Its power by the flow's own report is 119 uW at the fast corner, with both clocks running and the inputs at the tool's default activity. The macro bench runs the search as a d_cosim model, so that power is not in the table above.
+The trim search passes its Verilator testbench (11445 checks against a reference model, with requests during writes, during a search and its hand-back and at both ends of the code range, and no gated clock edge once it is idle) and its Icarus reset test (400 reset and release sequences). Through the stock flow on sky130hd at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5% derate it takes 1753 um2 of cells, routes with no violation and meets setup by 4.06 ns and hold by 0.15 ns. Each clock tree is built of clkbuf_2 cells. The flow's own power report gives 154 uW at the fast corner, with OpenSTA's default activity on every input rather than the macro's operation, so the macro bench's transistor figure above is the one that counts. The macro simulates the routed netlist, and the trim_flow bench checks that a fresh flow run writes the same netlist line for line.
 
 ### Drawn core
 
