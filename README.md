@@ -29,7 +29,7 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` at cb331ea (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), and doc/datasheet.md gives every row of that run at each corner. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The macro bench holds the trim logic as the stock flow routed it, in kit cells with each net's wire capacitance (top/trim_routed.spice), and the trim bench runs the same RTL through d_cosim. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
+Every figure below is from the clean-clone CI run of `.ci/run` at cb331ea (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`). doc/datasheet.md still gives every row of the clean-clone CI run at 6120b6c, from before the routed trim logic, and is regenerated (make datasheet) from a complete run of this state. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The macro bench holds the trim logic as the stock flow routed it, in kit cells with each net's wire capacitance (top/trim_routed.spice), and the trim bench runs the same RTL through d_cosim. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ The project needs `signoff`, the sign-off command installed on this machine. Its
 | `make trim_netlist` | The flow, then top/trim_routed.spice from its routed netlist and wire capacitance |
 | `make check` | The tests, then `signoff run` on signoff/scrivet.toml and signoff/core.toml, then the open items |
 
-CI runs `.ci/run`, which installs make, g++, numpy, scipy, matplotlib, pytest and gdstk and then calls `make check`. ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic, netgen and KLayout are the machine's own tools. The clean-clone run at 6120b6c took 39 minutes on 8 cores, from the install to the open items.
+CI runs `.ci/run`, which installs make, g++, numpy, scipy, matplotlib, pytest and gdstk and then calls `make check`. ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic, netgen and KLayout are the machine's own tools. The clean-clone run at 6120b6c took 39 minutes on 8 cores, from the install to the open items; with the routed trim logic and the gear rule each macro corner takes about 44 minutes, so a run now takes about 70 minutes.
 
 ## Files
 

@@ -13,8 +13,8 @@ Every figure below comes from the clean-clone CI run of .ci/run at 6120b6c. The 
 | Pin | Direction | Function |
 |---|---|---|
 | CLK | in | 100 MHz clock. A cycle starts at its rising edge |
-| WEN, WADDR[3:0], DIN[15:0] | in | Write enable, row and data, set up before the rising edge |
-| REN, RADDR[3:0] | in | Read enable and row. RADDR must differ from WADDR when both enables are high |
+| WEN, WADDR[3:0], DIN[15:0] | in | Write enable, row and data, set up before the rising edge and held after it |
+| REN, RADDR[3:0] | in | Read enable and row, set up before the rising edge and held after it. RADDR must differ from WADDR when both enables are high |
 | DOUT[15:0] | out | Read data, held until the next read's strobe |
 | ASSIST | in | High raises VSSM during writes. Low keeps the footer on |
 | TRIM_CLK | in | 10 MHz trim clock |
@@ -29,7 +29,7 @@ Every figure below comes from the clean-clone CI run of .ci/run at 6120b6c. The 
 
 ## Cycle
 
-The write and read windows are self-timed from the rising edge of CLK and close at least 1 ns before its falling edge. The input latches open on the falling edge. A write and a read of the same row in one cycle are not allowed.
+The write and read windows are self-timed from the rising edge of CLK and close at least 1 ns before its falling edge. The input latches open on the falling edge. They close shortly after the rising edge, so every input (WEN, REN, WADDR, RADDR, DIN) must be held after it. The macro bench changes the inputs 0.3 ns after the rising edge of CLK, and a shorter hold is not characterised. A write and a read of the same row in one cycle are not allowed.
 
 ```
 CLK        __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾
