@@ -108,9 +108,8 @@ def cell_area(log):
 # ROUTED NETLIST
 def netlist_changes(work, committed):
     """Lines of the committed routed netlist that this run's netlist adds or drops."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / trim_netlist.KIT_SPICE
     try:
-        built = trim_netlist.generate(work / "results" / STAGE, kit)
+        built = trim_netlist.generate(work / "results" / STAGE, trim_netlist.kit_path())
     except trim_netlist.NetlistError as error:
         raise ReportError(f"routed netlist: {error}") from None
     try:

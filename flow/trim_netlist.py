@@ -26,6 +26,11 @@ class NetlistError(Exception):
     pass
 
 
+def kit_path():
+    """The kit's standard-cell SPICE under $PDK_ROOT."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICE
+
+
 # KIT CELLS
 def kit_ports(text):
     """Port order of every subcircuit in the kit's cell netlist."""
@@ -188,9 +193,8 @@ def main():
                         help="the flow's results folder")
     parser.add_argument("--out", type=Path, default=OUTPUT)
     args = parser.parse_args()
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICE
     try:
-        text = generate(args.results, kit)
+        text = generate(args.results, kit_path())
     except NetlistError as error:
         sys.exit(f"trim_netlist: {error}")
     args.out.write_text(text)

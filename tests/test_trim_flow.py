@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -128,10 +127,6 @@ def test_failed_flow_exits_non_zero(tmp_path, monkeypatch, capsys):
 
 
 # ROUTED NETLIST AGAINST THE COMMITTED ONE
-def trim_flow_kit():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / trim_flow.trim_netlist.KIT_SPICE
-
-
 def routed_folder(tmp_path):
     results = tmp_path / "results" / trim_flow.STAGE
     results.mkdir(parents=True)
@@ -143,14 +138,14 @@ def routed_folder(tmp_path):
 def test_netlist_as_committed_has_no_changes(tmp_path):
     work = routed_folder(tmp_path)
     committed = tmp_path / "trim_routed.spice"
-    committed.write_text(trim_flow.trim_netlist.generate(work / "results" / trim_flow.STAGE, trim_flow_kit()))
+    committed.write_text(trim_flow.trim_netlist.generate(work / "results" / trim_flow.STAGE, trim_flow.trim_netlist.kit_path()))
     assert trim_flow.netlist_changes(work, committed) == 0
 
 
 def test_netlist_changes_count_each_line_either_way(tmp_path):
     work = routed_folder(tmp_path)
     committed = tmp_path / "trim_routed.spice"
-    text = trim_flow.trim_netlist.generate(work / "results" / trim_flow.STAGE, trim_flow_kit())
+    text = trim_flow.trim_netlist.generate(work / "results" / trim_flow.STAGE, trim_flow.trim_netlist.kit_path())
     text = text.replace("cw_held_0_ held_0_ vss 4.200f", "cw_held_0_ held_0_ vss 4.300f")
     text = text.replace("x_101_ held_0_ vss vss vdd vdd code0 sky130_fd_sc_hd__inv_1\n", "")
     committed.write_text(text)

@@ -1,4 +1,3 @@
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 import trim_netlist  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "trim_netlist"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / trim_netlist.KIT_SPICE
+KIT = trim_netlist.kit_path()
 
 
 @pytest.fixture
