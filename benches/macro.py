@@ -110,9 +110,19 @@ def figures(directory):
     result["rbl_margin_mv"] = margin * 1e3
 
     # POWER OVER THE CHECKERBOARD CYCLES
-    # Each supply branch has its own meter. The references count with the regulator.
+    # Each supply branch has its own meter. The references count with the regulator. The window
+    # is one whole trim period, so the trim logic, which draws at trim clock edges, and the
+    # comparator's sampling and holding halves each count once.
     start = edges[macro_gen.CHECKERBOARD.start]
     stop = edges[macro_gen.CHECKERBOARD.stop]
+    ticks = crossings(time, column(wave, "v(trim_clk)"), vdd / 2, +1)
+    if len(ticks) < 2:
+        raise WaveError(f"{len(ticks)} trim clock rising edges, the power window needs a trim period")
+    trim_period = float(ticks[-1] - ticks[-2])
+    inside = [tick for tick in ticks if start <= tick < stop]
+    if len(inside) != 1 or abs((stop - start) - trim_period) > 0.01 * trim_period:
+        raise WaveError(f"the power window of {(stop - start) * 1e9:.4g} ns holds {len(inside)} trim clock "
+                        f"edges, it must be one trim period of {trim_period * 1e9:.4g} ns")
     supply = column(wave, "v(vdd)")
     references = (column(wave, "v(ladder_src)") * column(wave, "i(vladder)")
                   + column(wave, "v(vssm_src)") * column(wave, "i(vvssm)"))
@@ -127,15 +137,6 @@ def figures(directory):
     source = mean_between(time, -supply * column(wave, "i(vvdd)") - references, start, stop) * 1e3
     if abs(source - total) > 1e-3 * max(abs(source), 1e-3):
         raise WaveError(f"the branch meters give {total:.4g} mW, the supply {source:.4g} mW")
-
-    # The trim logic draws at trim clock edges, and the checkerboard's 40 ns holds one of the
-    # two, so its branch counts over one whole trim period from the pattern's start.
-    tick = crossings_between(time, column(wave, "v(trim_clk)"), vdd / 2, +1, edges[0], time[-1])
-    if len(tick) < 2:
-        raise WaveError(f"{len(tick)} trim clock rising edges in the pattern, the trim branch needs two")
-    trim = mean_between(time, supply * column(wave, "i(vmtrim)"), tick[0], tick[1]) * 1e3
-    total += trim - result["power_trim_mw"]
-    result["power_trim_mw"] = trim
     result["power_mw"] = total
 
     # VSSM AT MID-WRITE AND WINDOW WIDTHS

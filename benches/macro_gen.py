@@ -4,16 +4,31 @@ from pathlib import Path
 
 # PATTERN
 # Each cycle: (write row or None, write data, read row or None, read address when REN is low)
-# Rows 0 and 15 hold real cells in every column, rows 1 to 3 in columns 12 to 15 (the core)
+# Rows 0, 1 and 15 hold real cells in every column, rows 2 and 3 in columns 12 to 15 (the core)
 # and rows 4 to 14 in column 15 only. The data written by an idle write port (WEN low) goes
 # to a row that holds data, so a stray write is caught by the final read-back.
-INITIAL = {0: 0x3C3C, 15: 0xC3C3}
-CORE_ROWS = {1: 0x5000, 2: 0x2000, 3: 0x6000}
+# Rows 0, 1 and 15 start with 0xAAAA, 0x5555 and 0xAAAA.
+INITIAL = {0: 0xAAAA, 1: 0x5555, 15: 0xAAAA}
+CORE_ROWS = {2: 0x2000, 3: 0x6000}
+# The power row's pattern, a checkerboard written over with its inverse while it is read back:
+# every write flips all sixteen cells of its row, and every read returns the other checkerboard
+# word than the read before, so each DOUT bit toggles in every cycle. The ports take turns over
+# rows 1, 15 and 0, so both addresses change in three or four bits of four on two cycles of three.
+# The first cycle sets up DOUT, and the ten after it, one whole trim period, are the power window.
+# The comparator samples the rail while the trim clock is high and holds while it is low, so the
+# window's writes fall in both halves.
+CHECKERBOARD_LEAD = [(0, 0x5555, 1, None)]
 CHECKERBOARD_CYCLES = [
-    (15, 0xAAAA, 0, None),
-    (0, 0x5555, 15, None),
+    (1, 0xAAAA, 15, None),
     (15, 0x5555, 0, None),
-    (0, 0xAAAA, 15, None),
+    (0, 0xAAAA, 1, None),
+    (1, 0x5555, 15, None),
+    (15, 0xAAAA, 0, None),
+    (0, 0x5555, 1, None),
+    (1, 0xAAAA, 15, None),
+    (15, 0x5555, 0, None),
+    (0, 0xAAAA, 1, None),
+    (1, 0x5555, 15, None),
 ]
 WALKING_CYCLES = [(15 if bit % 2 == 0 else 0, 1 << bit, 0 if bit % 2 == 0 else 15, None) for bit in range(16)]
 # Rows 1 to 3 through the ports: each core row takes a word with column 15 set and then one
@@ -33,14 +48,10 @@ IDLE_PORT_CYCLES = [
     (None, 0xFFFF, 15, 15),
     (None, 0x0000, 0, 3),
 ]
-# The comparator samples the rail while the trim clock is high and holds while it is low, and
-# its sampling capacitor lowers a write's rail. The first checkerboard falls in the sampling half
-# and the second in the holding half, which reads 4 to 7 mV higher.
-CYCLES = CHECKERBOARD_CYCLES + CHECKERBOARD_CYCLES + WALKING_CYCLES + CORE_CYCLES + IDLE_PORT_CYCLES
-CHECKERBOARD = range(0, len(CHECKERBOARD_CYCLES))
+CYCLES = CHECKERBOARD_LEAD + CHECKERBOARD_CYCLES + WALKING_CYCLES + CORE_CYCLES + IDLE_PORT_CYCLES
+CHECKERBOARD = range(len(CHECKERBOARD_LEAD), len(CHECKERBOARD_LEAD) + len(CHECKERBOARD_CYCLES))
 # Both enables stay low while the trim logic hands the array back and its clock gates close,
-# three trim clocks after CLK starts. A whole number of trim periods more than the first four
-# cycles keeps the checkerboards in the comparator's sampling and holding halves.
+# three trim clocks after CLK starts.
 IDLE_CYCLES = 34
 SOURCE_OHMS = 100
 PIN_LOAD_FF = 10
@@ -51,7 +62,7 @@ BRANCHES = ("regulator", "ctrl", "wordline", "write", "read", "array", "trim")
 
 def real_columns(row):
     """Bit mask of the columns that hold real cells in a row."""
-    if row in (0, 15):
+    if row in INITIAL:
         return 0xFFFF
     if row in CORE_ROWS:
         return 0xF000
@@ -214,12 +225,12 @@ def write_deck(path):
 def real_cells():
     """Row and column of every real cell."""
     cells = []
-    for row in (0, 15):
+    for row in INITIAL:
         for column in range(16):
             cells.append((row, column))
-    for row in range(1, 15):
+    for row in range(2, 15):
         cells.append((row, 15))
-    for row in range(1, 4):
+    for row in CORE_ROWS:
         for column in range(12, 15):
             cells.append((row, column))
     return cells

@@ -40,6 +40,8 @@ class Synthetic:
         self.trip_output = None       # the stage's output in place of the ideal one
         self.trim_clock = True        # a 10 MHz trim clock, rising 25 ns into each period
         self.trim_pulse = 0.0         # trim branch current for the first 2 ns after each trim edge
+        self.trim_period = TRIM_PERIOD
+        self.cycle_current = {}       # pattern cycle: extra ctrl current through that cycle
 
     def write(self, directory):
         cycles = macro_gen.IDLE_CYCLES + len(macro_gen.CYCLES)
@@ -58,8 +60,13 @@ class Synthetic:
                    "v(trim_fail)": np.zeros_like(time)}
         for name, share in self.shares.items():
             columns[f"i(vm{name})"] = np.full_like(time, self.current * share)
-        trim_phase = (time - 25e-9) % TRIM_PERIOD
-        columns["v(trim_clk)"] = np.where(self.trim_clock & (trim_phase < TRIM_PERIOD / 2), VDD, 0.0)
+        for index, amps in self.cycle_current.items():
+            edge = edges[macro_gen.IDLE_CYCLES + index]
+            during = (time >= edge) & (time < edge + PERIOD)
+            columns["i(vmctrl)"] = columns["i(vmctrl)"] + np.where(during, amps, 0.0)
+            columns["i(vvdd)"] = columns["i(vvdd)"] - np.where(during, amps, 0.0)
+        trim_phase = (time - 25e-9) % self.trim_period
+        columns["v(trim_clk)"] = np.where(self.trim_clock & (trim_phase < self.trim_period / 2), VDD, 0.0)
         pulse = np.where((time > 25e-9) & (trim_phase < 2e-9), self.trim_pulse, 0.0)
         columns["i(vmtrim)"] = columns["i(vmtrim)"] + pulse
         columns["i(vvdd)"] = columns["i(vvdd)"] - pulse
@@ -229,6 +236,40 @@ def test_trim_branch_counts_over_a_whole_trim_period(tmp_path):
     assert result["power_mw"] == pytest.approx(VDD * 0.5 + VDD * 0.02, rel=0.01)
 
 
+@pytest.mark.parametrize("cycle, counted", [(-1, False), (0, True), (9, True), (10, False)])
+def test_power_window_is_the_ten_checkerboard_cycles(tmp_path, cycle, counted):
+    # 1 mA more through one cycle adds 0.1 mA to the window's mean only if the cycle is inside it.
+    synthetic = Synthetic()
+    synthetic.cycle_current = {macro_gen.CHECKERBOARD.start + cycle: 1e-3}
+    synthetic.write(tmp_path)
+    result = macro.figures(tmp_path)
+    assert result["power_mw"] == pytest.approx(VDD * (0.5 + (0.1 if counted else 0.0)), rel=0.01)
+
+
+@pytest.mark.parametrize("trim_period", [80e-9, 200e-9])
+def test_power_window_other_than_a_trim_period_fails(tmp_path, trim_period):
+    synthetic = Synthetic()
+    synthetic.trim_period = trim_period
+    synthetic.write(tmp_path)
+    with pytest.raises(macro.WaveError, match="one trim period"):
+        macro.figures(tmp_path)
+
+
+def test_power_pattern_flips_every_cell_and_every_dout_bit():
+    reads, _ = macro_gen.expected()
+    rows = dict(macro_gen.INITIAL)
+    rows.update(macro_gen.CORE_ROWS)
+    words = {0x5555, 0xAAAA}
+    for cycle, (write_row, data, read_row, _) in enumerate(macro_gen.CYCLES[:macro_gen.CHECKERBOARD.stop]):
+        assert read_row is not None and read_row != write_row
+        assert reads[cycle] in words and rows[write_row] in words
+        assert data ^ rows[write_row] == 0xFFFF
+        if cycle >= macro_gen.CHECKERBOARD.start:
+            assert reads[cycle] ^ reads[cycle - 1] == 0xFFFF
+        rows[write_row] = data
+    assert len(macro_gen.CHECKERBOARD) * PERIOD == pytest.approx(TRIM_PERIOD)
+
+
 def test_trim_clock_that_never_runs_fails(tmp_path):
     synthetic = Synthetic()
     synthetic.trim_clock = False
@@ -331,7 +372,7 @@ def test_pattern_covers_the_specified_cases():
 def test_folded_columns_read_one():
     reads, _ = macro_gen.expected()
     for (_, _, read_row, _), word in zip(macro_gen.CYCLES, reads):
-        if read_row in (1, 2, 3):
+        if read_row in (2, 3):
             assert word & 0x0FFF == 0x0FFF
 
 

@@ -18,6 +18,20 @@ xr0c9 wbl9 wblb9 wwl0_9 rbl9 rwl0_9 vdd vssm0_9 vss bitcell
 xr0c10 wbl10 wblb10 wwl0_10 rbl10 rwl0_10 vdd vssm0_10 vss bitcell
 xr0c11 wbl11 wblb11 wwl0_11 rbl11 rwl0_11 vdd vssm0_11 vss bitcell
 
+* ROW 1
+xr1c0 wbl0 wblb0 wwl1_0 rbl0 rwl1_0 vdd vssm1_0 vss bitcell
+xr1c1 wbl1 wblb1 wwl1_1 rbl1 rwl1_1 vdd vssm1_1 vss bitcell
+xr1c2 wbl2 wblb2 wwl1_2 rbl2 rwl1_2 vdd vssm1_2 vss bitcell
+xr1c3 wbl3 wblb3 wwl1_3 rbl3 rwl1_3 vdd vssm1_3 vss bitcell
+xr1c4 wbl4 wblb4 wwl1_4 rbl4 rwl1_4 vdd vssm1_4 vss bitcell
+xr1c5 wbl5 wblb5 wwl1_5 rbl5 rwl1_5 vdd vssm1_5 vss bitcell
+xr1c6 wbl6 wblb6 wwl1_6 rbl6 rwl1_6 vdd vssm1_6 vss bitcell
+xr1c7 wbl7 wblb7 wwl1_7 rbl7 rwl1_7 vdd vssm1_7 vss bitcell
+xr1c8 wbl8 wblb8 wwl1_8 rbl8 rwl1_8 vdd vssm1_8 vss bitcell
+xr1c9 wbl9 wblb9 wwl1_9 rbl9 rwl1_9 vdd vssm1_9 vss bitcell
+xr1c10 wbl10 wblb10 wwl1_10 rbl10 rwl1_10 vdd vssm1_10 vss bitcell
+xr1c11 wbl11 wblb11 wwl1_11 rbl11 rwl1_11 vdd vssm1_11 vss bitcell
+
 * ROW 15
 xr15c0 wbl0 wblb0 wwl15_0 rbl0 rwl15_0 vdd vssm15_0 vss bitcell
 xr15c1 wbl1 wblb1 wwl15_1 rbl1 rwl15_1 vdd vssm15_1 vss bitcell
@@ -88,8 +102,6 @@ xrepa15 rrbl rwl15_15 repmid15 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 * FOLDED ROW LOADS
 * Gates of the cells left out, on a grounded channel, so the word line sees their full gate charge.
 * They sit at the middle of their row's word line.
-xfw1 vss wwl1_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=12 $ 12 cells, the pass gates on the high side
-xfr1 vss rwl1_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
 xfw2 vss wwl2_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=12 $ 12 cells, the pass gates on the high side
 xfr2 vss rwl2_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=12 $ 12 cells, read access gates
 xfw3 vss wwl3_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=12 $ 12 cells, the pass gates on the high side
@@ -121,77 +133,77 @@ xfr14 vss rwl14_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1
 * Half the off pass gates lead to a low storage node (on vssm) and half to a high one (vdd).
 * Folded read stacks all hold their driver on, the state that leaks most onto RBL.
 xfwbll0 wbl0 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh0 wbl0 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh0 wbl0 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl0 wblb0 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh0 wblb0 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra0 rbl0 vss fmid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd0 fmid0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh0 wblb0 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra0 rbl0 vss fmid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd0 fmid0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll1 wbl1 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh1 wbl1 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh1 wbl1 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl1 wblb1 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh1 wblb1 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra1 rbl1 vss fmid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd1 fmid1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh1 wblb1 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra1 rbl1 vss fmid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd1 fmid1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll2 wbl2 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh2 wbl2 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh2 wbl2 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl2 wblb2 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh2 wblb2 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra2 rbl2 vss fmid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd2 fmid2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh2 wblb2 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra2 rbl2 vss fmid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd2 fmid2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll3 wbl3 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh3 wbl3 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh3 wbl3 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl3 wblb3 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh3 wblb3 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra3 rbl3 vss fmid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd3 fmid3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh3 wblb3 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra3 rbl3 vss fmid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd3 fmid3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll4 wbl4 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh4 wbl4 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh4 wbl4 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl4 wblb4 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh4 wblb4 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra4 rbl4 vss fmid4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd4 fmid4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh4 wblb4 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra4 rbl4 vss fmid4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd4 fmid4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll5 wbl5 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh5 wbl5 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh5 wbl5 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl5 wblb5 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh5 wblb5 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra5 rbl5 vss fmid5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd5 fmid5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh5 wblb5 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra5 rbl5 vss fmid5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd5 fmid5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll6 wbl6 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh6 wbl6 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh6 wbl6 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl6 wblb6 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh6 wblb6 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra6 rbl6 vss fmid6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd6 fmid6 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh6 wblb6 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra6 rbl6 vss fmid6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd6 fmid6 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll7 wbl7 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh7 wbl7 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh7 wbl7 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl7 wblb7 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh7 wblb7 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra7 rbl7 vss fmid7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd7 fmid7 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh7 wblb7 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra7 rbl7 vss fmid7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd7 fmid7 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll8 wbl8 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh8 wbl8 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh8 wbl8 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl8 wblb8 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh8 wblb8 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra8 rbl8 vss fmid8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd8 fmid8 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh8 wblb8 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra8 rbl8 vss fmid8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd8 fmid8 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll9 wbl9 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh9 wbl9 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh9 wbl9 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl9 wblb9 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh9 wblb9 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra9 rbl9 vss fmid9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd9 fmid9 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh9 wblb9 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra9 rbl9 vss fmid9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd9 fmid9 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll10 wbl10 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh10 wbl10 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh10 wbl10 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl10 wblb10 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh10 wblb10 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra10 rbl10 vss fmid10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd10 fmid10 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh10 wblb10 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra10 rbl10 vss fmid10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd10 fmid10 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll11 wbl11 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblh11 wbl11 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
+xfwblh11 wbl11 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblbl11 wblb11 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfwblbh11 wblb11 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
-xfra11 rbl11 vss fmid11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=14
-xfrd11 fmid11 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=14
+xfwblbh11 wblb11 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
+xfra11 rbl11 vss fmid11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 m=13
+xfrd11 fmid11 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 m=13
 xfwbll12 wbl12 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfwblh12 wbl12 vss vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=5
 xfwblbl12 wblb12 vss vssm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
@@ -214,10 +226,6 @@ xfrd14 fmid14 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.24
 * FOLDED RAIL LOAD
 * Each folded row hangs its cells on the vertical straps at its row, half on each side: the
 * off pull-down and off pull-up of each cell, and the gate of its on pull-down.
-xfpdoffl1 vdd vssml1 vssml1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
-xfpuoffl1 vssml1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
-xfpdoffr1 vdd vssmr1 vssmr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
-xfpuoffr1 vssmr1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
 xfpdoffl2 vdd vssml2 vssml2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
 xfpuoffl2 vssml2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
 xfpdoffr2 vdd vssmr2 vssmr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6
@@ -293,13 +301,9 @@ xfpdoffr14 vdd vssmr14 vssmr14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.121
 xfpdonr14 vssmr14 vdd vssmr14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=7
 xfpuoffr14 vssmr14 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=7
 
-* WRITE CURRENT OF FOLDED ROWS 1 TO 3
+* WRITE CURRENT OF FOLDED ROWS 2 AND 3
 * These rows are written through the ports, so their folded cells draw a written row's rail
 * current, from the rail through the on pull-down and the pass gate into the low bitline.
-xfwdl1 fwnl1 vdd vssml1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
-xfwal1 fwnl1 wwl1_m fwb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ pass gates to the low bitlines
-xfwdr1 fwnr1 vdd vssmr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
-xfwar1 fwnr1 wwl1_m fwb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ pass gates to the low bitlines
 xfwdl2 fwnl2 vdd vssml2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
 xfwal2 fwnl2 wwl2_m fwb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ pass gates to the low bitlines
 xfwdr2 fwnr2 vdd vssmr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 m=6 $ on pull-downs, half the row on each side
@@ -403,6 +407,31 @@ cs0_8 vssm0_8 vss 1.2f $ wire
 cs0_9 vssm0_9 vss 1.2f $ wire
 cs0_10 vssm0_10 vss 1.2f $ wire
 cs0_11 vssm0_11 vss 1.2f $ wire
+rs1_l vssml1 vssm1_0 0.3 $ wire
+rs1_1 vssm1_0 vssm1_1 0.59 $ wire
+rs1_2 vssm1_1 vssm1_2 0.59 $ wire
+rs1_3 vssm1_2 vssm1_3 0.59 $ wire
+rs1_4 vssm1_3 vssm1_4 0.59 $ wire
+rs1_5 vssm1_4 vssm1_5 0.59 $ wire
+rs1_6 vssm1_5 vssm1_6 0.59 $ wire
+rs1_7 vssm1_6 vssm1_7 0.59 $ wire
+rs1_8 vssm1_7 vssm1_8 0.59 $ wire
+rs1_9 vssm1_8 vssm1_9 0.59 $ wire
+rs1_10 vssm1_9 vssm1_10 0.59 $ wire
+rs1_11 vssm1_10 vssm1_11 0.59 $ wire
+rs1_r vssm1_11 vssmr1 2.66 $ wire, on over the core's columns 12 to 15, whose cells sit on the core's own strap
+cs1_0 vssm1_0 vss 1.2f $ wire
+cs1_1 vssm1_1 vss 1.2f $ wire
+cs1_2 vssm1_2 vss 1.2f $ wire
+cs1_3 vssm1_3 vss 1.2f $ wire
+cs1_4 vssm1_4 vss 1.2f $ wire
+cs1_5 vssm1_5 vss 1.2f $ wire
+cs1_6 vssm1_6 vss 1.2f $ wire
+cs1_7 vssm1_7 vss 1.2f $ wire
+cs1_8 vssm1_8 vss 1.2f $ wire
+cs1_9 vssm1_9 vss 1.2f $ wire
+cs1_10 vssm1_10 vss 1.2f $ wire
+cs1_11 vssm1_11 vss 1.2f $ wire
 rs15_l vssml15 vssm15_0 0.3 $ wire
 rs15_1 vssm15_0 vssm15_1 0.59 $ wire
 rs15_2 vssm15_1 vssm15_2 0.59 $ wire
@@ -436,8 +465,6 @@ cs15_12 vssm15_12 vss 1.2f $ wire
 cs15_13 vssm15_13 vss 1.2f $ wire
 cs15_14 vssm15_14 vss 1.2f $ wire
 cs15_15 vssm15_15 vss 1.2f $ wire
-csl1 vssml1 vss 7.2f $ wire, half the row's strap
-csr1 vssmr1 vss 7.2f $ wire, half the row's strap
 csl2 vssml2 vss 7.2f $ wire, half the row's strap
 csr2 vssmr2 vss 7.2f $ wire, half the row's strap
 csl3 vssml3 vss 7.2f $ wire, half the row's strap
@@ -526,9 +553,31 @@ rwwl15_14 wwl15_13 wwl15_14 1.5 $ wire
 cwwl15_14 wwl15_14 vss 1.15f $ wire
 rwwl15_15 wwl15_14 wwl15_15 1.5 $ wire
 cwwl15_15 wwl15_15 vss 1.15f $ wire
-rwwl1_m wwl1 wwl1_m 9 $ wire, to the middle of columns 0 to 11
-cwwl1_m wwl1_m vss 13.8f $ wire, columns 0 to 11
-rwwl1_e wwl1_m wwl1_e 9 $ wire, on to column 12
+rwwl1_0 wwl1 wwl1_0 1.5 $ wire
+cwwl1_0 wwl1_0 vss 1.15f $ wire
+rwwl1_1 wwl1_0 wwl1_1 1.5 $ wire
+cwwl1_1 wwl1_1 vss 1.15f $ wire
+rwwl1_2 wwl1_1 wwl1_2 1.5 $ wire
+cwwl1_2 wwl1_2 vss 1.15f $ wire
+rwwl1_3 wwl1_2 wwl1_3 1.5 $ wire
+cwwl1_3 wwl1_3 vss 1.15f $ wire
+rwwl1_4 wwl1_3 wwl1_4 1.5 $ wire
+cwwl1_4 wwl1_4 vss 1.15f $ wire
+rwwl1_5 wwl1_4 wwl1_5 1.5 $ wire
+cwwl1_5 wwl1_5 vss 1.15f $ wire
+rwwl1_6 wwl1_5 wwl1_6 1.5 $ wire
+cwwl1_6 wwl1_6 vss 1.15f $ wire
+rwwl1_7 wwl1_6 wwl1_7 1.5 $ wire
+cwwl1_7 wwl1_7 vss 1.15f $ wire
+rwwl1_8 wwl1_7 wwl1_8 1.5 $ wire
+cwwl1_8 wwl1_8 vss 1.15f $ wire
+rwwl1_9 wwl1_8 wwl1_9 1.5 $ wire
+cwwl1_9 wwl1_9 vss 1.15f $ wire
+rwwl1_10 wwl1_9 wwl1_10 1.5 $ wire
+cwwl1_10 wwl1_10 vss 1.15f $ wire
+rwwl1_11 wwl1_10 wwl1_11 1.5 $ wire
+cwwl1_11 wwl1_11 vss 1.15f $ wire
+rwwl1_12 wwl1_11 wwl1_e 1.5 $ wire
 rwwl2_m wwl2 wwl2_m 9 $ wire, to the middle of columns 0 to 11
 cwwl2_m wwl2_m vss 13.8f $ wire, columns 0 to 11
 rwwl2_e wwl2_m wwl2_e 9 $ wire, on to column 12
@@ -636,9 +685,31 @@ rrwl15_14 rwl15_13 rwl15_14 1.5 $ wire
 crwl15_14 rwl15_14 vss 0.82f $ wire
 rrwl15_15 rwl15_14 rwl15_15 1.5 $ wire
 crwl15_15 rwl15_15 vss 0.82f $ wire
-rrwl1_m rwl1 rwl1_m 9 $ wire, to the middle of columns 0 to 11
-crwl1_m rwl1_m vss 9.84f $ wire, columns 0 to 11
-rrwl1_e rwl1_m rwl1_e 9 $ wire, on to column 12
+rrwl1_0 rwl1 rwl1_0 1.5 $ wire
+crwl1_0 rwl1_0 vss 0.82f $ wire
+rrwl1_1 rwl1_0 rwl1_1 1.5 $ wire
+crwl1_1 rwl1_1 vss 0.82f $ wire
+rrwl1_2 rwl1_1 rwl1_2 1.5 $ wire
+crwl1_2 rwl1_2 vss 0.82f $ wire
+rrwl1_3 rwl1_2 rwl1_3 1.5 $ wire
+crwl1_3 rwl1_3 vss 0.82f $ wire
+rrwl1_4 rwl1_3 rwl1_4 1.5 $ wire
+crwl1_4 rwl1_4 vss 0.82f $ wire
+rrwl1_5 rwl1_4 rwl1_5 1.5 $ wire
+crwl1_5 rwl1_5 vss 0.82f $ wire
+rrwl1_6 rwl1_5 rwl1_6 1.5 $ wire
+crwl1_6 rwl1_6 vss 0.82f $ wire
+rrwl1_7 rwl1_6 rwl1_7 1.5 $ wire
+crwl1_7 rwl1_7 vss 0.82f $ wire
+rrwl1_8 rwl1_7 rwl1_8 1.5 $ wire
+crwl1_8 rwl1_8 vss 0.82f $ wire
+rrwl1_9 rwl1_8 rwl1_9 1.5 $ wire
+crwl1_9 rwl1_9 vss 0.82f $ wire
+rrwl1_10 rwl1_9 rwl1_10 1.5 $ wire
+crwl1_10 rwl1_10 vss 0.82f $ wire
+rrwl1_11 rwl1_10 rwl1_11 1.5 $ wire
+crwl1_11 rwl1_11 vss 0.82f $ wire
+rrwl1_12 rwl1_11 rwl1_e 1.5 $ wire
 rrwl2_m rwl2 rwl2_m 9 $ wire, to the middle of columns 0 to 11
 crwl2_m rwl2_m vss 9.84f $ wire, columns 0 to 11
 rrwl2_e rwl2_m rwl2_e 9 $ wire, on to column 12
