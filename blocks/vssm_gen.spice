@@ -5,19 +5,19 @@
 xladder vref code5 code4 code3 code2 code1 code0 tap base vdd vss vssm_ladder
 
 * BIAS
-Xrbias0 vdd bi1 vss sky130_fd_pr__res_high_po_0p35 l=47 $ 5 uA reference
-Xrbias1 bi1 bi2 vss sky130_fd_pr__res_high_po_0p35 l=47 $ 5 uA reference
-Xrbias2 bi2 bi3 vss sky130_fd_pr__res_high_po_0p35 l=47 $ 5 uA reference
-Xrbias3 bi3 nb vss sky130_fd_pr__res_high_po_0p35 l=47 $ 5 uA reference
-Xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA diode, long for matching to its copies
+Xrbias0 vdd bi1 vss sky130_fd_pr__res_high_po_0p35 l=94 $ 2.5 uA reference
+Xrbias1 bi1 bi2 vss sky130_fd_pr__res_high_po_0p35 l=94 $ 2.5 uA reference
+Xrbias2 bi2 bi3 vss sky130_fd_pr__res_high_po_0p35 l=94 $ 2.5 uA reference
+Xrbias3 bi3 nb vss sky130_fd_pr__res_high_po_0p35 l=94 $ 2.5 uA reference
+Xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA diode, long for matching to its copies
 
 * TAP BUFFER
 * The buffer has a gain of 5/4 about tap 10, so the gate span that the follower needs between
 * ff_hot and ss_cold fits the code range 17 to 46. The divider's capacitors match its resistor
 * ratio, so the feedback has one ratio at every frequency and no pole inside the loop.
-* In a search the tail runs five times its idle current, so the gate follows each code step
+* In a search the tail runs seventeen times its idle current, so the gate follows each code step
 * quickly while the replica load is on.
-Xmbt tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA tail, with the 2 pF hold keeps a write's gate kick within a millivolt
+Xmbt tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail, restores a write's gate kick well within the 10 ns cycle
 Xmbb tail nb boost vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ 160 uA more in a search, for a 35 MHz crossover at ss_cold
 Xmbs boost trim vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost switch, 20 mV drop at 160 uA
 Xmbp bd tap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt for the tap near 0.55 V, short since the search trims its offset out

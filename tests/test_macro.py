@@ -226,7 +226,7 @@ def test_power_by_branch(tmp_path, branch):
 
 
 def test_trim_branch_counts_over_a_whole_trim_period(tmp_path):
-    # 1 mA for 2 ns of each 100 ns is 20 uA on average, whether or not the checkerboard holds an edge.
+    # 1 mA for 2 ns of each 100 ns is 20 uA on average over the window, which is one trim period.
     synthetic = Synthetic()
     synthetic.trim_pulse = 1e-3
     synthetic.write(tmp_path)

@@ -24,7 +24,7 @@ POWER_BRANCHES = {
     "read": "Read senses and read bitlines",
     "wordline": "Word-line drivers",
     "array": "Array",
-    "trim": "Trim logic, routed, over one trim period",
+    "trim": "Trim logic, routed",
 }
 
 
@@ -404,7 +404,7 @@ The drawn core has its own configuration (verdict SIGNOFF {core_verdict}):
 
 ## Power
 
-Power at tt is {total:.3f} mW, from the macro bench's supply meters. Every branch is averaged over the checkerboard cycles except the trim logic's, which draws at trim clock edges and is averaged over one whole trim period of the pattern, with the logic idle between searches and both clocks running:
+Power at tt is {total:.3f} mW, from the macro bench's supply meters. Every branch is averaged over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before, so each DOUT bit toggles in every cycle and both addresses change. The trim logic is idle between searches, with both clocks running:
 
 {power}
 
