@@ -15,11 +15,11 @@ Xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * The buffer has a gain of 5/4 about tap 10, so the gate span that the follower needs between
 * ff_hot and ss_cold fits the code range 17 to 46. The divider's capacitors match its resistor
 * ratio, so the feedback has one ratio at every frequency and no pole inside the loop.
-* In a search the tail runs seventeen times its idle current, so the gate follows each code step
+* In a search the tail runs eighteen times its idle current, so the gate follows each code step
 * quickly while the replica load is on.
 Xmbt tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail, restores a write's gate kick well within the 10 ns cycle
-Xmbb tail nb boost vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ 160 uA more in a search, for a 35 MHz crossover at ss_cold
-Xmbs boost trim vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost switch, 20 mV drop at 160 uA
+Xmbb tail nb boost vss sky130_fd_pr__nfet_01v8 w=68 l=1 ad=19.72 as=19.72 pd=137.16 ps=137.16 $ 170 uA more in a search, 180 uA in all for a 35 MHz crossover at ss_cold
+Xmbs boost trim vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost switch, 21 mV drop at 170 uA
 Xmbp bd tap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt for the tap near 0.55 V, short since the search trims its offset out
 Xmbn g fb tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches mbp
 Xmbd bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt, 0.9 V at 100 uA and ss_cold
