@@ -5,11 +5,11 @@
 xladder vref code5 code4 code3 code2 code1 code0 tap base vdd vss vssm_ladder
 
 * BIAS
-Xrbias0 vdd bi1 vss sky130_fd_pr__res_high_po_0p35 l=94 $ 2.5 uA reference
-Xrbias1 bi1 bi2 vss sky130_fd_pr__res_high_po_0p35 l=94 $ 2.5 uA reference
-Xrbias2 bi2 bi3 vss sky130_fd_pr__res_high_po_0p35 l=94 $ 2.5 uA reference
-Xrbias3 bi3 nb vss sky130_fd_pr__res_high_po_0p35 l=94 $ 2.5 uA reference
-Xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA diode, long for matching to its copies
+Xrbias0 vdd bi1 vss sky130_fd_pr__res_high_po_0p35 l=47 $ 5 uA reference
+Xrbias1 bi1 bi2 vss sky130_fd_pr__res_high_po_0p35 l=47 $ 5 uA reference
+Xrbias2 bi2 bi3 vss sky130_fd_pr__res_high_po_0p35 l=47 $ 5 uA reference
+Xrbias3 bi3 nb vss sky130_fd_pr__res_high_po_0p35 l=47 $ 5 uA reference
+Xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA diode, long for matching to its copies
 
 * TAP BUFFER
 * The buffer has a gain of 5/4 about tap 10, so the gate span that the follower needs between
