@@ -251,6 +251,6 @@ The held-rail landing was read from a clean-clone CI run's waveforms at five cor
      - serious
      - Power counted no trim logic, which ran as d_cosim.
      - Routed logic in kit cells in the macro; clock gates hold both domains still between searches.
-     - power (1.191 mW at tt over the power row's own pattern, signoff sim of the macro bench on ecf4af8), logic_netlist_current, trim_rtl
+     - power (1.192 mW at tt over the power row's own pattern, signoff sim of the macro bench on 269da62), logic_netlist_current, trim_rtl
 
 The other findings belong to the window sink and the assist-off mode, which are not built. write_rail_span and rail_sink in signoff/pending stand for RV4-1 and R4-1 to R4-3, and step_bench_flips for RV4-2. RV4-3, R4-4 and R4-5 come with the assist-off mode, which goes beyond the specification.

@@ -28,7 +28,9 @@ Word lines, write driver and control
 - Power at tt was 1.33 mW after two attempts on the regulator. In a one-latch transient at tt (100 MHz, input toggling every cycle, 6 fF of load, a scratch deck not kept here) the kit's dlxtp_1, extracted, drew 3.5 uA, mostly in its own two clock inverters and its four-stage data path. ctrl's 27 inputs now go through a clocked-inverter latch with a clocked keeper (blocks/input_latch.spice), 1.15 uA in the same single-latch run, and all of them share one gate pair (lgate and its inverse). On the macro bench at tt ctrl fell from 0.465 to 0.370 mW and the macro from 1.334 to 1.245 mW.
 - The write and read precharge devices were 1.0 um and the drivers of the precharge, strobe and read word-line enable lines were 8x cells. Each precharge has more than 5 ns to restore its line, so the devices are now 0.5 um (1.5 ns at ss_cold) and those drivers 4x cells (1.205 mW). The write drivers lead the word line by 0.58 ns at tt and 0.94 ns at ss_cold, because the word line waits for railb, so their enable gates were halved to 0.42 um, the pull-down gate inverters' pull-ups halved to 0.84 um and wd_en driven by a buf_4. Power at tt is 1.184 mW, with read access 1.28 ns at tt and 2.09 ns at ss_cold.
 - Ending the write window on the replica's flip through a buf_2, without the dlygate4sd1 slack, took power to 1.172 mW, since the row's cells flip 0.05 to 0.26 ns after the word line rises and the row current runs until it falls. Mid-write then came 0.12 ns earlier on the settling rail and read +25.8 mV at tt against 25 mV, so the slack stays. A 10 uA buffer tail instead of 20 uA would save 18 uW, but the sixteenth write at fs_hot read +6.9 mV against 7 mV in the step bench, so the tail stays at 20 uA.
-- The macro bench took power over four checkerboard cycles that read 0x3C3C, 0xAAAA, 0x5555 and 0x5555 and wrote rows 15 and 0 in turn, so DOUT changed in half its bits and only two writes flipped all sixteen cells. The power row's pattern, a checkerboard written over with its inverse while it is read back, changes every DOUT bit and flips every written cell in every cycle. Over ten such cycles with the ports taking turns over rows 1, 15 and 0 the macro drew 1.213 mW at tt against 1.2 mW (signoff sim of the macro bench on 94d4485), 33 uW more in the word-line drivers and 13 uW more in ctrl than the macro bench's four cycles, from the changing addresses. Three changes were measured at tt on that pattern. An array switch of 50 um saved 15 to 21 uW, but the rail then stood 22 to 28 mV below its reference as the word line reached 90% of VDD, against 14 mV, because the switch's 20 ohm delays the rail's charge. A bias reference of 2.5 uA and a tap buffer tail of 10 uA saved 21.5 uW (1.191 mW), and the step bench's sixteenth write then read +3.7 mV at fs_hot against 7 mV. Ending the window through a buf_2 in place of the dlygate4sd1 slack saved 24 uW more (1.167 mW), but no bench shows that a cell slower than the replica under mismatch still flips before the word line falls, so the slack stays. The reference is now 2.5 uA and the tail 10 uA.
+- The macro bench took power over four checkerboard cycles that read 0x3C3C, 0xAAAA, 0x5555 and 0x5555 and wrote rows 15 and 0 in turn, so DOUT changed in half its bits and only two writes flipped all sixteen cells. The power row's pattern, a checkerboard written over with its inverse while it is read back, changes every DOUT bit and flips every written cell in every cycle. Over ten such cycles with the ports taking turns over rows 1, 15 and 0 the macro drew 1.213 mW at tt against 1.2 mW (signoff sim of the macro bench on 94d4485), 33 uW more in the word-line drivers and 13 uW more in ctrl than the macro bench's four cycles, from the changing addresses. Three changes were measured at tt on that pattern. An array switch of 50 um saved 15 to 21 uW, but the rail then stood 22 to 28 mV below its reference as the word line reached 90% of VDD, against 14 mV, because the switch's 20 ohm delays the rail's charge. A bias reference of 2.5 uA and a tap buffer tail of 10 uA saved 21.5 uW (1.191 mW), and the step bench's sixteenth write then read +3.7 mV at fs_hot against 7 mV. Ending the window through a buf_2 in place of the dlygate4sd1 slack saved 24 uW more (1.167 mW), but no bench shows that a cell slower than the replica under mismatch still flips before the word line falls, so the slack stays. The tail is now 10 uA.
+- With the idle tail at 10 uA and the boost unchanged, a search ran the tap buffer at 170 uA, and the step bench's search stopped one code below the static code at sf_cold (search_code_error -1, clean-clone CI run on f5ec7c7). There code 34 lies within a fraction of a millivolt of the reference, and the transient rail at that code stood 0.02 mV above it while the static rail stood below. The boost now carries 170 uA, so a search runs at 180 uA as the code law was built for, and the error is 0 at the five corners.
+- The 2.5 uA reference fed a diode of half the width, so every mirror kept its current, but the narrower diode moved the search's code law by a fraction of a millivolt. At sf_cold, where code 34 lies that close to the reference, the macro then trimmed to code 35, and the rail stood up to +38.4 mV off its reference while the word line was high, against +31.1 mV at code 34 (clean-clone CI run on 5cbeb9f). The reference is 5 uA again, which gives back 4.5 uW, and the static code at sf_cold is 34 (250.2 mV) as before.
 
 VSSM regulator
 --------------

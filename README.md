@@ -29,14 +29,14 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-The macro rows below come from signoff sim of the macro bench at the five corners on ecf4af8, which takes power over the power row's own pattern and halves the regulator's bias. Every other figure is from the clean-clone CI run of `.ci/run` at cb331ea (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), before that change, so the step bench's rows and the tap buffer's phase margin still hold the 20 uA tail. doc/datasheet.md still gives every row of the clean-clone CI run at 6120b6c and is regenerated (make datasheet) from a complete run of this state. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The macro bench holds the trim logic as the stock flow routed it, in kit cells with each net's wire capacitance (top/trim_routed.spice), and the trim bench runs the same RTL through d_cosim. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
+The macro rows below come from signoff sim of the macro bench at the five corners on ecf4af8, which takes power over the power row's own pattern with the tap buffer's idle tail at 10 uA. Its regulator differs from this one in a 2.5 uA bias reference and a 160 uA search boost, with the same idle currents, and at tt the same trimmed code (signoff sim on 269da62; the step bench there finds the same static code at sf_cold); the power row gives 269da62's own figure. Every other figure is from the clean-clone CI run of `.ci/run` at cb331ea (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), before that change, so the step bench's rows and the tap buffer's phase margin still hold the 20 uA tail. doc/datasheet.md still gives every row of the clean-clone CI run at 6120b6c and is regenerated (make datasheet) from a complete run of this state. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The macro bench holds the trim logic as the stock flow routed it, in kit cells with each net's wire capacitance (top/trim_routed.spice), and the trim bench runs the same RTL through d_cosim. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
 | Pattern bits failed, write and read in one cycle | 0 | 0 | 0 | 0 | 0 | 0 | macro |
 | Read access, CLK to the last DOUT crossing (ns) | 1.29 | 2.10 | 1.78 | 1.65 | 0.98 | 4.0 | macro |
 | Must-stay-high RBL above the sense trip (mV) | | | | | 598 | 300 at ff_hot | macro |
-| Power, checkerboard written over with its inverse while it is read back, trim logic included (mW) | 1.191 | | | | | 1.2 at tt | macro |
+| Power, checkerboard written over with its inverse while it is read back, trim logic included (mW) | 1.192 | | | | | 1.2 at tt | macro |
 | Write window, replica-ended (ns) | 0.98 to 1.01 | 1.61 to 1.65 | 1.39 to 1.43 | 1.24 to 1.28 | 0.74 to 0.76 | ends 1 ns before the falling edge | macro |
 | Mid-write VSSM at the switch (mV) | 249 to 262 | 251 to 263 | 248 to 261 | 253 to 267 | 251 to 267 | | macro |
 | Mid-write VSSM less the reference, largest (mV) | +12.3 | +12.9 | +11.3 | +17.2 | +17.2 | 25 | macro |
@@ -64,7 +64,7 @@ The macro rows below come from signoff sim of the macro bench at the five corner
 
 The whole array's VSSM is held by the trimmed follower on VREG through a switch, with a footer that grounds the rail between writes. The switch closes through a four-stage delay whose time comes from long n devices, so that it joins the rail within a few tens of picoseconds of the written word line's rise at every corner, and a 1.5 pF reservoir joins the rail with it and keeps the end of each write's level in between. The trim replica has fifteen stacks for the sixteen cells of a row, which puts the search's rail about 3 mV above a write's and centres the search's one-sided step on the reference.
 
-While a written word line stands above 90% of VDD the rail at the switch runs from -14.1 to +33.4 mV off the VSSM reference over the five corners (write_rail_span). tt, fs_hot and ff_hot are inside 25 mV; at ss_cold and sf_cold the flips of a checkerboard write lift the rail above it, and the row stays open after three recorded attempts. VREG still stands 194 to 263 mV above the mid-write rail as the switch closes (vreg_idle_level, open); its charge lands within tens of picoseconds of the word line, and write_rail_span bounds what it does. The specification's sinking flipped voltage follower is not in the design: on the regulator bench it held the pulse within 6 mV at tt, but it drew 118 uW more, where the power row leaves 9 uW (Design failures, Rail through the write).
+While a written word line stands above 90% of VDD the rail at the switch runs from -14.1 to +33.4 mV off the VSSM reference over the five corners (write_rail_span). tt, fs_hot and ff_hot are inside 25 mV; at ss_cold and sf_cold the flips of a checkerboard write lift the rail above it, and the row stays open after three recorded attempts. VREG still stands 194 to 263 mV above the mid-write rail as the switch closes (vreg_idle_level, open); its charge lands within tens of picoseconds of the word line, and write_rail_span bounds what it does. The specification's sinking flipped voltage follower is not in the design: on the regulator bench it held the pulse within 6 mV at tt, but it drew 118 uW more, where the power row leaves 8 uW (Design failures, Rail through the write).
 
 ### Mismatch
 
@@ -87,20 +87,20 @@ The read bitline bench (ctrl, the extracted core's column, the live rail and a r
 
 ### Power by block
 
-The macro bench meters each supply branch with a 0 V source and averages them over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before. Each DOUT bit therefore toggles in every cycle, and the ports take turns over rows 1, 15 and 0, so both addresses change in most bits. At tt (signoff sim of the macro bench on ecf4af8, schematic with the extracted core and kit cells):
+The macro bench meters each supply branch with a 0 V source and averages them over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before. Each DOUT bit therefore toggles in every cycle, and the ports take turns over rows 1, 15 and 0, so both addresses change in most bits. At tt (signoff sim of the macro bench on 269da62, schematic with the extracted core and kit cells):
 
 | Branch | mW |
 |---|---|
-| VSSM regulator and comparator | 0.375 |
+| VSSM regulator and comparator | 0.377 |
 | ctrl (latches, write window, strobe, replicas) | 0.323 |
 | Write drivers and write bitlines | 0.216 |
 | Read senses and read bitlines | 0.162 |
 | Word-line drivers | 0.082 |
 | Array | 0.025 |
 | Trim logic, routed | 0.007 |
-| Total | 1.191 |
+| Total | 1.192 |
 
-The power row is met with 9 uW to spare. The same pattern drew 1.213 mW with the regulator's earlier bias, a 5 uA reference and a 20 uA idle tail in the tap buffer; both are now half as large, and the sixteenth write of the step bench, the row the tail serves, reads +3.7 mV at fs_hot against 7 mV. Between searches the trim logic's CLK-side registers stand behind a clock gate that closes once the array has been handed back, and its trim side runs only its reset and request synchronisers, so it draws 6.8 uW with both clocks running. Most of the regulator's share goes to the writes: the written row's current, which runs from the word line's rise to its fall while the cells flip in its first 0.05 to 0.26 ns, the switch gate and the rail's charge. A shorter window would save 24 uW more, but no bench yet shows that a cell slower than the replica under mismatch flips in it (Design failures, Word lines, write driver and control).
+The power row is met with 8 uW to spare. The same pattern drew 1.213 mW with the tap buffer's earlier 20 uA idle tail. The tail is now 10 uA, and the search boost carries 170 uA, so a search still runs the buffer at 180 uA with the code law the macro was trimmed with. The sixteenth write of the step bench, the row the idle tail serves, reads +3.9 mV at fs_hot against 7 mV (clean-clone CI run on 5cbeb9f). Between searches the trim logic's CLK-side registers stand behind a clock gate that closes once the array has been handed back, and its trim side runs only its reset and request synchronisers, so it draws 6.8 uW with both clocks running. Most of the regulator's share goes to the writes: the written row's current, which runs from the word line's rise to its fall while the cells flip in its first 0.05 to 0.26 ns, the switch gate and the rail's charge. A shorter window would save 24 uW more, but no bench yet shows that a cell slower than the replica under mismatch flips in it (Design failures, Word lines, write driver and control).
 
 ### Model and trim logic
 

@@ -99,20 +99,20 @@ The drawn core has its own configuration (verdict SIGNOFF PASS):
 
 ## Power
 
-Power at tt is 1.188 mW over the checkerboard cycles, from the macro bench's supply meters:
+Power at tt is 1.192 mW, from the macro bench's supply meters (signoff sim of the macro bench at tt on 269da62, schematic with the extracted core and kit cells). Every branch is averaged over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before, so each DOUT bit toggles in every cycle and both addresses change. The trim logic runs as the stock flow routed it, in kit cells, idle between searches with both clocks running. This section replaces the power figures of the run named above; the results table's power row still gives that run's figure over the bench's earlier four cycles.
 
 | Branch | mW |
 |---|---|
-| VSSM regulator and comparator | 0.407 |
-| ctrl (latches, write window, strobe, replicas) | 0.317 |
-| Write drivers and write bitlines | 0.212 |
-| Read senses and read bitlines | 0.133 |
-| Word-line drivers | 0.098 |
-| Array | 0.018 |
-| Trim level bridges | 0.002 |
-| Total | 1.188 |
+| VSSM regulator and comparator | 0.377 |
+| ctrl (latches, write window, strobe, replicas) | 0.323 |
+| Write drivers and write bitlines | 0.216 |
+| Read senses and read bitlines | 0.162 |
+| Word-line drivers | 0.082 |
+| Array | 0.025 |
+| Trim logic, routed | 0.007 |
+| Total | 1.192 |
 
-The trim logic, placed and routed on sky130hd, adds 119.0 uW by the flow's own power report (cell area 1501 um2, setup slack 4.28 ns, hold slack 0.12 ns, 0 routing violations). The macro bench runs the logic as a d_cosim model, so its meters do not hold this power.
+The flow's own power report for the routed trim logic uses OpenSTA's default activity on every input rather than the macro's idle operation, so the macro bench's transistor figure above is the one that counts.
 
 ## Failure probability
 
