@@ -29,7 +29,7 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-The macro rows below come from signoff sim of the macro bench at the five corners on ecf4af8, which takes power over the power row's own pattern with the tap buffer's idle tail at 10 uA. Its regulator differs from this one in a 2.5 uA bias reference and a 160 uA search boost, with the same idle currents, and at tt the same trimmed code (signoff sim on 269da62; the step bench there finds the same static code at sf_cold); the power row gives 269da62's own figure. Every other figure is from the clean-clone CI run of `.ci/run` at cb331ea (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), before that change, so the step bench's rows and the tap buffer's phase margin still hold the 20 uA tail. doc/datasheet.md still gives every row of the clean-clone CI run at 6120b6c and is regenerated (make datasheet) from a complete run of this state. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The macro bench holds the trim logic as the stock flow routed it, in kit cells with each net's wire capacitance (top/trim_routed.spice), and the trim bench runs the same RTL through d_cosim. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
+The macro rows below come from signoff sim of the macro bench at the five corners on ecf4af8, which takes power over the power row's own pattern with the tap buffer's idle tail at 10 uA. Its regulator differs from this one in a 2.5 uA bias reference and a 160 uA search boost, with the same idle currents, and the same trimmed codes (signoff sim on 269da62 at tt and sf_cold, codes 34 and 34); the power row gives 269da62's own figure. Every other figure is from the clean-clone CI run of `.ci/run` at cb331ea (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), before that change, so the step bench's rows and the tap buffer's phase margin still hold the 20 uA tail. doc/datasheet.md still gives every row of the clean-clone CI run at 6120b6c and is regenerated (make datasheet) from a complete run of this state. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The macro bench holds the trim logic as the stock flow routed it, in kit cells with each net's wire capacitance (top/trim_routed.spice), and the trim bench runs the same RTL through d_cosim. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
