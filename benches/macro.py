@@ -31,6 +31,42 @@ def word_at(wave, when, vdd, prefix="v(dout"):
     return word
 
 
+def window_power(wave, start, stop):
+    """Power into each supply branch and in all over [start, stop], which must be one trim period.
+
+    Each supply branch has its own meter. The references count with the regulator. The window
+    is one whole trim period, so the trim logic, which draws at trim clock edges, and the
+    comparator's sampling and holding halves each count once.
+    """
+    time = column(wave, "time")
+    vdd = float(column(wave, "v(vdd)")[0])
+    ticks = crossings(time, column(wave, "v(trim_clk)"), vdd / 2, +1)
+    if len(ticks) < 2:
+        raise WaveError(f"{len(ticks)} trim clock rising edges, the power window needs a trim period")
+    trim_period = float(ticks[-1] - ticks[-2])
+    inside = [tick for tick in ticks if start <= tick < stop]
+    if len(inside) != 1 or abs((stop - start) - trim_period) > 0.01 * trim_period:
+        raise WaveError(f"the power window of {(stop - start) * 1e9:.4g} ns holds {len(inside)} trim clock "
+                        f"edges, it must be one trim period of {trim_period * 1e9:.4g} ns")
+    supply = column(wave, "v(vdd)")
+    references = (column(wave, "v(ladder_src)") * column(wave, "i(vladder)")
+                  + column(wave, "v(vssm_src)") * column(wave, "i(vvssm)"))
+    result = {}
+    total = 0.0
+    for name in macro_gen.BRANCHES:
+        branch = supply * column(wave, f"i(vm{name})")
+        if name == "regulator":
+            branch = branch - references
+        power = mean_between(time, branch, start, stop) * 1e3
+        result[f"power_{name}_mw"] = power
+        total += power
+    source = mean_between(time, -supply * column(wave, "i(vvdd)") - references, start, stop) * 1e3
+    if abs(source - total) > 1e-3 * max(abs(source), 1e-3):
+        raise WaveError(f"the branch meters give {total:.4g} mW, the supply {source:.4g} mW")
+    result["power_mw"] = total
+    return result
+
+
 def figures(directory):
     directory = Path(directory)
     wave = read_table(directory / "macro_wave.dat")
@@ -110,34 +146,7 @@ def figures(directory):
     result["rbl_margin_mv"] = margin * 1e3
 
     # POWER OVER THE CHECKERBOARD CYCLES
-    # Each supply branch has its own meter. The references count with the regulator. The window
-    # is one whole trim period, so the trim logic, which draws at trim clock edges, and the
-    # comparator's sampling and holding halves each count once.
-    start = edges[macro_gen.CHECKERBOARD.start]
-    stop = edges[macro_gen.CHECKERBOARD.stop]
-    ticks = crossings(time, column(wave, "v(trim_clk)"), vdd / 2, +1)
-    if len(ticks) < 2:
-        raise WaveError(f"{len(ticks)} trim clock rising edges, the power window needs a trim period")
-    trim_period = float(ticks[-1] - ticks[-2])
-    inside = [tick for tick in ticks if start <= tick < stop]
-    if len(inside) != 1 or abs((stop - start) - trim_period) > 0.01 * trim_period:
-        raise WaveError(f"the power window of {(stop - start) * 1e9:.4g} ns holds {len(inside)} trim clock "
-                        f"edges, it must be one trim period of {trim_period * 1e9:.4g} ns")
-    supply = column(wave, "v(vdd)")
-    references = (column(wave, "v(ladder_src)") * column(wave, "i(vladder)")
-                  + column(wave, "v(vssm_src)") * column(wave, "i(vvssm)"))
-    total = 0.0
-    for name in macro_gen.BRANCHES:
-        branch = supply * column(wave, f"i(vm{name})")
-        if name == "regulator":
-            branch = branch - references
-        power = mean_between(time, branch, start, stop) * 1e3
-        result[f"power_{name}_mw"] = power
-        total += power
-    source = mean_between(time, -supply * column(wave, "i(vvdd)") - references, start, stop) * 1e3
-    if abs(source - total) > 1e-3 * max(abs(source), 1e-3):
-        raise WaveError(f"the branch meters give {total:.4g} mW, the supply {source:.4g} mW")
-    result["power_mw"] = total
+    result.update(window_power(wave, edges[macro_gen.CHECKERBOARD.start], edges[macro_gen.CHECKERBOARD.stop]))
 
     # VSSM AT MID-WRITE AND WINDOW WIDTHS
     widths = []
