@@ -228,8 +228,11 @@ def write_deck(path, power=False, step_ps=POWER_STEP_PS):
     # point on its last pivots, which the extracted kit cells of the trim logic made too poor
     # once the step grew, so every pivot is checked (pivrel=1). With the trapezoidal rule the
     # routed trim logic's registers changed state inside a 1.6 ns step with no clock edge, and
-    # the search stopped early, so the stiffly stable gear rule integrates instead.
-    add(".option klu bypass=1 pivrel=1 method=gear")
+    # the search stopped early, so the stiffly stable gear rule integrates instead. At the default
+    # truncation tolerance the comparator's SR latch can take the other state for a time point on
+    # the StrongARM's edge (as on the comparator bench), and at ff_hot a search stopped at a code
+    # whose rail lay 11 mV below the reference, so the tolerance is 1, as on that bench.
+    add(".option klu bypass=1 pivrel=1 method=gear trtol=1")
     add(".tran 20p {tstop} 0 5n")
     add(".control")
     add("set num_threads=1")
@@ -309,7 +312,7 @@ def write_power_tail(add, step_ps):
     add("")
     add(f"* The step is capped at {COARSE_STEP_NS} ns (a fiftieth of the saved span) through the trim, and")
     add(f"* at the print step of {step_ps:g} ps from half a cycle before the lead cycle to the end.")
-    add(".option klu bypass=1 pivrel=1 method=gear")
+    add(".option klu bypass=1 pivrel=1 method=gear trtol=1")
     add(f".tran {step_ps:g}p {{tpower}} {{tpower-{POWER_SAVED_NS}n}}")
     add(".control")
     add("set num_threads=1")

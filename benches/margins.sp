@@ -183,8 +183,8 @@ crrbl rrbl vss 15.5f $ wire
 * Each bitline follows ctrl's wd_en and wpch as the write driver does. The side that the data
 * pulls low has a copy of the driver's pull-down, gate at VDD while selected, and the other side
 * rup to VDD, with rpre of precharge while wpch is low. The low line floats from wd_en falling
-* until the precharge, as in the macro. A 150 ohm resistor in place of the pull-down held the
-* low line at 9 mV instead of 18 mV and the rail 2 mV low at tt. The margin run holds the
+* until the precharge, as in the macro. The copy, not a fixed resistor, sets the low line and
+* with it the written row's current at every corner. The margin run holds the
 * checkerboard through rdown, and the low-going line of columns 14 and 15 follows frac down from
 * VDD.
 bsel sel 0 v='max(0, min(1, (v(wd_en) - 0.3*vdd)/(0.4*vdd)))'
@@ -195,69 +195,69 @@ bgzero gate_zero 0 v='(1 - static)*vdd*v(even_zero)'
 bgone gate_one 0 v='(1 - static)*vdd*v(even_one)'
 vfrac frac 0 pwl(0 0 {tramp} 1)
 bwbl0 wbl0 0 i='(1 - static)*((v(wbl0) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wbl0)/rdown'
-xnwbl0 wbl0 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl0 wbl0 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb0 wblb0 0 i='(1 - static)*((v(wblb0) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wblb0) - vdd)/rdown'
-xnwblb0 wblb0 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb0 wblb0 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl1 wbl1 0 i='(1 - static)*((v(wbl1) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wbl1) - vdd)/rdown'
-xnwbl1 wbl1 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl1 wbl1 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb1 wblb1 0 i='(1 - static)*((v(wblb1) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wblb1)/rdown'
-xnwblb1 wblb1 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb1 wblb1 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl2 wbl2 0 i='(1 - static)*((v(wbl2) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wbl2)/rdown'
-xnwbl2 wbl2 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl2 wbl2 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb2 wblb2 0 i='(1 - static)*((v(wblb2) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wblb2) - vdd)/rdown'
-xnwblb2 wblb2 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb2 wblb2 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl3 wbl3 0 i='(1 - static)*((v(wbl3) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wbl3) - vdd)/rdown'
-xnwbl3 wbl3 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl3 wbl3 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb3 wblb3 0 i='(1 - static)*((v(wblb3) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wblb3)/rdown'
-xnwblb3 wblb3 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb3 wblb3 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl4 wbl4 0 i='(1 - static)*((v(wbl4) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wbl4)/rdown'
-xnwbl4 wbl4 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl4 wbl4 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb4 wblb4 0 i='(1 - static)*((v(wblb4) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wblb4) - vdd)/rdown'
-xnwblb4 wblb4 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb4 wblb4 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl5 wbl5 0 i='(1 - static)*((v(wbl5) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wbl5) - vdd)/rdown'
-xnwbl5 wbl5 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl5 wbl5 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb5 wblb5 0 i='(1 - static)*((v(wblb5) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wblb5)/rdown'
-xnwblb5 wblb5 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb5 wblb5 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl6 wbl6 0 i='(1 - static)*((v(wbl6) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wbl6)/rdown'
-xnwbl6 wbl6 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl6 wbl6 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb6 wblb6 0 i='(1 - static)*((v(wblb6) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wblb6) - vdd)/rdown'
-xnwblb6 wblb6 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb6 wblb6 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl7 wbl7 0 i='(1 - static)*((v(wbl7) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wbl7) - vdd)/rdown'
-xnwbl7 wbl7 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl7 wbl7 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb7 wblb7 0 i='(1 - static)*((v(wblb7) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wblb7)/rdown'
-xnwblb7 wblb7 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb7 wblb7 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl8 wbl8 0 i='(1 - static)*((v(wbl8) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wbl8)/rdown'
-xnwbl8 wbl8 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl8 wbl8 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb8 wblb8 0 i='(1 - static)*((v(wblb8) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wblb8) - vdd)/rdown'
-xnwblb8 wblb8 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb8 wblb8 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl9 wbl9 0 i='(1 - static)*((v(wbl9) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wbl9) - vdd)/rdown'
-xnwbl9 wbl9 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl9 wbl9 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb9 wblb9 0 i='(1 - static)*((v(wblb9) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wblb9)/rdown'
-xnwblb9 wblb9 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb9 wblb9 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl10 wbl10 0 i='(1 - static)*((v(wbl10) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wbl10)/rdown'
-xnwbl10 wbl10 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl10 wbl10 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb10 wblb10 0 i='(1 - static)*((v(wblb10) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wblb10) - vdd)/rdown'
-xnwblb10 wblb10 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb10 wblb10 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl11 wbl11 0 i='(1 - static)*((v(wbl11) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wbl11) - vdd)/rdown'
-xnwbl11 wbl11 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl11 wbl11 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb11 wblb11 0 i='(1 - static)*((v(wblb11) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wblb11)/rdown'
-xnwblb11 wblb11 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb11 wblb11 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl12 wbl12 0 i='(1 - static)*((v(wbl12) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wbl12)/rdown'
-xnwbl12 wbl12 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl12 wbl12 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb12 wblb12 0 i='(1 - static)*((v(wblb12) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wblb12) - vdd)/rdown'
-xnwblb12 wblb12 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb12 wblb12 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl13 wbl13 0 i='(1 - static)*((v(wbl13) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wbl13) - vdd)/rdown'
-xnwbl13 wbl13 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl13 wbl13 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb13 wblb13 0 i='(1 - static)*((v(wblb13) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*v(wblb13)/rdown'
-xnwblb13 wblb13 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb13 wblb13 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl14 wbl14 0 i='(1 - static)*((v(wbl14) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*(v(wbl14) - vdd*(1 - v(frac)))/rdown'
-xnwbl14 wbl14 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl14 wbl14 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb14 wblb14 0 i='(1 - static)*((v(wblb14) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wblb14) - vdd)/rdown'
-xnwblb14 wblb14 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb14 wblb14 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwbl15 wbl15 0 i='(1 - static)*((v(wbl15) - vdd)*(v(even_zero)/rup + v(pre)/rpre)) + static*(v(wbl15) - vdd)/rdown'
-xnwbl15 wbl15 gate_one vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwbl15 wbl15 gate_one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 bwblb15 wblb15 0 i='(1 - static)*((v(wblb15) - vdd)*(v(even_one)/rup + v(pre)/rpre)) + static*(v(wblb15) - vdd*(1 - v(frac)))/rdown'
-xnwblb15 wblb15 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnwblb15 wblb15 gate_zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BITLINES
 * 25 fF for the wire and the other 15 pass gates.

@@ -300,56 +300,56 @@ xleakr vdd vr7 vr7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.2
 
 * WRITTEN ROW 0, COLUMNS 0 TO 11
 * Each cell's low node sits between its pull-down and its pass gate to a bitline held low by
-* the write driver's 150 ohm pull-down, as in the rail bench, on row 0's strap.
+* a copy of the write driver's pull-down, as in the rail bench, on row 0's strap.
 rrow0 rail row0 2 $ wire, row 0 strap to the middle of columns 0 to 11
 crow0 row0 0 14.4f $ wire, row 0 strap over columns 0 to 11
 xpd0 row0 vdd n0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg0 n0 wwl0_m wlow0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow0 wlow0 0 150 $ write driver pull-down
+xdwlow0 wlow0 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow0 wlow0 0 25f $ wire, bitline
 xpd1 row0 vdd n1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg1 n1 wwl0_m wlow1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow1 wlow1 0 150 $ write driver pull-down
+xdwlow1 wlow1 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow1 wlow1 0 25f $ wire, bitline
 xpd2 row0 vdd n2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg2 n2 wwl0_m wlow2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow2 wlow2 0 150 $ write driver pull-down
+xdwlow2 wlow2 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow2 wlow2 0 25f $ wire, bitline
 xpd3 row0 vdd n3 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg3 n3 wwl0_m wlow3 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow3 wlow3 0 150 $ write driver pull-down
+xdwlow3 wlow3 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow3 wlow3 0 25f $ wire, bitline
 xpd4 row0 vdd n4 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg4 n4 wwl0_m wlow4 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow4 wlow4 0 150 $ write driver pull-down
+xdwlow4 wlow4 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow4 wlow4 0 25f $ wire, bitline
 xpd5 row0 vdd n5 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg5 n5 wwl0_m wlow5 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow5 wlow5 0 150 $ write driver pull-down
+xdwlow5 wlow5 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow5 wlow5 0 25f $ wire, bitline
 xpd6 row0 vdd n6 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg6 n6 wwl0_m wlow6 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow6 wlow6 0 150 $ write driver pull-down
+xdwlow6 wlow6 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow6 wlow6 0 25f $ wire, bitline
 xpd7 row0 vdd n7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg7 n7 wwl0_m wlow7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow7 wlow7 0 150 $ write driver pull-down
+xdwlow7 wlow7 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow7 wlow7 0 25f $ wire, bitline
 xpd8 row0 vdd n8 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg8 n8 wwl0_m wlow8 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow8 wlow8 0 150 $ write driver pull-down
+xdwlow8 wlow8 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow8 wlow8 0 25f $ wire, bitline
 xpd9 row0 vdd n9 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg9 n9 wwl0_m wlow9 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow9 wlow9 0 150 $ write driver pull-down
+xdwlow9 wlow9 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow9 wlow9 0 25f $ wire, bitline
 xpd10 row0 vdd n10 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg10 n10 wwl0_m wlow10 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow10 wlow10 0 150 $ write driver pull-down
+xdwlow10 wlow10 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow10 wlow10 0 25f $ wire, bitline
 xpd11 row0 vdd n11 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpg11 n11 wwl0_m wlow11 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-rwlow11 wlow11 0 150 $ write driver pull-down
+xdwlow11 wlow11 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write driver pull-down
 cwlow11 wlow11 0 25f $ wire, bitline
 
 * SENSE TRIP

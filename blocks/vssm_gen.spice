@@ -88,39 +88,41 @@ Xcres res vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, near the rail's own
 * Fifteen stacks stand for the sixteen cells of a written row, so the search's rail sits about
 * 3 mV above the write's at the same code. A search stops at the first code above the
 * reference, and the write then lands about 3 mV below to 6 mV above it rather than 0 to 9 mV
-* above it.
+* above it. Each stack ends in a copy of the write driver's pull-down, as each written cell
+* ends in its column's driver.
 Xitr1p trb trim vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ replica gate buffer
 Xitr1n trb trim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica gate buffer
 Xitr2p trg trb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica gate buffer
 Xitr2n trg trb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica gate buffer
 Xmrpd0 vssm vdd rn0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg0 rn0 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg0 rn0 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd1 vssm vdd rn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg1 rn1 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg1 rn1 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd2 vssm vdd rn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg2 rn2 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg2 rn2 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd3 vssm vdd rn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg3 rn3 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg3 rn3 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd4 vssm vdd rn4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg4 rn4 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg4 rn4 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd5 vssm vdd rn5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg5 rn5 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg5 rn5 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd6 vssm vdd rn6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg6 rn6 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg6 rn6 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd7 vssm vdd rn7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg7 rn7 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg7 rn7 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd8 vssm vdd rn8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg8 rn8 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg8 rn8 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd9 vssm vdd rn9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg9 rn9 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg9 rn9 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd10 vssm vdd rn10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg10 rn10 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg10 rn10 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd11 vssm vdd rn11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg11 rn11 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg11 rn11 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd12 vssm vdd rn12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg12 rn12 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg12 rn12 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd13 vssm vdd rn13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg13 rn13 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg13 rn13 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
 Xmrpd14 vssm vdd rn14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pull-down
-Xmrpg14 rn14 trg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrpg14 rn14 trg rdrv vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bitcell pass gate
+Xmrdrv rdrv vdd vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 $ one a stack, 1.2 times the driver's pull-down, so fifteen stacks draw about as much as the row's sixteen cells
 .ends vssm_gen

@@ -74,7 +74,7 @@ def test_log_figures(tmp_path):
 
 
 def test_power_table_orders_branches_and_totals(tmp_path):
-    folder = tmp_path / "spec" / "macro" / "tt"
+    folder = tmp_path / "spec" / "macro_power" / "tt"
     folder.mkdir(parents=True)
     shares = {"regulator": 0.396, "ctrl": 0.320, "write": 0.211, "read": 0.140, "wordline": 0.098,
               "array": 0.017, "trim": 0.002}

@@ -247,7 +247,7 @@ def row_table(rows, corners, values, statuses, pending, parts=None):
 
 def power_table(run):
     wanted = [f"power_{name}_mw" for name in POWER_BRANCHES] + ["power_mw"]
-    figures = log_figures(run / "spec" / "macro" / "tt" / "post.log", wanted)
+    figures = log_figures(run / "spec" / "macro_power" / "tt" / "post.log", wanted)
     lines = ["| Branch | mW |", "|---|---|"]
     for name, label in sorted(POWER_BRANCHES.items(), key=lambda item: -figures[f"power_{item[0]}_mw"]):
         lines.append(f"| {label} | {figures[f'power_{name}_mw']:.3f} |")
@@ -404,11 +404,11 @@ The drawn core has its own configuration (verdict SIGNOFF {core_verdict}):
 
 ## Power
 
-Power at tt is {total:.3f} mW, from the macro bench's supply meters. Every branch is averaged over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before, so each DOUT bit toggles in every cycle and both addresses change. The trim logic is idle between searches, with both clocks running:
+Power at tt is {total:.3f} mW, from the supply meters of the power deck, which runs the macro bench's circuit and pattern with the step held at 62.5 ps or less from half a cycle before the power window to its end (the macro bench lets the step grow to 5 ns between edges and reads about 10 uW less). Every branch is averaged over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before, so each DOUT bit toggles in every cycle and both addresses change. The trim logic is idle between searches, with both clocks running:
 
 {power}
 
-The trim logic is placed and routed on sky130hd in {flow['cell_area_um2']:.0f} um2 of cells, with setup slack {flow['setup_slack_ns']:.2f} ns, hold slack {flow['hold_slack_ns']:.2f} ns and {flow['route_violations']:.0f} routing violations. The flow's own power report gives it {flow['power_uw']:.1f} uW, with OpenSTA's default activity on every input rather than the macro's idle operation, so the macro bench's transistor figure above is the one that counts.
+The trim logic is placed and routed on sky130hd in {flow['cell_area_um2']:.0f} um2 of cells, with setup slack {flow['setup_slack_ns']:.2f} ns, hold slack {flow['hold_slack_ns']:.2f} ns and {flow['route_violations']:.0f} routing violations. The flow's own power report gives it {flow['power_uw']:.1f} uW, with OpenSTA's default activity on every input rather than the macro's idle operation, so the transistor figure above is the one that counts.
 
 ## Failure probability
 
