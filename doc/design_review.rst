@@ -251,6 +251,11 @@ The held-rail landing was read from a clean-clone CI run's waveforms at five cor
      - serious
      - Power counted no trim logic, which ran as d_cosim.
      - Routed logic in kit cells in the macro; clock gates hold both domains still between searches.
-     - power (1.192 mW at tt over the power row's own pattern, signoff sim of the macro bench on 269da62), logic_netlist_current, trim_rtl
+     - power and power_fine_step (1.153 mW at tt at a 62.5 ps step, signoff sim of the power deck on 0a3c198), logic_netlist_current, trim_rtl
+   * - Issue 29
+     - minor
+     - At a 62.5 ps step the power row's pattern drew 1.203 mW, where the 5 ns step read 1.192.
+     - Power deck at 62.5 ps; write driver pull-down 0.84 um; replica stacks end in its copies.
+     - power_fine_step, power, vssm_step rows
 
 The other findings belong to the window sink and the assist-off mode, which are not built. write_rail_span and rail_sink in signoff/pending stand for RV4-1 and R4-1 to R4-3, and step_bench_flips for RV4-2. RV4-3, R4-4 and R4-5 come with the assist-off mode, which goes beyond the specification.

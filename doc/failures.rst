@@ -31,6 +31,8 @@ Word lines, write driver and control
 - The macro bench took power over four checkerboard cycles that read 0x3C3C, 0xAAAA, 0x5555 and 0x5555 and wrote rows 15 and 0 in turn, so DOUT changed in half its bits and only two writes flipped all sixteen cells. The power row's pattern, a checkerboard written over with its inverse while it is read back, changes every DOUT bit and flips every written cell in every cycle. Over ten such cycles with the ports taking turns over rows 1, 15 and 0 the macro drew 1.213 mW at tt against 1.2 mW (signoff sim of the macro bench on 94d4485), 33 uW more in the word-line drivers and 13 uW more in ctrl than the macro bench's four cycles, from the changing addresses. Three changes were measured at tt on that pattern. An array switch of 50 um saved 15 to 21 uW, but the rail then stood 22 to 28 mV below its reference as the word line reached 90% of VDD, against 14 mV, because the switch's 20 ohm delays the rail's charge. A bias reference of 2.5 uA and a tap buffer tail of 10 uA saved 21.5 uW (1.191 mW), and the step bench's sixteenth write then read +3.7 mV at fs_hot against 7 mV. Ending the window through a buf_2 in place of the dlygate4sd1 slack saved 24 uW more (1.167 mW), but no bench shows that a cell slower than the replica under mismatch still flips before the word line falls, so the slack stays. The tail is now 10 uA.
 - With the idle tail at 10 uA and the boost unchanged, a search ran the tap buffer at 170 uA, and the step bench's search stopped one code below the static code at sf_cold (search_code_error -1, clean-clone CI run on f5ec7c7). There code 34 lies within a fraction of a millivolt of the reference, and the transient rail at that code stood 0.02 mV above it while the static rail stood below. The boost now carries 170 uA, so a search runs at 180 uA as the code law was built for, and the error is 0 at the five corners.
 - The 2.5 uA reference fed a diode of half the width, so every mirror kept its current, but the narrower diode moved the search's code law by a fraction of a millivolt. At sf_cold, where code 34 lies that close to the reference, the macro then trimmed to code 35, and the rail stood up to +38.4 mV off its reference while the word line was high, against +31.1 mV at code 34 (clean-clone CI run on 5cbeb9f). The reference is 5 uA again, which gives back 4.5 uW, and the static code at sf_cold is 34 (250.2 mV) as before.
+- At a step of at most 62.5 ps through the power window the power row's pattern drew 1.2029 mW at tt against 1.2 mW, and 1.2015 mW at 31.25 ps, where the macro bench, whose step grows to 5 ns between edges, had read 1.192 mW on the same circuit (power deck on 8e6a170, run outside signoff). The write (+5.3 uW) and read (+2.2 uW) branches carried most of the difference. Ending the write window through a buf_1 in place of the dlygate4sd1 slack was tried first. On the margins bench with nominal devices the window shrank from 1.65 to 1.43 ns at ss_cold, and the written cells still flipped 0.58 ns (ff_hot) to 1.23 ns (ss_cold) before the word line fell (read by a change to the bench's script that was not kept), but mid-write came earlier on the settling rail: vssm_error read +13.9, +21.8, +17.7 and +19.4 mV at ss_cold, sf_cold, fs_hot and ff_hot against +11.0, +16.8, +16.5 and +17.6 mV, which leaves sf_cold too little of 25 mV for mismatch (+20.8 mV over 40 samples before). The slack stays.
+- Each written cell's low node sits between its pull-down on the raised rail and its pass gate to the bitline that its column's driver holds low, so all sixteen cells draw from the regulator from the word line's rise to its fall. The driver's pull-down was 2.5 um and held the line at 18 mV under a cell's 58.6 uA (operating point at tt, both gates at VDD). At 0.84 um it holds the line at 52 mV and the cell draws 49.5 uA, 15% less, at no cost the write margin notices. The trim replica's stacks had ended at ground, which had let fifteen stacks draw 1.8% more than the row; ended in copies of the new pull-down at the driver's width they drew 6.7% less, and the step bench, whose row now ends in the same copies, read its first write at -0.6 to +4.0 mV and its sixteenth at up to +7.0 mV at fs_hot against 7 mV with copies 1.26 um wide. The copies are 1.0 um: the step bench reads -2.2 to +2.1 mV for the first write and +0.3 to +4.8 mV for the sixteenth over the five corners (signoff sim on 0a3c198), and the power deck reads 1.1525 mW at tt (signoff sim on 0a3c198), 50 uW less, of which 22 uW in the regulator and 25 uW in the write drivers, whose bitlines carry a smaller drain.
 
 VSSM regulator
 --------------
@@ -110,6 +112,8 @@ Benches
 - The comparator's output settling from its operating point crossed mid-rail at 0.28 ns and read as a decision at -35.8 mV in 3 of 40 ff_hot samples. The rising threshold is sought from the second clock period.
 - With a crossover far out, the unwrapped loop phase passed +180 degrees and the loop bench printed margins above 360 degrees. The phase is taken into (-360, 0] first.
 - In a ``let`` inside ``.control``, ``>`` is read as an output redirect. Benches use ``gt`` and ``lt``.
+- The power deck's stop condition read a node that its ``.save`` list left out, so the run never stopped, and the ``resume`` after it started the transient again. The deck saves the node.
+- The power deck on 8e6a170 at tt, run twice, stopped its search at code 33 and then held TRIM_BUSY high through the pattern, so no write was taken. Its trim logic stood in IDLE with ``want`` and ``take`` still high and the trim clock gate closed, a state that no transition of the search's RTL reaches, with no gated clock edge to explain it. The same deck with its print step halved, with 0 V meters added in ctrl, or with the 5 ns cap given on the ``.tran`` line searched to code 34 as the macro bench does, so the cause lies in the integration of the routed logic over 5 ns steps and not in the logic. After the write driver's change the macro bench at ff_hot stopped its search at code 14, where the rail lay 11 mV below the reference at the decision, against a static code of 16, and its writes read up to 21 mV low. Both decks now run at a truncation tolerance of 1, as the comparator bench does since its SR latch was seen to take the other state for a time point at the default tolerance.
 
 - The margins bench took vssm_error with its own 1.5 ns window and its own switch-to-word-line delay, and held the hold cells at the mid-write rail of the row's middle cell, the rail's lowest point. Its mean error (+3 to +6 mV) read well below the macro's nominal +10 to +23 mV, and the hold cells never saw the rail's peak. The bench now writes through ctrl and a row of the word-line driver from the idle regulator, reads the rail at the switch at the middle of the written word line, puts the write cells on the lowest rail while the word line stands above 90% of VDD and the hold cells on the highest rail while the footer is off.
 - That bench then read VSSM 2 to 3 mV below the macro's matching writes, because each write-driver pull-down was a 150 ohm resistor that held the low bitline at 9 mV where the driver's 2.5 um NMOS holds it at 18 mV, so the written row drew more current from the rail. Each bitline now has a copy of the driver's pull-down.

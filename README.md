@@ -29,27 +29,27 @@ Every block is hand-written SPICE on the kit's devices, and the whole macro writ
 
 ## Results
 
-The macro rows below come from signoff sim of the macro bench at the five corners on ecf4af8, which takes power over the power row's own pattern with the tap buffer's idle tail at 10 uA. Its regulator differs from this one in a 2.5 uA bias reference and a 160 uA search boost, with the same idle currents, and the same trimmed codes (signoff sim on 269da62 at tt and sf_cold, codes 34 and 34); the power row gives 269da62's own figure. Every other figure is from the clean-clone CI run of `.ci/run` at cb331ea (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), before that change, so the step bench's rows and the tap buffer's phase margin still hold the 20 uA tail. doc/datasheet.md still gives every row of the clean-clone CI run at 6120b6c and is regenerated (make datasheet) from a complete run of this state. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The macro bench holds the trim logic as the stock flow routed it, in kit cells with each net's wire capacitance (top/trim_routed.spice), and the trim bench runs the same RTL through d_cosim. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
+The macro rows below come from signoff sim of the macro bench at the five corners on 0a3c198, the power row from signoff sim of the power deck at tt on 0a3c198, which runs the macro bench's circuit and pattern with the step held at 62.5 ps or less through the power window, and the step bench's rows from signoff sim of vssm_step at the five corners on 0a3c198. Every other figure is from the clean-clone CI run of `.ci/run` at cb331ea (`make check`, which runs `signoff run signoff/scrivet.toml` and `signoff run signoff/core.toml`), before the tap buffer's idle tail was halved and the write driver's pull-down narrowed, so the trim, mismatch, model and phase-margin rows still hold the earlier regulator and driver. doc/datasheet.md still gives every row of the clean-clone CI run at 6120b6c and is regenerated (make datasheet) from a complete run of this state. The macro bench and the read bitline bench simulate core4x4 from its extracted layout (capacitance only), every kit standard cell from its extracted layout, and every other block from its schematic. The macro bench holds the trim logic as the stock flow routed it, in kit cells with each net's wire capacitance (top/trim_routed.spice), and the trim bench runs the same RTL through d_cosim. The other analog benches hold schematics and kit cells only, and the core bench holds the extracted core alone. The model's rows come from the model bench, which compares the model with schematic simulations, and the logic's rows from the trim search's RTL and the stock flow.
 
 | Row or figure | tt | ss_cold | sf_cold | fs_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
 | Pattern bits failed, write and read in one cycle | 0 | 0 | 0 | 0 | 0 | 0 | macro |
-| Read access, CLK to the last DOUT crossing (ns) | 1.29 | 2.10 | 1.78 | 1.65 | 0.98 | 4.0 | macro |
-| Must-stay-high RBL above the sense trip (mV) | | | | | 598 | 300 at ff_hot | macro |
-| Power, checkerboard written over with its inverse while it is read back, trim logic included (mW) | 1.192 | | | | | 1.2 at tt | macro |
-| Write window, replica-ended (ns) | 0.98 to 1.01 | 1.61 to 1.65 | 1.39 to 1.43 | 1.24 to 1.28 | 0.74 to 0.76 | ends 1 ns before the falling edge | macro |
-| Mid-write VSSM at the switch (mV) | 249 to 262 | 251 to 263 | 248 to 261 | 253 to 267 | 251 to 267 | | macro |
-| Mid-write VSSM less the reference, largest (mV) | +12.3 | +12.9 | +11.3 | +17.2 | +17.2 | 25 | macro |
-| VSSM less the reference while a written word line is above 90% of VDD, least and greatest (mV) | -11.8, +21.1 | -2.2, +33.4 (open) | -5.8, +31.1 (open) | -14.1, +22.9 | -8.9, +23.4 | within 25 | macro |
-| VREG as the switch closes, less the mid-write rail, largest (mV) | 227 (open) | 194 (open) | 205 (open) | 244 (open) | 263 (open) | within 25 | macro |
-| VSSM drop along row 15 at mid-write (mV) | 3.4 | 3.0 | 3.6 | 2.3 | 3.5 | | macro |
-| First write after TRIM_BUSY falls, less the trimmed level (mV) | -2.4 | -2.5 | -2.2 | -1.6 | -2.9 | 7 | vssm_step |
-| Sixteenth write in a row, less the trimmed level (mV) | -1.4 | +0.0 | -0.9 | +0.8 | -2.1 | 7 | vssm_step |
-| Write after a 2.5 us idle, less the trimmed level (mV) | -2.0 | -0.4 | -1.4 | +0.1 | -2.7 | 7 | vssm_step |
-| Rail peak from the switch closing to the end of the first write (mV) | 17 | 16 | 21 | 12 | 37 | 300 | vssm_step |
-| Idle VREG above its write level (mV) | 194 | 174 | 177 | 214 | 214 | | vssm_step |
+| Read access, CLK to the last DOUT crossing (ns) | 1.28 | 2.08 | 1.77 | 1.63 | 0.97 | 4.0 | macro |
+| Must-stay-high RBL above the sense trip (mV) | | | | | 602 | 300 at ff_hot | macro |
+| Power, checkerboard written over with its inverse while it is read back, trim logic included, step at most 62.5 ps (mW) | 1.153 | | | | | 1.2 at tt (aim 1.15, open) | macro_power |
+| Write window, replica-ended (ns) | 0.97 to 0.99 | 1.60 to 1.62 | 1.38 to 1.40 | 1.23 to 1.26 | 0.73 to 0.75 | ends 1 ns before the falling edge | macro |
+| Mid-write VSSM at the switch (mV) | 244 to 263 | 246 to 264 | 250 to 269 | 242 to 262 | 241 to 263 | | macro |
+| Mid-write VSSM less the reference, largest (mV) | +13.3 | +13.9 | +18.9 | +11.9 | +12.7 | 25 | macro |
+| VSSM less the reference while a written word line is above 90% of VDD, least and greatest (mV) | -14.9, +19.1 | -5.6, +29.8 (open) | -3.0, +35.2 (open) | -21.1, +14.7 | -17.3, +16.6 | within 25 | macro |
+| VREG as the switch closes, less the mid-write rail, largest (mV) | 229 (open) | 198 (open) | 207 (open) | 243 (open) | 259 (open) | within 25 | macro |
+| VSSM drop along row 15 at mid-write (mV) | 2.9 | 2.5 | 3.1 | 1.9 | 3.0 | | macro |
+| First write after TRIM_BUSY falls, less the trimmed level (mV) | +0.2 | -2.2 | -1.4 | +1.8 | +2.1 | 7 | vssm_step |
+| Sixteenth write in a row, less the trimmed level (mV) | +1.5 | +0.6 | +0.3 | +4.8 | +3.2 | 7 | vssm_step |
+| Write after a 2.5 us idle, less the trimmed level (mV) | +0.9 | +0.2 | -0.3 | +4.1 | +2.4 | 7 | vssm_step |
+| Rail peak from the switch closing to the end of the first write (mV) | 15 | 13 | 17 | 13 | 34 | 300 | vssm_step |
+| Idle VREG above its write level (mV) | 184 | 161 | 167 | 206 | 208 | | vssm_step |
 | Search code less the static code | 0 | 0 | 0 | 0 | 0 | 0 | vssm_step |
-| Follower gate settling after a code step (ns) | | 34.7 (open) | | | | 10 at ss_cold | vssm_step |
+| Follower gate settling after a code step (ns) | 33.9 | 34.7 (open) | 29.7 | 34.8 | 28.3 | 10 | vssm_step |
 | Tap buffer phase margin, least of search, idle, switch closed unloaded and write (deg) | 87.4 | 86.3 | 84.5 | 86.7 | 85.7 | 45 | fvf_loop |
 | Power-up trim done after reset release (us) | 3.95 | 5.15 | 3.95 | 4.05 | 2.25 | 7.0 | trim |
 | Trimmed code, TRIM_FAIL | 34, 0 | 46, 0 | 34, 0 | 35, 0 | 17, 0 | no TRIM_FAIL | trim |
@@ -62,9 +62,9 @@ The macro rows below come from signoff sim of the macro bench at the five corner
 
 ### Rail through the write
 
-The whole array's VSSM is held by the trimmed follower on VREG through a switch, with a footer that grounds the rail between writes. The switch closes through a four-stage delay whose time comes from long n devices, so that it joins the rail within a few tens of picoseconds of the written word line's rise at every corner, and a 1.5 pF reservoir joins the rail with it and keeps the end of each write's level in between. The trim replica has fifteen stacks for the sixteen cells of a row, which puts the search's rail about 3 mV above a write's and centres the search's one-sided step on the reference.
+The whole array's VSSM is held by the trimmed follower on VREG through a switch, with a footer that grounds the rail between writes. The switch closes through a four-stage delay whose time comes from long n devices, so that it joins the rail within a few tens of picoseconds of the written word line's rise at every corner, and a 1.5 pF reservoir joins the rail with it and keeps the end of each write's level in between. The trim replica has fifteen stacks for the sixteen cells of a row, each ending in a copy of the write driver's pull-down as each written cell ends in its column's driver, which centres the search's one-sided step on the reference.
 
-While a written word line stands above 90% of VDD the rail at the switch runs from -14.1 to +33.4 mV off the VSSM reference over the five corners (write_rail_span). tt, fs_hot and ff_hot are inside 25 mV; at ss_cold and sf_cold the flips of a checkerboard write lift the rail above it, and the row stays open after three recorded attempts. VREG still stands 194 to 263 mV above the mid-write rail as the switch closes (vreg_idle_level, open); its charge lands within tens of picoseconds of the word line, and write_rail_span bounds what it does. The specification's sinking flipped voltage follower is not in the design: on the regulator bench it held the pulse within 6 mV at tt, but it drew 118 uW more, where the power row leaves 8 uW (Design failures, Rail through the write).
+While a written word line stands above 90% of VDD the rail at the switch runs from -21.1 to +35.2 mV off the VSSM reference over the five corners (write_rail_span). tt, fs_hot and ff_hot are inside 25 mV; at ss_cold and sf_cold the flips of a checkerboard write lift the rail above it, and the row stays open after three recorded attempts. At sf_cold the macro's search stops at code 34, one above the step bench's static code, and the rail reads +35.2 mV, against +31.1 mV at the same code before the write driver's change. VREG still stands 198 to 259 mV above the mid-write rail as the switch closes (vreg_idle_level, open); its charge lands within tens of picoseconds of the word line, and write_rail_span bounds what it does. The specification's sinking flipped voltage follower is not in the design: on the regulator bench it held the pulse within 6 mV at tt, but it drew 118 uW more, where the power row now leaves 47 uW (Design failures, Rail through the write).
 
 ### Mismatch
 
@@ -87,20 +87,20 @@ The read bitline bench (ctrl, the extracted core's column, the live rail and a r
 
 ### Power by block
 
-The macro bench meters each supply branch with a 0 V source and averages them over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before. Each DOUT bit therefore toggles in every cycle, and the ports take turns over rows 1, 15 and 0, so both addresses change in most bits. At tt (signoff sim of the macro bench on 269da62, schematic with the extracted core and kit cells):
+The power deck runs the macro bench's circuit and pattern to the end of the power window, with the step capped at 5 ns through the trim as in the macro bench and at 62.5 ps from half a cycle before the window, since the macro bench's 5 ns step between edges reads the supply charge about 10 uW low. On 8e6a170 the deck read 1.2029 mW at 62.5 ps and 1.2015 mW at 31.25 ps (run outside signoff at the default truncation tolerance). Each supply branch has a 0 V meter, and each is averaged over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before. Each DOUT bit therefore toggles in every cycle, and the ports take turns over rows 1, 15 and 0, so both addresses change in most bits. At tt (signoff sim of the power deck on 0a3c198, schematic with the extracted core and kit cells):
 
 | Branch | mW |
 |---|---|
-| VSSM regulator and comparator | 0.377 |
-| ctrl (latches, write window, strobe, replicas) | 0.323 |
-| Write drivers and write bitlines | 0.216 |
-| Read senses and read bitlines | 0.162 |
-| Word-line drivers | 0.082 |
+| VSSM regulator and comparator | 0.355 |
+| ctrl (latches, write window, strobe, replicas) | 0.322 |
+| Write drivers and write bitlines | 0.196 |
+| Read senses and read bitlines | 0.163 |
+| Word-line drivers | 0.084 |
 | Array | 0.025 |
 | Trim logic, routed | 0.007 |
-| Total | 1.192 |
+| Total | 1.153 |
 
-The power row is met with 8 uW to spare. The same pattern drew 1.213 mW with the tap buffer's earlier 20 uA idle tail. The tail is now 10 uA, and the search boost carries 170 uA, so a search still runs the buffer at 180 uA with the code law the macro was trimmed with. The sixteenth write of the step bench, the row the idle tail serves, reads +3.9 mV at fs_hot against 7 mV (clean-clone CI run on 5cbeb9f). Between searches the trim logic's CLK-side registers stand behind a clock gate that closes once the array has been handed back, and its trim side runs only its reset and request synchronisers, so it draws 6.8 uW with both clocks running. Most of the regulator's share goes to the writes: the written row's current, which runs from the word line's rise to its fall while the cells flip in its first 0.05 to 0.26 ns, the switch gate and the rail's charge. A shorter window would save 24 uW more, but no bench yet shows that a cell slower than the replica under mismatch flips in it (Design failures, Word lines, write driver and control).
+The power row is met with 47 uW to spare; the architecture's aim of 1.15 mW is missed by 2.6 uW (power_aim, open). The macro bench's own figure on the same commit is 1.149 mW. Each written cell's low node sits between its pull-down on the raised rail and its pass gate to the bitline that its column's driver holds low, so the whole row draws from the regulator from the word line's rise to its fall. The driver's pull-down is 0.84 um and holds that line near 52 mV, where the earlier 2.5 um held it at 18 mV, so each cell draws 15% less, and the trim replica's stacks end in copies of the pull-down. Between searches the trim logic's CLK-side registers stand behind a clock gate that closes once the array has been handed back, and its trim side runs only its reset and request synchronisers, so it draws 6.9 uW with both clocks running. A write window ended without the dlygate4sd1 slack would draw less, but mid-write then comes earlier on the settling rail (Design failures, Word lines, write driver and control).
 
 ### Model and trim logic
 

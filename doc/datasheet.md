@@ -99,20 +99,20 @@ The drawn core has its own configuration (verdict SIGNOFF PASS):
 
 ## Power
 
-Power at tt is 1.192 mW, from the macro bench's supply meters (signoff sim of the macro bench at tt on 269da62, schematic with the extracted core and kit cells). Every branch is averaged over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before, so each DOUT bit toggles in every cycle and both addresses change. The trim logic runs as the stock flow routed it, in kit cells, idle between searches with both clocks running. This section replaces the power figures of the run named above; the results table's power row still gives that run's figure over the bench's earlier four cycles.
+Power at tt is 1.153 mW, from the supply meters of the power deck (signoff sim of the power deck at tt on 0a3c198, schematic with the extracted core and kit cells), which runs the macro bench's circuit and pattern with the step held at 62.5 ps or less from half a cycle before the power window to its end (the macro bench lets the step grow to 5 ns between edges and reads about 10 uW less). Every branch is averaged over ten cycles, one whole trim period, in which every write flips all sixteen cells of a checkerboard row and every read returns the other checkerboard word than the read before, so each DOUT bit toggles in every cycle and both addresses change. The trim logic runs as the stock flow routed it, in kit cells, idle between searches with both clocks running. This section replaces the power figures of the run named above; the results table's power row still gives that run's figure, on the earlier write driver and the bench's earlier four cycles.
 
 | Branch | mW |
 |---|---|
-| VSSM regulator and comparator | 0.377 |
-| ctrl (latches, write window, strobe, replicas) | 0.323 |
-| Write drivers and write bitlines | 0.216 |
-| Read senses and read bitlines | 0.162 |
-| Word-line drivers | 0.082 |
+| VSSM regulator and comparator | 0.355 |
+| ctrl (latches, write window, strobe, replicas) | 0.322 |
+| Write drivers and write bitlines | 0.196 |
+| Read senses and read bitlines | 0.163 |
+| Word-line drivers | 0.084 |
 | Array | 0.025 |
 | Trim logic, routed | 0.007 |
-| Total | 1.192 |
+| Total | 1.153 |
 
-The flow's own power report for the routed trim logic uses OpenSTA's default activity on every input rather than the macro's idle operation, so the macro bench's transistor figure above is the one that counts.
+The flow's own power report for the routed trim logic uses OpenSTA's default activity on every input rather than the macro's idle operation, so the transistor figure above is the one that counts.
 
 ## Failure probability
 
