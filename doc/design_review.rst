@@ -236,7 +236,7 @@ The drawn-core macro was read with one macro run at tt that also saved VREG, the
 Review of the held-rail landing
 -------------------------------
 
-The held-rail landing was read from a clean-clone CI run's waveforms at five corners and from the model's fit and plots, and the plan's revision for the window sink and an assist-off mode was then read by one reviewer (RV4-1 to RV4-4, R4-1 to R4-5). The row below is built.
+The held-rail landing was read from a clean-clone CI run's waveforms at five corners and from the model's fit and plots, and the plan's revision for the window sink and an assist-off mode was then read by one reviewer (RV4-1 to RV4-4, R4-1 to R4-5). The first row below is built; the second is the power fault found at a finer time step.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +252,7 @@ The held-rail landing was read from a clean-clone CI run's waveforms at five cor
      - Power counted no trim logic, which ran as d_cosim.
      - Routed logic in kit cells in the macro; clock gates hold both domains still between searches.
      - power and power_fine_step (1.153 mW at tt at a 62.5 ps step, signoff sim of the power deck on 0a3c198), logic_netlist_current, trim_rtl
-   * - Issue 29
+   * - Power step
      - minor
      - At a 62.5 ps step the power row's pattern drew 1.203 mW, where the 5 ns step read 1.192.
      - Power deck at 62.5 ps; write driver pull-down 0.84 um; replica stacks end in its copies.
