@@ -85,11 +85,10 @@ Xmres vssm swg res vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32
 Xcres res vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, near the rail's own 1.7 pF
 
 * TRIM REPLICA ROW
-* Fifteen stacks stand for the sixteen cells of a written row, so the search's rail sits about
-* 3 mV above the write's at the same code. A search stops at the first code above the
-* reference, and the write then lands about 3 mV below to 6 mV above it rather than 0 to 9 mV
-* above it. Each stack ends in a copy of the write driver's pull-down, as each written cell
-* ends in its column's driver.
+* Fifteen stacks stand for the sixteen cells of a written row, each ending in a copy of the
+* write driver's pull-down as each written cell ends in its column's driver. A search stops at
+* the first code above the reference, and the step bench's writes then land 2.2 mV below to
+* 4.8 mV above the static trimmed level over the five corners.
 Xitr1p trb trim vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ replica gate buffer
 Xitr1n trb trim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica gate buffer
 Xitr2p trg trb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica gate buffer

@@ -22,7 +22,7 @@ Xnpdr gpdr hib vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 Xppdr gpdr hib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same on the complement
 
 * BITLINE DRIVERS
-Xnwbl wbl gpdl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 450 ohm; the written cell's 80 uA leaves wbl near 35 mV and draws 9% less from the rail than at 150 ohm
+Xnwbl wbl gpdl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds wbl near 52 mV under a written cell's 49.5 uA at tt, which draws 15% less from the rail than against a 2.5 um pull-down
 Xnwblb wblb gpdr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same on the complement
 Xpwbl wbl hib vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the high side against the flipping cell
 Xpwblb wblb lob vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same on the complement
